@@ -1,0 +1,213 @@
+"""Figures of the dorbias benches that need more than ngspice's own measures."""
+
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+CODES = 32
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+# wrdata rounds to nine significant digits, so a singular value below this fraction of the largest is lost in
+# the rounding.
+SINGULAR = 1e-8
+
+
+class MeasureError(Exception):
+    """Data from which a figure cannot be computed."""
+
+
+# Tables written by wrdata
+
+def data_folder():
+    """The run's folder, from SIGNOFF_DIR."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def read_table(path, columns=()):
+    """Columns of a wrdata table by name, checked to be complete and finite."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot be read ({getattr(error, 'strerror', None) or error})") from None
+
+    rows = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not rows:
+        raise MeasureError(f"{path}: empty")
+    (_, names), rows = rows[0], rows[1:]
+    if any(_is_number(name) for name in names):
+        raise MeasureError(f"{path}: the first line is not a header of names (set wr_vecnames)")
+    if not rows:
+        raise MeasureError(f"{path}: header without rows")
+
+    values = np.empty((len(rows), len(names)))
+    for row, (number, fields) in enumerate(rows):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path} line {number}: {len(fields)} fields under {len(names)} names")
+        for column, field in enumerate(fields):
+            try:
+                values[row, column] = float(field)
+            except ValueError:
+                raise MeasureError(f"{path} line {number}: {field!r} is not a number") from None
+            if not math.isfinite(values[row, column]):
+                raise MeasureError(f"{path} line {number}: {names[column]} is {field}")
+            if not NUMBER.fullmatch(field):
+                raise MeasureError(f"{path} line {number}: {field!r} is not a number")
+
+    # A plot without a scale of its own takes its first vector as the scale, so wrdata writes that vector
+    # twice. Any other repeated name is the real and imaginary part of a complex vector.
+    table = {}
+    for column, name in enumerate(names):
+        if name in table and not (name == names[0] and np.array_equal(table[name], values[:, column])):
+            raise MeasureError(f"{path}: {name} appears twice (a complex vector must be written as real numbers)")
+        table[name] = values[:, column]
+
+    missing = [name for name in columns if name not in table]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    return table
+
+
+def read_row(path, columns=()):
+    """The single row of a wrdata table, as floats by name."""
+    table = read_table(path, columns)
+    rows = len(next(iter(table.values())))
+    if rows != 1:
+        raise MeasureError(f"{path}: {rows} rows where one is expected")
+    return {name: float(values[0]) for name, values in table.items()}
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def _finite(name, *values):
+    values = [float(value) for value in values]
+    if not all(map(math.isfinite, values)):
+        raise MeasureError(f"{name} needs finite values, not {', '.join(f'{value:g}' for value in values)}")
+    return values
+
+
+# Loop stability
+
+def closed_loop_ratio(z_nn, z_np, z_pn, z_pp):
+    """Current fed back into n per current injected at n, from the transimpedances."""
+    z = np.array(_finite("closed_loop_ratio", z_nn, z_np, z_pn, z_pp)).reshape(2, 2)
+    spread = np.linalg.svd(z, compute_uv=False)
+    if spread[-1] <= SINGULAR * spread[0]:
+        raise MeasureError(f"transimpedance matrix {z.tolist()} is singular")
+    y = np.linalg.inv(z)
+    return float(y[0, 1] * y[1, 0] / np.linalg.det(y))
+
+
+def closed_to_return_ratio(x):
+    """Return ratio T from the closed-loop ratio x = T / (1 - T)."""
+    (x,) = _finite("closed_to_return_ratio", x)
+    if x <= -1:
+        raise MeasureError(f"closed-loop ratio {x:.6g} is not above -1, so the return ratio would be 1 or more")
+    return x / (1 + x)
+
+
+def return_ratio(z_nn, z_np, z_pn, z_pp):
+    """Return ratio T of a two-node loop from its transimpedances."""
+    return closed_to_return_ratio(closed_loop_ratio(z_nn, z_np, z_pn, z_pp))
+
+
+# Start-up
+
+def crossing_time(t_start, t_ramp, vdd_final, level=2.97):
+    """Time at which a linear supply ramp from 0 V passes level."""
+    t_start, t_ramp, vdd_final, level = _finite("crossing_time", t_start, t_ramp, vdd_final, level)
+    if t_ramp < 0 or level <= 0:
+        raise MeasureError(f"crossing_time needs a ramp time of 0 s or more and a level above 0 V, "
+                           f"not {t_ramp:g} s and {level:g} V")
+    if vdd_final < level:
+        raise MeasureError(f"supply ramps to {vdd_final:g} V and never reaches {level:g} V")
+    return t_start + t_ramp * level / vdd_final
+
+
+def value_at(t, values, time):
+    """A waveform's value at one time, linearly interpolated."""
+    t, values = np.asarray(t, dtype=float), np.asarray(values, dtype=float)
+    (time,) = _finite("value_at", time)
+    if t.ndim != 1 or t.shape != values.shape or len(t) < 2:
+        raise MeasureError(f"waveform has {t.shape} times and {values.shape} values")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(values))):
+        raise MeasureError("waveform holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("waveform time does not increase")
+    if not t[0] <= time <= t[-1]:
+        raise MeasureError(f"{time:.6g} s lies outside the waveform, which runs from {t[0]:.6g} to {t[-1]:.6g} s")
+    return float(np.interp(time, t, values))
+
+
+def settle_pct(t, i, t_cross, i_final, delay=20e-6):
+    """Distance of i from i_final in %, delay after t_cross."""
+    (i_final,) = _finite("settle_pct", i_final)
+    if i_final == 0:
+        raise MeasureError("final current is zero")
+    return 100 * abs(value_at(t, i, t_cross + delay) - i_final) / abs(i_final)
+
+
+def check_final(i_late, i_dc, tol_pct=1.0, name="output"):
+    """Raise unless the late transient current is within tol_pct of the DC value."""
+    i_late, i_dc = _finite(f"check_final of {name}", i_late, i_dc)
+    if i_dc == 0:
+        raise MeasureError(f"{name}: DC current is zero")
+    off = 100 * abs(i_late - i_dc) / abs(i_dc)
+    if off > tol_pct:
+        raise MeasureError(f"{name}: late current {i_late:.4g} A is {off:.3g} % from the DC value {i_dc:.4g} A, "
+                           "so the loop did not start or restarted slowly")
+    return off
+
+
+# Trim
+
+def _trim_table(currents):
+    currents = np.asarray(currents, dtype=float)
+    if currents.ndim != 2 or currents.shape[0] != CODES or currents.shape[1] == 0:
+        raise MeasureError(f"trim table has shape {currents.shape}, not ({CODES}, outputs)")
+    if not np.all(np.isfinite(currents)):
+        raise MeasureError("trim table holds a value that is not finite")
+    return currents
+
+
+def pick_trim_code(currents, target=10e-6, mid=16):
+    """Best code for all outputs, with the output errors there and at mid, in %."""
+    currents = _trim_table(currents)
+    code = int(np.argmin(np.max(np.abs(currents - target), axis=1)))
+    error_pct = 100 * (currents[code] - target) / target
+    untrimmed_pct = 100 * np.abs(currents[mid] - target) / target
+    return code, error_pct, untrimmed_pct
+
+
+def check_trim_steps(currents, base_units=52, step_tol=0.25):
+    """Raise unless every output rises by the expected step at every code."""
+    currents = _trim_table(currents)
+    if np.any(currents <= 0):
+        raise MeasureError("trim table holds a current that is not positive")
+
+    # At code n the summing diode is base_units + 31 - n units wide and the output goes as its inverse.
+    low = np.arange(CODES - 1)
+    expected = (1 / (base_units + 30 - low))[:, None]
+    change = currents[1:] / currents[:-1] - 1
+
+    falls = np.argwhere(change <= 0)
+    if len(falls):
+        code, output = falls[0]
+        raise MeasureError(f"output {output} falls from code {code} to {code + 1}")
+    wrong = np.argwhere(np.abs(change - expected) > step_tol * expected)
+    if len(wrong):
+        code, output = wrong[0]
+        raise MeasureError(f"output {output} changes by {100 * change[code, output]:.3g} % from code {code} to {code + 1}, "
+                           f"not {100 * expected[code, 0]:.3g} %")

@@ -1,0 +1,59 @@
+"""Start-up settling and power-down leakage of dorbias from the start-up bench."""
+
+import sys
+
+from measure import MeasureError, check_final, crossing_time, data_folder, read_row, read_table, settle_pct, value_at
+
+# Limits
+SUPPLY_LEVEL = 2.97      # V, lowest operating supply
+SETTLE_DELAY = 20e-6     # s after the supply passes SUPPLY_LEVEL
+FINAL_TOL_PCT = 1.0      # late transient current against the DC point
+LOOP_MIN = 0.5e-6        # A, each loop current at the DC point
+PD_LEAK_MAX = 0.01e-6    # A, each output and loop current at pd = 1
+PD_IDD_MAX = 1e-6        # A, supply current at pd = 1
+
+EVENTS = ("ramp10u", "ramp1m", "pdrelease")
+OUTPUTS = ("isnk0", "isnk1", "isnk2", "isnk3", "isrc0", "isrc1")
+LOOPS = ("ptat", "ctat")
+
+
+def main():
+    folder = data_folder()
+    outputs = [f"i_{output}" for output in OUTPUTS]
+    loops = [f"i_{loop}" for loop in LOOPS]
+
+    # DC point
+    dc = read_row(folder / "startup_dc.txt", outputs + loops)
+    for name in loops:
+        if not dc[name] > LOOP_MIN:
+            raise MeasureError(f"startup_dc.txt: {name} is {dc[name]:.3g} A, so the DC point is not the started state")
+
+    # Settling after each event
+    lines = []
+    for event in EVENTS:
+        wave = read_table(folder / f"startup_{event}.txt", ["time"] + outputs)
+        param = read_row(folder / f"startup_{event}_param.txt", ["t_start", "t_ramp", "vdd_final", "t_late"])
+        t_cross = crossing_time(param["t_start"], param["t_ramp"], param["vdd_final"], SUPPLY_LEVEL)
+        lines.append(f"{event}: supply passes {SUPPLY_LEVEL} V at {t_cross:.6g} s, outputs {' '.join(OUTPUTS)}")
+        for output, name in zip(OUTPUTS, outputs):
+            check_final(value_at(wave["time"], wave[name], param["t_late"]), dc[name], FINAL_TOL_PCT, f"{event} {output}")
+            settle = settle_pct(wave["time"], wave[name], t_cross, dc[name], SETTLE_DELAY)
+            lines.append(f"settle_pct = {settle:.4g}")
+
+    # Power-down leakage
+    pd = read_row(folder / "startup_pd.txt", outputs + loops + ["idd"])
+    worst = max(outputs + loops, key=lambda name: abs(pd[name]))
+    if abs(pd[worst]) > PD_LEAK_MAX:
+        raise MeasureError(f"startup_pd.txt: {worst} is {pd[worst]:.3g} A at pd = 1")
+    if abs(pd["idd"]) > PD_IDD_MAX:
+        raise MeasureError(f"startup_pd.txt: idd is {pd['idd']:.3g} A at pd = 1")
+    lines += [f"pd_leak_ua = {abs(pd[worst]) * 1e6:.4g}", f"pd_idd_ua = {abs(pd['idd']) * 1e6:.4g}"]
+
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"startup_post: {error}")

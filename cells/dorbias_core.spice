@@ -1,0 +1,114 @@
+* dorbias_core: PTAT and CTAT loops, summing diode with trim, cascode bias
+
+.subckt dorbias_core vdd vss pdi pdb t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b
++ vgs vcn vgp_p vcp_p vgn_p vgp_c vcp_c vgn_c
+
+* PTAT loop, 1:4 pair with self-biased nMOS cascodes
+XMP1 xp xp vss vss sg13_hv_nmos w=4u l=8u $ unit of the pair, Vov 0.3 V, 32 um2 for offset
+XMP2 dp2 xp rp vss sg13_hv_nmos w=16u l=8u ng=4 $ K = 4 units, T about 0.6
+XMP6 vgn_p vgn_p xp vss sg13_hv_nmos w=4u l=2u $ sets the cascode gate one VGS above xp
+XMP7 vgp_p vgn_p dp2 vss sg13_hv_nmos w=16u l=2u ng=2 $ holds dp2 near xp, so the pair sees no supply
+XRP rp vss vss rppd w=1u l=225u $ 59 kOhm, sets 2.4 uA at tt
+
+* PTAT mirror, units of 2u/8u at 0.5 uA
+XMP3 ap3 vgp_p vdd vdd sg13_hv_pmos w=10u l=8u ng=5 $ 5 units, Vov 0.2 V
+XMP3C vgp_p vcp_p ap3 vdd sg13_hv_pmos w=10u l=1u ng=2 $ LV cascode, diode side
+XMP4 ap4 vgp_p vdd vdd sg13_hv_pmos w=10u l=8u ng=5 $ 5 units
+XMP4C vgn_p vcp_p ap4 vdd sg13_hv_pmos w=10u l=1u ng=2
+
+* PTAT share of the sum, 9 units
+XMP5 ap5 vgp_p vdd vdd sg13_hv_pmos w=18u l=8u ng=9 $ sets the PTAT share near 0.45
+XMP5C vgs vcp_p ap5 vdd sg13_hv_pmos w=18u l=1u ng=3 $ width follows current, same VSD as the mirror
+
+* PTAT cascode bias
+XMPB1 sbp pdi vdd vdd sg13_hv_pmos w=1u l=1u $ opens the bias branch at pd
+XMPB2 vcp_p vcp_p sbp vdd sg13_hv_pmos w=0.7u l=8u $ weak diode, 0.12 V over VDSsat at ss_cold
+XMPB3 vcp_p xp vss vss sg13_hv_nmos w=1u l=8u $ 0.6 uA copy of the pair unit
+XMPB4 vcp_p pdi vss vss sg13_hv_nmos w=0.5u l=0.5u $ pd leaves vcp at its conducting side
+
+* CTAT loop, stacked diode under the reference device
+XMC5 xc xc vss vss sg13_hv_nmos w=40u l=1u ng=4 $ stacked diode, IC about 0.4, sets the CTAT slope
+XMC1 vgn_c vgn_c xc vss sg13_hv_nmos w=80u l=2u ng=8 $ reference device, IC about 0.4
+XMC2 vgp_c vgn_c rc vss sg13_hv_nmos w=80u l=2u ng=8 $ matches XMC1, L of 2 for line
+XRC rc vss vss rppd w=0.5u l=505u $ 263 kOhm, VGS of XMC5 across it
+
+* CTAT mirror
+XMC3 ac3 vgp_c vdd vdd sg13_hv_pmos w=10u l=8u ng=5 $ 5 units
+XMC3C vgp_c vcp_c ac3 vdd sg13_hv_pmos w=10u l=1u ng=2
+XMC4 ac4 vgp_c vdd vdd sg13_hv_pmos w=10u l=8u ng=5 $ 5 units
+XMC4C vgn_c vcp_c ac4 vdd sg13_hv_pmos w=10u l=1u ng=2
+
+* CTAT share of the sum, 12 units
+XMC6 ac6 vgp_c vdd vdd sg13_hv_pmos w=24u l=8u ng=12
+XMC6C vgs vcp_c ac6 vdd sg13_hv_pmos w=24u l=1u ng=4
+
+* CTAT cascode bias
+XMCB1 sbc pdi vdd vdd sg13_hv_pmos w=1u l=1u
+XMCB2 vcp_c vcp_c sbc vdd sg13_hv_pmos w=0.7u l=8u
+XMCB3 vcp_c xc vss vss sg13_hv_nmos w=8u l=1u $ 0.5 uA copy of the stacked diode
+XMCB4 vcp_c pdi vss vss sg13_hv_nmos w=0.5u l=0.5u
+
+* nMOS cascode bias, shared with out_mirror
+XMN1 an1 vgp_c vdd vdd sg13_hv_pmos w=4u l=8u ng=2 $ 2 units, 1 uA
+XMN1C vcn vcp_c an1 vdd sg13_hv_pmos w=4u l=1u
+XMN2 vcn vcn vss vss sg13_hv_nmos w=1u l=8u $ vcn about VGS + 0.3 V
+
+* summing diode, 52 base units plus 31 trim units of 0.6u
+XMSC vgs vcn ds vss sg13_hv_nmos w=48u l=2u ng=8 $ same as the sink cascodes, so ds matches their drains
+XMSB ds vgs vss vss sg13_hv_nmos w=31.2u l=4u ng=6 $ W_b = 52 units
+XMS0 ds g0 vss vss sg13_hv_nmos w=0.6u l=4u $ 1 unit
+XMS1 ds g1 vss vss sg13_hv_nmos w=1.2u l=4u $ 2 units
+XMS2 ds g2 vss vss sg13_hv_nmos w=2.4u l=4u $ 4 units
+XMS3 ds g3 vss vss sg13_hv_nmos w=4.8u l=4u $ 8 units
+XMS4 ds g4 vss vss sg13_hv_nmos w=9.6u l=4u ng=2 $ 16 units
+
+* segment gate switches, a set bit grounds its segment
+XMG0P vgs t0b g0 vss sg13_hv_nmos w=0.5u l=0.5u
+XMG0N g0 t0 vss vss sg13_hv_nmos w=0.5u l=0.5u
+XMG1P vgs t1b g1 vss sg13_hv_nmos w=0.5u l=0.5u
+XMG1N g1 t1 vss vss sg13_hv_nmos w=0.5u l=0.5u
+XMG2P vgs t2b g2 vss sg13_hv_nmos w=0.5u l=0.5u
+XMG2N g2 t2 vss vss sg13_hv_nmos w=0.5u l=0.5u
+XMG3P vgs t3b g3 vss sg13_hv_nmos w=0.5u l=0.5u
+XMG3N g3 t3 vss vss sg13_hv_nmos w=0.5u l=0.5u
+XMG4P vgs t4b g4 vss sg13_hv_nmos w=0.5u l=0.5u
+XMG4N g4 t4 vss vss sg13_hv_nmos w=0.5u l=0.5u
+
+* power-down clamps
+XMDP1 vgp_p pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+XMDP2 vgn_p pdi vss vss sg13_hv_nmos w=0.5u l=0.5u
+XMDP3 xp pdi vss vss sg13_hv_nmos w=0.5u l=0.5u
+XMDC1 vgp_c pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+XMDC2 vgn_c pdi vss vss sg13_hv_nmos w=0.5u l=0.5u
+XMDS vgs pdi vss vss sg13_hv_nmos w=0.5u l=0.5u
+
+* wire load estimate
+Cvgp_p vgp_p vss 10f
+Cvgn_p vgn_p vss 5f
+Cvcp_p vcp_p vss 10f
+Cxp xp vss 5f
+Cdp2 dp2 vss 2f
+Crp rp vss 5f
+Cap3 ap3 vss 2f
+Cap4 ap4 vss 2f
+Cap5 ap5 vss 2f
+Csbp sbp vss 2f
+Cvgp_c vgp_c vss 10f
+Cvgn_c vgn_c vss 5f
+Cvcp_c vcp_c vss 10f
+Cxc xc vss 5f
+Crc rc vss 5f
+Cac3 ac3 vss 2f
+Cac4 ac4 vss 2f
+Cac6 ac6 vss 2f
+Csbc sbc vss 2f
+Can1 an1 vss 2f
+Cvcn vcn vss 10f
+Cvgs vgs vss 10f
+Cds ds vss 5f
+Cg0 g0 vss 2f
+Cg1 g1 vss 2f
+Cg2 g2 vss 2f
+Cg3 g3 vss 2f
+Cg4 g4 vss 2f
+.ends

@@ -1,0 +1,340 @@
+"""Short tests of the bench measurements and post scripts."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import (MeasureError, check_final, check_trim_steps, closed_loop_ratio, closed_to_return_ratio,
+                     crossing_time, pick_trim_code, read_row, read_table, return_ratio, settle_pct, value_at)
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+OUTPUTS = ("isnk0", "isnk1", "isnk2", "isnk3", "isrc0", "isrc1")
+DC = (10.0e-6, 10.05e-6, 9.98e-6, 10.02e-6, 9.95e-6, 10.1e-6)
+
+
+def write_table(path, names, rows):
+    """Write a table in the layout of wrdata."""
+    lines = ["".join(f" {name:<15}" for name in names)]
+    lines += ["".join(f" {value: .8e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def loop_impedances(y11, y22, y12, y21):
+    """z_nn, z_np, z_pn, z_pp of a two-node loop given by its admittances."""
+    z = np.linalg.inv([[y11, y12], [y21, y22]])
+    return z[0, 0], z[0, 1], z[1, 0], z[1, 1]
+
+
+def trim_table(gains, hit=21, base_units=52):
+    """Ideal output currents by code, gain 1 hitting 10 uA at code hit."""
+    codes = np.arange(32)[:, None]
+    return 10e-6 * np.asarray(gains)[None, :] * (base_units + 31 - hit) / (base_units + 31 - codes)
+
+
+def swap_bits(table, first, second):
+    """The table as seen through a code with two bits swapped."""
+    order = []
+    for code in range(32):
+        one, two = code >> first & 1, code >> second & 1
+        order.append(code & ~(1 << first | 1 << second) | one << second | two << first)
+    return table[order]
+
+
+def run_post(script, folder):
+    """Run a post script as signoff does and return the finished process."""
+    return subprocess.run([sys.executable, str(ROOT / "benches" / script)], cwd=ROOT, capture_output=True, text=True,
+                          env=os.environ | {"SIGNOFF_DIR": str(folder)})
+
+
+def figures(text):
+    """Figures printed as 'name = number', by name in order."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        assert match or "=" not in line, line
+        if match:
+            found.setdefault(match[1], []).append(float(match[2]))
+    return found
+
+
+def copy_case(name, tmp_path):
+    return Path(shutil.copytree(CASES / name, tmp_path / name))
+
+
+# Tables
+
+def test_read_table(tmp_path):
+    path = tmp_path / "table.txt"
+    write_table(path, ["time", "i_a", "i_b"], [[0, 1e-6, -2e-6], [1e-6, 3e-6, 4e-6]])
+    table = read_table(path, ["i_a"])
+    assert list(table) == ["time", "i_a", "i_b"]
+    assert table["i_b"].tolist() == [-2e-6, 4e-6]
+
+
+def test_read_table_scale_repeated(tmp_path):
+    path = tmp_path / "table.txt"
+    write_table(path, ["t_start", "t_start", "t_ramp"], [[1e-5, 1e-5, 0]])
+    assert read_row(path) == {"t_start": 1e-5, "t_ramp": 0}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "\n\n",
+    " time i_a\n",
+    " 0.0 1e-6\n 1e-6 2e-6\n",
+    " time i_a\n 0 1e-6\n 1e-6 2e-6x\n",
+    " time i_a\n 0 1_000e-6\n",
+    " time i_a\n 0 nan\n",
+    " time i_a\n 0 -inf\n",
+    " time i_a\n 0 1e-6\n 1e-6\n",
+    " time i_a\n 0 1e-6 0\n",
+    " frequency z z\n 1 2e5 -3e2\n",
+])
+def test_read_table_rejects(tmp_path, text):
+    path = tmp_path / "table.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_table(path)
+
+
+def test_read_table_missing(tmp_path):
+    with pytest.raises(MeasureError, match="cannot be read"):
+        read_table(tmp_path / "absent.txt")
+    path = tmp_path / "table.txt"
+    write_table(path, ["time", "i_a"], [[0, 1e-6]])
+    with pytest.raises(MeasureError, match="no column i_b"):
+        read_table(path, ["i_a", "i_b"])
+
+
+def test_read_row_needs_one_row(tmp_path):
+    path = tmp_path / "table.txt"
+    write_table(path, ["time", "i_a"], [[0, 1e-6], [1, 2e-6]])
+    with pytest.raises(MeasureError, match="2 rows"):
+        read_row(path)
+
+
+# Loop stability
+
+def test_return_ratio_half():
+    z = loop_impedances(2e-5, 5e-5, -1e-5, -5e-5)
+    assert closed_loop_ratio(*z) == pytest.approx(1.0)
+    assert return_ratio(*z) == pytest.approx(0.5)
+
+
+def test_return_ratio_fifth():
+    z = loop_impedances(4e-5, 2.5e-5, 1e-5, 2e-5)
+    assert return_ratio(*z) == pytest.approx(0.2)
+
+
+def test_return_ratio_either_node():
+    z_nn, z_np, z_pn, z_pp = loop_impedances(3e-5, 7e-5, -2e-5, -4e-5)
+    assert return_ratio(z_pp, z_pn, z_np, z_nn) == pytest.approx(return_ratio(z_nn, z_np, z_pn, z_pp))
+
+
+def test_closed_to_return_ratio():
+    assert closed_to_return_ratio(1.0) == pytest.approx(0.5)
+    assert closed_to_return_ratio(0.25) == pytest.approx(0.2)
+    for x in (-1.0, -3.0, math.nan, math.inf):
+        with pytest.raises(MeasureError):
+            closed_to_return_ratio(x)
+
+
+@pytest.mark.parametrize("z", [
+    (0, 0, 0, 0),
+    (2e5, 1e5, 4e5, 2e5),
+    (2e5, math.nan, 1e5, 1e5),
+    (2e5, 1e5, math.inf, 1e5),
+    loop_impedances(1e-5, 1e-5, -2e-5, -2e-5),
+])
+def test_return_ratio_rejects(z):
+    with pytest.raises(MeasureError):
+        return_ratio(*z)
+
+
+# Start-up
+
+def test_crossing_time():
+    assert crossing_time(10e-6, 10e-6, 3.3) == pytest.approx(19e-6)
+    assert crossing_time(10e-6, 1e-3, 2.97) == 10e-6 + 1e-3
+    assert crossing_time(50e-6, 0, 3.3) == 50e-6
+
+
+def test_crossing_time_rejects():
+    with pytest.raises(MeasureError, match="never reaches"):
+        crossing_time(10e-6, 10e-6, 2.9)
+    for args in ((10e-6, -1e-6, 3.3), (math.nan, 1e-6, 3.3)):
+        with pytest.raises(MeasureError):
+            crossing_time(*args)
+
+
+def test_settle_first_order():
+    t_cross, tau, final = 19e-6, 5e-6, 10e-6
+    t = np.linspace(0, 100e-6, 20001)
+    i = np.where(t < t_cross, 0, final * (1 - np.exp(-(t - t_cross) / tau)))
+    assert settle_pct(t, i, t_cross, final) == pytest.approx(100 * math.exp(-4), rel=1e-3)
+    assert settle_pct(t, i, t_cross, final, delay=10e-6) == pytest.approx(100 * math.exp(-2), rel=1e-3)
+
+
+def test_settle_rejects():
+    t = np.linspace(0, 30e-6, 31)
+    i = np.full_like(t, 10e-6)
+    with pytest.raises(MeasureError, match="outside"):
+        settle_pct(t, i, 19e-6, 10e-6)
+    with pytest.raises(MeasureError, match="outside"):
+        settle_pct(t + 50e-6, i, 19e-6, 10e-6)
+    for final in (0, math.nan):
+        with pytest.raises(MeasureError):
+            settle_pct(t, i, 5e-6, final)
+    with pytest.raises(MeasureError):
+        settle_pct(t, i[:-1], 5e-6, 10e-6)
+    with pytest.raises(MeasureError, match="does not increase"):
+        settle_pct(np.r_[t[:10], t[9:-1]], i, 5e-6, 10e-6)
+    assert value_at(t, i, 30e-6) == 10e-6
+
+
+def test_check_final():
+    assert check_final(10.05e-6, 10e-6) == pytest.approx(0.5)
+    with pytest.raises(MeasureError, match="isrc1"):
+        check_final(9.5e-6, 10e-6, name="isrc1")
+    for late, dc in ((math.nan, 10e-6), (10e-6, 0)):
+        with pytest.raises(MeasureError):
+            check_final(late, dc)
+
+
+# Trim
+
+def test_trim_ideal():
+    table = trim_table([0.995, 1.0, 1.005])
+    check_trim_steps(table)
+    code, error, untrimmed = pick_trim_code(table)
+    assert code == 21
+    assert error == pytest.approx([-0.5, 0.0, 0.5], abs=1e-9)
+    expected = [100 * abs(gain * (52 + 31 - 21) / (52 + 31 - 16) - 1) for gain in (0.995, 1.0, 1.005)]
+    assert untrimmed == pytest.approx(expected)
+
+
+def test_trim_pick_worst_output():
+    table = np.full((32, 2), 11e-6)
+    table[7] = [10.2e-6, 9.8e-6]
+    table[9] = [10.01e-6, 9.75e-6]
+    for order in ([0, 1], [1, 0]):
+        code, error, _ = pick_trim_code(table[:, order])
+        assert code == 7
+        assert error == pytest.approx(np.array([2.0, -2.0])[order])
+
+
+def test_trim_steps_reject():
+    table = trim_table([0.98, 1.0, 1.01, 1.02])
+    check_trim_steps(table)
+    for bad in (table[::-1], swap_bits(table, 0, 1), swap_bits(table, 2, 4), table[:31]):
+        with pytest.raises(MeasureError):
+            check_trim_steps(bad)
+    with pytest.raises(MeasureError, match="changes by"):
+        check_trim_steps(trim_table([0.98, 1.0, 1.01, 1.02], base_units=26))
+    holed = table.copy()
+    holed[12, 3] = math.nan
+    for bad in (table[:31], holed):
+        with pytest.raises(MeasureError):
+            pick_trim_code(bad)
+        with pytest.raises(MeasureError):
+            check_trim_steps(bad)
+
+
+# Stability post script
+
+def test_stability_post():
+    done = run_post("stability_post.py", CASES / "stability_good")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["loop_gain"] == pytest.approx([0.5, 0.2])
+    assert found["closed_loop_ratio_ptat"] == pytest.approx([1.0])
+    assert found["closed_loop_ratio_ctat"] == pytest.approx([0.25])
+
+
+def test_stability_post_missing(tmp_path):
+    done = run_post("stability_post.py", tmp_path)
+    assert done.returncode != 0
+    assert "stability.txt" in done.stderr
+
+
+def test_stability_post_garbled(tmp_path):
+    path = copy_case("stability_good", tmp_path) / "stability.txt"
+    path.write_text(path.read_text().replace("5.00000000e+05", "5.000O0000e+05"))
+    done = run_post("stability_post.py", path.parent)
+    assert done.returncode != 0
+    assert "not a number" in done.stderr
+
+
+def test_stability_post_dead_loop(tmp_path):
+    # An off loop raises nothing here, so its loop gain near zero is left to the limit in signoff.
+    path = copy_case("stability_good", tmp_path) / "stability.txt"
+    table = read_table(path)
+    table.update(z_nn_ptat=[1e12], z_np_ptat=[1e3], z_pn_ptat=[1e3], z_pp_ptat=[1e12])
+    write_table(path, list(table), [[values[0] for values in table.values()]])
+    done = run_post("stability_post.py", path.parent)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["loop_gain"] == pytest.approx([1e-18, 0.2])
+
+
+# Start-up post script
+
+def test_startup_post():
+    done = run_post("startup_post.py", CASES / "startup_good")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+
+    # Each case waveform sits k steps off the DC value of output k at the settling time.
+    steps = {"ramp10u": 1e-8, "ramp1m": 2e-8, "pdrelease": 3e-8}
+    expected = [100 * k * step / dc for step in steps.values() for k, dc in enumerate(DC, 1)]
+    assert found["settle_pct"] == pytest.approx(expected, rel=1e-3)
+    assert found["pd_leak_ua"] == pytest.approx([4.5e-6])
+    assert found["pd_idd_ua"] == pytest.approx([1.5e-4])
+
+
+def test_startup_post_missing(tmp_path):
+    folder = copy_case("startup_good", tmp_path)
+    (folder / "startup_ramp1m_param.txt").unlink()
+    done = run_post("startup_post.py", folder)
+    assert done.returncode != 0
+    assert "startup_ramp1m_param.txt" in done.stderr
+
+
+def test_startup_post_garbled(tmp_path):
+    path = copy_case("startup_good", tmp_path) / "startup_ramp10u.txt"
+    path.write_text(path.read_text().replace("9.95000000e-06", "9.95000000e-O6", 1))
+    done = run_post("startup_post.py", path.parent)
+    assert done.returncode != 0
+    assert "not a number" in done.stderr
+
+
+def test_startup_post_dead_loop(tmp_path):
+    path = copy_case("startup_good", tmp_path) / "startup_ramp1m.txt"
+    table = read_table(path)
+    rows = np.column_stack([table["time"]] + [1e-4 * table[f"i_{output}"] for output in OUTPUTS])
+    write_table(path, list(table), rows)
+    done = run_post("startup_post.py", path.parent)
+    assert done.returncode != 0
+    assert "ramp1m isnk0" in done.stderr
+
+
+@pytest.mark.parametrize("name, value, file", [
+    ("i_ptat", 1e-10, "startup_dc.txt"),
+    ("i_isrc1", 2e-8, "startup_pd.txt"),
+    ("idd", 2e-6, "startup_pd.txt"),
+])
+def test_startup_post_limits(tmp_path, name, value, file):
+    path = copy_case("startup_good", tmp_path) / file
+    row = read_row(path) | {name: value}
+    write_table(path, list(row), [list(row.values())])
+    done = run_post("startup_post.py", path.parent)
+    assert done.returncode != 0
+    assert name in done.stderr
