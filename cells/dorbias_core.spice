@@ -8,7 +8,7 @@ XMP1 xp xp vss vss sg13_hv_nmos w=4u l=8u $ unit of the pair, Vov 0.3 V, 32 um2 
 XMP2 dp2 xp rp vss sg13_hv_nmos w=16u l=8u ng=4 $ K = 4 units, T about 0.6
 XMP6 vgn_p vgn_p xp vss sg13_hv_nmos w=4u l=2u $ sets the cascode gate one VGS above xp
 XMP7 vgp_p vgn_p dp2 vss sg13_hv_nmos w=16u l=2u ng=2 $ holds dp2 near xp, so the pair sees no supply
-XRP rp vss vss rppd w=1u l=225u $ 59 kOhm, sets 2.4 uA at tt
+XRP rp vss vss rppd w=1u l=222u $ 58 kOhm, sets 2.4 uA at tt
 
 * PTAT mirror, units of 2u/8u at 0.5 uA
 XMP3 ap3 vgp_p vdd vdd sg13_hv_pmos w=10u l=8u ng=5 $ 5 units, Vov 0.2 V
@@ -30,7 +30,7 @@ XMPB4 vcp_p pdi vss vss sg13_hv_nmos w=0.5u l=0.5u $ pd leaves vcp at its conduc
 XMC5 xc xc vss vss sg13_hv_nmos w=40u l=1u ng=4 $ stacked diode, IC about 0.4, sets the CTAT slope
 XMC1 vgn_c vgn_c xc vss sg13_hv_nmos w=80u l=2u ng=8 $ reference device, IC about 0.4
 XMC2 vgp_c vgn_c rc vss sg13_hv_nmos w=80u l=2u ng=8 $ matches XMC1, L of 2 for line
-XRC rc vss vss rppd w=0.5u l=505u $ 263 kOhm, VGS of XMC5 across it
+XRC rc vss vss rppd w=0.5u l=498u $ 259 kOhm, VGS of XMC5 across it
 
 * CTAT mirror
 XMC3 ac3 vgp_c vdd vdd sg13_hv_pmos w=10u l=8u ng=5 $ 5 units
@@ -53,14 +53,16 @@ XMN1 an1 vgp_c vdd vdd sg13_hv_pmos w=4u l=8u ng=2 $ 2 units, 1 uA
 XMN1C vcn vcp_c an1 vdd sg13_hv_pmos w=4u l=1u
 XMN2 vcn vcn vss vss sg13_hv_nmos w=1u l=8u $ vcn about VGS + 0.3 V
 
-* summing diode, 52 base units plus 31 trim units of 0.6u
+* summing diode, 52 base units plus 31 trim units
+* Every unit is one 0.6u finger, the same finger as the output devices, so narrow-width
+* effects scale with the unit count and the trim steps stay binary.
 XMSC vgs vcn ds vss sg13_hv_nmos w=48u l=2u ng=8 $ same as the sink cascodes, so ds matches their drains
-XMSB ds vgs vss vss sg13_hv_nmos w=31.2u l=4u ng=6 $ W_b = 52 units
+XMSB ds vgs vss vss sg13_hv_nmos w=31.2u l=4u ng=52 $ W_b = 52 units
 XMS0 ds g0 vss vss sg13_hv_nmos w=0.6u l=4u $ 1 unit
-XMS1 ds g1 vss vss sg13_hv_nmos w=1.2u l=4u $ 2 units
-XMS2 ds g2 vss vss sg13_hv_nmos w=2.4u l=4u $ 4 units
-XMS3 ds g3 vss vss sg13_hv_nmos w=4.8u l=4u $ 8 units
-XMS4 ds g4 vss vss sg13_hv_nmos w=9.6u l=4u ng=2 $ 16 units
+XMS1 ds g1 vss vss sg13_hv_nmos w=1.2u l=4u ng=2 $ 2 units
+XMS2 ds g2 vss vss sg13_hv_nmos w=2.4u l=4u ng=4 $ 4 units
+XMS3 ds g3 vss vss sg13_hv_nmos w=4.8u l=4u ng=8 $ 8 units
+XMS4 ds g4 vss vss sg13_hv_nmos w=9.6u l=4u ng=16 $ 16 units
 
 * segment gate switches, a set bit grounds its segment
 XMG0P vgs t0b g0 vss sg13_hv_nmos w=0.5u l=0.5u

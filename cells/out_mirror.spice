@@ -3,29 +3,29 @@
 .subckt out_mirror vdd vss pdb vgs vcn isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
 
 * output sinks
-XMsink0 sink0_mid vgs vss vss sg13_hv_nmos w=40.2u l=4u ng=6 $ matches summing diode
-XMsink1 sink1_mid vgs vss vss sg13_hv_nmos w=40.2u l=4u ng=6 $ matches summing diode
-XMsink2 sink2_mid vgs vss vss sg13_hv_nmos w=40.2u l=4u ng=6 $ matches summing diode
-XMsink3 sink3_mid vgs vss vss sg13_hv_nmos w=40.2u l=4u ng=6 $ matches summing diode
+XMsink0 sink0_mid vgs vss vss sg13_hv_nmos w=40.2u l=4u ng=67 $ 67 units, as the summing diode at mid-code
+XMsink1 sink1_mid vgs vss vss sg13_hv_nmos w=40.2u l=4u ng=67 $ 67 units, as the summing diode at mid-code
+XMsink2 sink2_mid vgs vss vss sg13_hv_nmos w=40.2u l=4u ng=67 $ 67 units, as the summing diode at mid-code
+XMsink3 sink3_mid vgs vss vss sg13_hv_nmos w=40.2u l=4u ng=67 $ 67 units, as the summing diode at mid-code
 XMsinkcas0 isnk0 vcn sink0_mid vss sg13_hv_nmos w=48u l=2u ng=8 $ wide for 0.1 V Vds margin, long for Rout
 XMsinkcas1 isnk1 vcn sink1_mid vss sg13_hv_nmos w=48u l=2u ng=8 $ wide for 0.1 V Vds margin, long for Rout
 XMsinkcas2 isnk2 vcn sink2_mid vss sg13_hv_nmos w=48u l=2u ng=8 $ wide for 0.1 V Vds margin, long for Rout
 XMsinkcas3 isnk3 vcn sink3_mid vss sg13_hv_nmos w=48u l=2u ng=8 $ wide for 0.1 V Vds margin, long for Rout
 
 * feed branch
-XMfeed feed_mid vgs vss vss sg13_hv_nmos w=20.1u l=4u ng=3 $ half of summing diode, 5 uA
-XMfeedcas pgate vcn feed_mid vss sg13_hv_nmos w=24u l=2u ng=4 $ half of sink cascode, same Vds
+XMfeed feed_mid vgs vss vss sg13_hv_nmos w=40.2u l=4u ng=67 $ same as a sink, so the sources follow it 1:1
+XMfeedcas pgate vcn feed_mid vss sg13_hv_nmos w=48u l=2u ng=8 $ same as a sink cascode
 
 * pMOS mirror
-XMpdiode pdiode_mid pgate vdd vdd sg13_hv_pmos w=14u l=5u ng=2 $ Vov 0.3 V, area for 0.2 % sigma
-XMpdiodecas pgate vcp pdiode_mid vdd sg13_hv_pmos w=8u l=1u ng=2 $ low Vov keeps pgate headroom
-XMsrc0 src0_mid pgate vdd vdd sg13_hv_pmos w=28u l=5u ng=4 $ 2x diode fingers, 10 uA
-XMsrc1 src1_mid pgate vdd vdd sg13_hv_pmos w=28u l=5u ng=4 $ 2x diode fingers, 10 uA
-XMsrccas0 isrc0 vcp src0_mid vdd sg13_hv_pmos w=16u l=1u ng=4 $ 2x diode cascode
-XMsrccas1 isrc1 vcp src1_mid vdd sg13_hv_pmos w=16u l=1u ng=4 $ 2x diode cascode
+XMpdiode pdiode_mid pgate vdd vdd sg13_hv_pmos w=28u l=5u ng=4 $ same as a source, Vov 0.3 V
+XMpdiodecas pgate vcp pdiode_mid vdd sg13_hv_pmos w=16u l=1u ng=4 $ same as a source cascode
+XMsrc0 src0_mid pgate vdd vdd sg13_hv_pmos w=28u l=5u ng=4 $ 1:1 with the diode, 10 uA
+XMsrc1 src1_mid pgate vdd vdd sg13_hv_pmos w=28u l=5u ng=4 $ 1:1 with the diode, 10 uA
+XMsrccas0 isrc0 vcp src0_mid vdd sg13_hv_pmos w=16u l=1u ng=4 $ same as the diode cascode
+XMsrccas1 isrc1 vcp src1_mid vdd sg13_hv_pmos w=16u l=1u ng=4 $ same as the diode cascode
 
 * pMOS cascode bias
-XMbias bias_mid vgs vss vss sg13_hv_nmos w=4.02u l=4u ng=1 $ tenth of summing diode, 1 uA
+XMbias bias_mid vgs vss vss sg13_hv_nmos w=4.2u l=4u ng=7 $ 7 units, 1 uA
 XMbiascas vcp vcn bias_mid vss sg13_hv_nmos w=4.8u l=2u ng=1 $ tenth of sink cascode
 XMbiasload vcp vcp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 $ weak diode, 0.12 V Vsd margin on pMOS mirror
 

@@ -1,0 +1,66 @@
+* tempco: output drift over -40 to 125 C at the corner's supply, against 27 C and 3.3 V
+
+.include cells/dorbias.spice
+.include benches/pins.spice
+.include benches/loads.spice
+
+* supply
+vsup vdd_src 0 {vdd}
+rsup vdd_src vdd 2
+vgnd vss 0 0
+
+xdut vdd vss pd trim4 trim3 trim2 trim1 trim0 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 dorbias
+
+.control
+set num_threads=1
+let vcorner = @vsup[dc]
+
+* reference point, 27 C and 3.3 V, from a sweep so the corner's own temperature stays set
+alter vsup dc = 3.3
+save i(vl_isnk0) i(vl_isnk1) i(vl_isnk2) i(vl_isnk3) i(vl_isrc0) i(vl_isrc1)
++ @n.xdut.xcore.xmp1.nsg13_hv_nmos[ids] @n.xdut.xcore.xmc5.nsg13_hv_nmos[ids]
+dc temp 27 27 1
+let ref_ptat = @n.xdut.xcore.xmp1.nsg13_hv_nmos[ids]
+let ref_ctat = @n.xdut.xcore.xmc5.nsg13_hv_nmos[ids]
+if ref_ptat < 0.5e-6
+  echo tempco: the PTAT loop carries no current at the reference point
+  quit 1
+end
+if ref_ctat < 0.5e-6
+  echo tempco: the CTAT loop carries no current at the reference point
+  quit 1
+end
+foreach out isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
+  let ref_{$out} = i(vl_{$out})
+end
+
+* 1 C sweep at the corner's supply
+alter vsup dc = $&vcorner
+dc temp -40 125 1
+let ip = @n.xdut.xcore.xmp1.nsg13_hv_nmos[ids]
+let ic = @n.xdut.xcore.xmc5.nsg13_hv_nmos[ids]
+if vecmin(ip) < 0.2e-6
+  echo tempco: the PTAT loop stops somewhere in the sweep
+  quit 1
+end
+if vecmin(ic) < 0.2e-6
+  echo tempco: the CTAT loop stops somewhere in the sweep
+  quit 1
+end
+
+foreach out isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
+  let ratio = i(vl_{$out}) / dc1.ref_{$out}
+  let drift_pct = 100 * vecmax(abs(ratio - 1))
+  print drift_pct
+end
+
+* each loop's own slope and the balance, for the error budget
+let ptat_slope_ppm = 1e6 * (ip[165] - ip[0]) / (165 * dc1.ref_ptat)
+let ctat_slope_ppm = 1e6 * (ic[165] - ic[0]) / (165 * dc1.ref_ctat)
+let ptat_share = 9 * dc1.ref_ptat / (9 * dc1.ref_ptat + 12 * dc1.ref_ctat)
+print ptat_slope_ppm ctat_slope_ppm ptat_share
+let cold_pct = 100 * (i(vl_isnk0)[0] / dc1.ref_isnk0 - 1)
+let hot_pct = 100 * (i(vl_isnk0)[165] / dc1.ref_isnk0 - 1)
+print cold_pct hot_pct
+.endc
+.end
