@@ -4,9 +4,18 @@
 
 .param rf=1 pdhi=0 tramp=10u t0=1u
 
-* supply ramp from rf*vdd, and pd falling at t0 from pdhi*vdd
+* At pd = 1 many nodes sit between off devices, and the operating point does not converge without a
+* path to ground. 1 TOhm on every node adds a few pA to the leakage figures.
+.options rshunt=1e12
+
+* While the loops start at a low supply on the 1 ms ramp the node charges are tiny, and the default
+* charge tolerance let the step control fail with 'timestep too small' at fs_hot, -40 C.
+.options chgtol=1e-16
+
+* supply ramp from rf*vdd through the supply's resistance and decoupling, and pd falling at t0 from pdhi*vdd
 vsup vdd_src 0 pwl(0 {rf*vdd} {t0} {rf*vdd} {t0+tramp} {vdd})
 rsup vdd_src vdd 2
+cdec vdd 0 1n
 vgnd vss 0 0
 vpd pd_src 0 pwl(0 {pdhi*vdd} {t0} {pdhi*vdd} {t0+10n} 0)
 rpd pd_src pd 1k
@@ -49,15 +58,11 @@ cl_isrc1 isrc1 0 1p
 
 xdut vdd vss pd trim4 trim3 trim2 trim1 trim0 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 dorbias
 
-* release-margin probes on each start-up's sense node and latch, open until altered
+* release-margin probes on each start-up's sense node, open until altered
 vfns_p fns_p 0 0
 rfns_p xdut.xsup.ns fns_p 1e12
-vfnsb_p fnsb_p 0 0
-rfnsb_p xdut.xsup.nsb fnsb_p 1e12
 vfns_c fns_c 0 0
 rfns_c xdut.xsuc.ns fns_c 1e12
-vfnsb_c fnsb_c 0 0
-rfnsb_c xdut.xsuc.nsb fnsb_c 1e12
 
 .control
 set num_threads=1
@@ -78,39 +83,38 @@ let i_isrc0 = i(vl_isrc0)
 let i_isrc1 = i(vl_isrc1)
 wrdata startup_dc.txt i_isnk0 i_isnk1 i_isnk2 i_isnk3 i_isrc0 i_isrc1 i_ptat i_ctat
 
-* start-up draw once settled: every device that the start-ups feed from vdd
-let idd_startup_ua = 0
-foreach su xsup xsuc
-  foreach dev xms1 xmi1 xmj1
-    let idd_startup_ua = idd_startup_ua + 1e6 * abs(@n.xdut.{$su}.{$dev}.nsg13_hv_pmos[ids])
-  end
-end
-print idd_startup_ua
-let injector_na_ptat = 1e9 * abs(@n.xdut.xsup.xmj1.nsg13_hv_pmos[ids])
-let injector_na_ctat = 1e9 * abs(@n.xdut.xsuc.xmj1.nsg13_hv_pmos[ids])
-print injector_na_ptat injector_na_ctat
+* start-up draw once settled: the threshold source and the injector of each start-up
+let threshold = abs(@n.xdut.xsup.xml1.nsg13_hv_pmos[ids])
+set threshold_p = "$&threshold"
+let injector_na_ptat = 1e9 * abs(@n.xdut.xsup.xmj1.nsg13_hv_nmos[ids])
+let idd_startup_ua = 1e6 * threshold + 1e-3 * injector_na_ptat
+let threshold = abs(@n.xdut.xsuc.xml1.nsg13_hv_pmos[ids])
+set threshold_c = "$&threshold"
+let injector_na_ctat = 1e9 * abs(@n.xdut.xsuc.xmj1.nsg13_hv_nmos[ids])
+let idd_startup_ua = idd_startup_ua + 1e6 * threshold + 1e-3 * injector_na_ctat
+print idd_startup_ua injector_na_ptat injector_na_ctat
 
-* release margin: sense current over threshold sink, with the sense node held 0.7 V below vdd
-* Vectors live in their own analysis's plot, so values are carried between the ops as variables.
-let vhold = $vnom - 0.7
-set vhold = "$&vhold"
-foreach loop p c
-  alter vfns_{$loop} dc = $vhold
-  alter rfns_{$loop} = 1
-  op
-  let sense = i(vfns_{$loop})
-  set sense = "$&sense"
-  alter vfnsb_{$loop} dc = $vnom
-  alter rfnsb_{$loop} = 1
-  op
-  let sense = $sense
-  let threshold = sense - i(vfns_{$loop})
-  let release_margin = sense / threshold
-  echo release margin of loop $loop
-  print sense threshold release_margin
-  alter rfns_{$loop} = 1e12
-  alter rfnsb_{$loop} = 1e12
-end
+* release margin: sense capability over the threshold source, with the sense node held at 0.4 V
+* where the injector is still off. Values are carried between the ops as variables.
+alter vfns_p dc = 0.4
+alter rfns_p = 1
+op
+let threshold = $threshold_p
+let sense = threshold - i(vfns_p)
+let release_margin = sense / threshold
+echo release margin of the PTAT loop
+print sense threshold release_margin
+alter rfns_p = 1e12
+
+alter vfns_c dc = 0.4
+alter rfns_c = 1
+op
+let threshold = $threshold_c
+let sense = threshold - i(vfns_c)
+let release_margin = sense / threshold
+echo release margin of the CTAT loop
+print sense threshold release_margin
+alter rfns_c = 1e12
 
 * pd = 1: everything off, and the state the pd release starts from
 alterparam pdhi = 1

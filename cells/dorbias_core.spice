@@ -1,7 +1,7 @@
 * dorbias_core: PTAT and CTAT loops, summing diode with trim, cascode bias
 
 .subckt dorbias_core vdd vss pdi pdb t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b
-+ vgs vcn vgp_p vcp_p vgn_p vgp_c vcp_c vgn_c
++ vgs vcn vgp_p vcp_p vgn_p xp vgp_c vcp_c vgn_c xc
 
 * PTAT loop, 1:4 pair with self-biased nMOS cascodes
 XMP1 xp xp vss vss sg13_hv_nmos w=4u l=8u $ unit of the pair, Vov 0.3 V, 32 um2 for offset

@@ -1,0 +1,55 @@
+# Design failures
+
+Each entry is a failure that a simulation showed while the circuit was being built, with its cause and the fix. All were seen on the schematic.
+
+## Start-up latch released during a slow ramp
+
+The first start-up latched off once the sense copy beat its threshold, so it drew nothing when settled. On the 1 ms ramp at ss_cold and 125 C the sense node rose with the supply through the leakage of the sense pMOS before the supply could run either loop, so the latch came up released. The PTAT loop stayed in a leakage state (vgn_p near 0.44 V) and the outputs settled at 43 % of their DC value. The startup bench caught it because its final value is the DC operating point and the late transient must agree with it within 1 %. A flatness check on the transient alone would have passed.
+
+Fix: the start-up no longer latches. A weak threshold source (0.04 to 0.16 uA) stays on, the sense is an nMOS copy of the loop's own diode, and the injector fires whenever the sense is below the threshold.
+
+## Long threshold stack stopped ngspice
+
+A threshold source of 56 series nMOS pieces, and then of 16 pMOS pieces, each 0.3u/10u, made the operating point fail at 125 C and the pd-release transient stop with 'timestep too small'. An 8-piece stack ran cleanly.
+
+Fix: 8 pMOS pieces under a diode-connected pMOS of the same size, which gives the same current range with fewer nodes.
+
+## Injector on the gate line alone left the loop dead
+
+Pulling the pMOS gate line down turned the mirror devices fully on, but the cascode bias sat near vdd - VT with no loop current, so the cascodes stayed off and no current reached the nMOS diode (ss_cold, -40 C, 10 us ramp).
+
+Fix: a second injector device pulls the cascode bias down together with the gate line.
+
+## Injectors joined the gate line and the cascode bias at pd
+
+The two injector devices first shared one pd switch. At pd the gate line is clamped to vdd and the cascode bias to vss, and with ns high the two injector devices joined them: 79 uA from the supply at pd = 1. The power-down check of the startup bench caught it.
+
+Fix: each injector device has its own pd switch.
+
+## Trim steps not binary
+
+The first summing diode used single fingers of 0.6, 1.2, 2.4, 4.8 and 9.6 um. Narrow-width effects made the step from code 7 to 8 26 % larger than W_b and u predict, which the trim step check rejected.
+
+Fix: every unit is one 0.6 um finger (the base is 52 fingers, the segments 1 to 16 fingers, each output 67 fingers).
+
+## Line regulation of the loops
+
+With the 1:4 pair unaided the PTAT current moved 0.5 to 1.0 % over 2.97 to 3.63 V, because the K-side drain follows the supply and the loop multiplies its DIBL. The CTAT pair at L = 1 um moved 0.6 to 1.0 %.
+
+Fix: a self-biased nMOS cascode on the pair (XMP6 stacked on the diode, XMP7 on the K side), which brings the PTAT loop to 0.01 %, and L = 2 um on the CTAT pair.
+
+## Headroom of the pMOS copies
+
+At ss_cold the copy devices had 28 to 43 mV above V_DSsat, under the 50 mV the design needs, because their cascodes carried more current per width than the mirror's.
+
+Fix: cascode widths in proportion to current, and a weaker cascode bias diode (0.7u/8u) for about 120 mV.
+
+## Summing diode cascode unlike the sink cascodes
+
+The summing diode's cascode was 10u/1u against 48u/2u in the sinks, so its drain sat 70 mV away from theirs and the outputs came out 0.75 to 1.05 % high.
+
+Fix: the same 48u/2u cascode.
+
+## Simulator failures in the startup bench
+
+The pd = 1 operating point did not converge, because many nodes sit between off devices. 1 TOhm from every node to ground (rshunt) fixed it, but then the 1 ms ramp stopped at 0.5 ms with 'timestep too small'. A 1 nF supply decoupling capacitor in the testbench, which the product has on its supply in any case, let both run.
