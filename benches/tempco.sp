@@ -59,6 +59,15 @@ let ptat_slope_ppm = 1e6 * (ip[165] - ip[0]) / (165 * dc1.ref_ptat)
 let ctat_slope_ppm = 1e6 * (ic[165] - ic[0]) / (165 * dc1.ref_ctat)
 let ptat_share = 9 * dc1.ref_ptat / (9 * dc1.ref_ptat + 12 * dc1.ref_ctat)
 print ptat_slope_ppm ctat_slope_ppm ptat_share
+
+* mirror scaling: the output against the copy-weighted loop sum, over temperature
+let loop_sum = 9 * ip + 12 * ic
+let scaling = i(vl_isnk0) / loop_sum
+let mirror_pct = 100 * vecmax(abs(scaling / scaling[67] - 1))
+print mirror_pct
+* index 67 is 27 C: the shift from 3.3 V to the corner's supply alone
+let supply_shift_pct = 100 * (i(vl_isnk0)[67] / dc1.ref_isnk0 - 1)
+print supply_shift_pct
 let cold_pct = 100 * (i(vl_isnk0)[0] / dc1.ref_isnk0 - 1)
 let hot_pct = 100 * (i(vl_isnk0)[165] / dc1.ref_isnk0 - 1)
 print cold_pct hot_pct

@@ -51,7 +51,7 @@ XMCB4 vcp_c pdi vss vss sg13_hv_nmos w=0.5u l=0.5u
 * nMOS cascode bias, shared with out_mirror
 XMN1 an1 vgp_c vdd vdd sg13_hv_pmos w=4u l=8u ng=2 $ 2 units, 1 uA
 XMN1C vcn vcp_c an1 vdd sg13_hv_pmos w=4u l=1u
-XMN2 vcn vcn vss vss sg13_hv_nmos w=1u l=8u $ vcn about VGS + 0.3 V
+XMN2 vcn vcn vss vss sg13_hv_nmos w=0.6u l=8u $ vcn about VGS + 0.35 V, for 50 mV over VDSsat at ff_hot
 
 * summing diode, 52 base units plus 31 trim units
 * Every unit is one 0.6u finger, the same finger as the output devices, so narrow-width
