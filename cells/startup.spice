@@ -17,7 +17,7 @@ XML7 l7 pdi l6 vdd sg13_hv_pmos w=0.3u l=10u
 XML8 ns pdi l7 vdd sg13_hv_pmos w=0.3u l=10u
 
 * sense copy of the loop's nMOS diode, which is fed through the loop's pMOS cascodes
-XMS1 ns vsn vss vss sg13_hv_nmos w=12u l=1u ng=2 $ 0.3 of the CTAT diode, 24x the PTAT unit: 2x the threshold at the weakest corner
+XMS1 ns vsn vss vss sg13_hv_nmos w=12u l=1u ng=2 $ 0.3 of the CTAT diode, 24x the PTAT unit: 4x the threshold or more at every corner
 
 * injector: pulls the pMOS gate line and its cascode bias down while the loop is dead
 * The cascode bias sits near vdd - VT with no loop current, so pulling the gate line alone

@@ -48,7 +48,7 @@ schematic runs of ``signoff run signoff/dorbias.toml`` unless a row says otherwi
      - A cascode bias made from a loop copy sits near vdd - VT after a long pd, the cascodes pass only
        leakage and the loop restarts in seconds.
      - high
-     - pd pulls each pMOS cascode bias to vss through an opened diode branch, and the injector pulls
+     - At pd each pMOS cascode bias diode is switched off and the bias is pulled to vss, and the injector pulls
        the cascode bias down together with the gate line. The sense copy is the loop's nMOS diode,
        which gets current only through the cascodes.
      - startup bench: pd release from the pd = 1 operating point, printing vcp_p_pd, vcp_c_pd and

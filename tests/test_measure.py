@@ -338,3 +338,42 @@ def test_startup_post_limits(tmp_path, name, value, file):
     done = run_post("startup_post.py", path.parent)
     assert done.returncode != 0
     assert name in done.stderr
+
+
+# Trim post script
+
+def write_trim(folder, table):
+    folder.mkdir(exist_ok=True)
+    rows = [[code * 1e-9, code, *table[code]] for code in range(32)]
+    write_table(folder / "trim.txt", ["v-sweep", "code", *(f"i_{name}" for name in OUTPUTS)], rows)
+    return folder
+
+
+def test_trim_post(tmp_path):
+    gains = [1.0, 1.002, 0.998, 1.001, 0.999, 1.003]
+    done = run_post("trim_post.py", write_trim(tmp_path / "good", trim_table(gains, hit=21)))
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["trim_code"] == [21]
+    assert len(found["error_pct"]) == 6 and max(found["error_pct"]) < 0.31
+    # mid-code is five codes below the hit: 62 / 67 of 10 uA, 7.5 % low
+    assert all(7.0 < value < 8.0 for value in found["untrimmed_pct"])
+
+
+def test_trim_post_rejects(tmp_path):
+    table = trim_table([1.0] * 6)
+    reversed_code = run_post("trim_post.py", write_trim(tmp_path / "reversed", table[::-1]))
+    assert reversed_code.returncode != 0 and "falls" in reversed_code.stderr
+
+    swapped = run_post("trim_post.py", write_trim(tmp_path / "swapped", swap_bits(table, 3, 4)))
+    assert swapped.returncode != 0
+
+    missing = tmp_path / "missing"
+    missing.mkdir()
+    assert run_post("trim_post.py", missing).returncode != 0
+
+    garbled = write_trim(tmp_path / "garbled", table)
+    text = (garbled / "trim.txt").read_text().splitlines()
+    text[5] = text[5].replace("e-06", "e-0x", 1)
+    (garbled / "trim.txt").write_text("\n".join(text) + "\n")
+    assert run_post("trim_post.py", garbled).returncode != 0

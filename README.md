@@ -68,7 +68,7 @@ make test         # the measurement tests
 | path | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block: `dorbias_core`, `startup`, `out_mirror`, `pd_driver`, and the top `dorbias` |
-| `benches/` | ngspice testbenches, one a row group, and the Python that turns their data into figures (`measure.py`) |
+| `benches/` | ngspice testbenches, one for each group of rows, and the Python that turns their data into figures (`measure.py`) |
 | `tests/` | tests of the measurement code, with inputs in `tests/cases/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the error budget, the design review and the design failures |
