@@ -86,11 +86,11 @@ wrdata startup_dc.txt i_isnk0 i_isnk1 i_isnk2 i_isnk3 i_isrc0 i_isrc1 i_ptat i_c
 * start-up draw once settled: the threshold source and the injector of each start-up
 let threshold = abs(@n.xdut.xsup.xml1.nsg13_hv_pmos[ids])
 set threshold_p = "$&threshold"
-let injector_na_ptat = 1e9 * abs(@n.xdut.xsup.xmj1.nsg13_hv_nmos[ids])
+let injector_na_ptat = 1e9 * (abs(@n.xdut.xsup.xmj1.nsg13_hv_nmos[ids]) + abs(@n.xdut.xsup.xmj3.nsg13_hv_nmos[ids]))
 let idd_startup_ua = 1e6 * threshold + 1e-3 * injector_na_ptat
 let threshold = abs(@n.xdut.xsuc.xml1.nsg13_hv_pmos[ids])
 set threshold_c = "$&threshold"
-let injector_na_ctat = 1e9 * abs(@n.xdut.xsuc.xmj1.nsg13_hv_nmos[ids])
+let injector_na_ctat = 1e9 * (abs(@n.xdut.xsuc.xmj1.nsg13_hv_nmos[ids]) + abs(@n.xdut.xsuc.xmj3.nsg13_hv_nmos[ids]))
 let idd_startup_ua = idd_startup_ua + 1e6 * threshold + 1e-3 * injector_na_ctat
 print idd_startup_ua injector_na_ptat injector_na_ctat
 
