@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 CODES = 32
+OUTPUTS = ("isnk0", "isnk1", "isnk2", "isnk3", "isrc0", "isrc1")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 # wrdata rounds to nine significant digits, so a singular value below this fraction of the largest is lost in

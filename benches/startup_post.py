@@ -2,7 +2,7 @@
 
 import sys
 
-from measure import MeasureError, check_final, crossing_time, data_folder, read_row, read_table, settle_pct, value_at
+from measure import OUTPUTS, MeasureError, check_final, crossing_time, data_folder, read_row, read_table, settle_pct, value_at
 
 # Limits
 SUPPLY_LEVEL = 2.97      # V, lowest operating supply
@@ -13,7 +13,6 @@ PD_LEAK_MAX = 0.01e-6    # A, each output and loop current at pd = 1
 PD_IDD_MAX = 1e-6        # A, supply current at pd = 1
 
 EVENTS = ("ramp10u", "ramp1m", "pdrelease")
-OUTPUTS = ("isnk0", "isnk1", "isnk2", "isnk3", "isrc0", "isrc1")
 LOOPS = ("ptat", "ctat")
 
 

@@ -55,13 +55,16 @@ foreach out isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
 end
 
 * each loop's own slope and the balance, for the error budget
+* XMP5 and XMC6 copy 9 and 12 units of the loops' 5-unit mirrors into the summing diode
+set ptat_units = 9
+set ctat_units = 12
 let ptat_slope_ppm = 1e6 * (ip[165] - ip[0]) / (165 * dc1.ref_ptat)
 let ctat_slope_ppm = 1e6 * (ic[165] - ic[0]) / (165 * dc1.ref_ctat)
-let ptat_share = 9 * dc1.ref_ptat / (9 * dc1.ref_ptat + 12 * dc1.ref_ctat)
+let ptat_share = $ptat_units * dc1.ref_ptat / ($ptat_units * dc1.ref_ptat + $ctat_units * dc1.ref_ctat)
 print ptat_slope_ppm ctat_slope_ppm ptat_share
 
 * mirror scaling: the output against the copy-weighted loop sum, over temperature
-let loop_sum = 9 * ip + 12 * ic
+let loop_sum = $ptat_units * ip + $ctat_units * ic
 let scaling = i(vl_isnk0) / loop_sum
 let mirror_pct = 100 * vecmax(abs(scaling / scaling[67] - 1))
 print mirror_pct

@@ -4,9 +4,8 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, check_trim_steps, data_folder, pick_trim_code, read_table
+from measure import OUTPUTS, MeasureError, check_trim_steps, data_folder, pick_trim_code, read_table
 
-OUTPUTS = ("isnk0", "isnk1", "isnk2", "isnk3", "isrc0", "isrc1")
 TARGET = 10e-6
 
 
