@@ -8,7 +8,20 @@ XMP1 xp xp vss vss sg13_hv_nmos w=4u l=8u $ unit of the pair, Vov 0.3 V, 32 um2 
 XMP2 dp2 xp rp vss sg13_hv_nmos w=16u l=8u ng=4 $ K = 4 units, T about 0.6
 XMP6 vgn_p vgn_p xp vss sg13_hv_nmos w=4u l=2u $ sets the cascode gate one VGS above xp
 XMP7 vgp_p vgn_p dp2 vss sg13_hv_nmos w=16u l=2u ng=2 $ holds dp2 near xp, so the pair sees no supply
-XRP rp vss vss rppd w=1u l=222u $ 58 kOhm, sets 2.4 uA at tt
+
+* R_P as 12 series segments of the drawn length, 57.4 kOhm with their contact heads
+XRP1 rp rp1 vss rppd w=1u l=18.25u
+XRP2 rp1 rp2 vss rppd w=1u l=18.25u
+XRP3 rp2 rp3 vss rppd w=1u l=18.25u
+XRP4 rp3 rp4 vss rppd w=1u l=18.25u
+XRP5 rp4 rp5 vss rppd w=1u l=18.25u
+XRP6 rp5 rp6 vss rppd w=1u l=18.25u
+XRP7 rp6 rp7 vss rppd w=1u l=18.25u
+XRP8 rp7 rp8 vss rppd w=1u l=18.25u
+XRP9 rp8 rp9 vss rppd w=1u l=18.25u
+XRP10 rp9 rp10 vss rppd w=1u l=18.25u
+XRP11 rp10 rp11 vss rppd w=1u l=18.25u
+XRP12 rp11 vss vss rppd w=1u l=18.25u
 
 * PTAT mirror, units of 2u/8u at 0.5 uA
 XMP3 ap3 vgp_p vdd vdd sg13_hv_pmos w=10u l=8u ng=5 $ 5 units, Vov 0.2 V
@@ -30,7 +43,33 @@ XMPB4 vcp_p pdi vss vss sg13_hv_nmos w=0.5u l=0.5u $ pd leaves vcp at its conduc
 XMC5 xc xc vss vss sg13_hv_nmos w=40u l=1u ng=4 $ stacked diode, IC about 0.4, sets the CTAT slope
 XMC1 vgn_c vgn_c xc vss sg13_hv_nmos w=80u l=2u ng=8 $ reference device, IC about 0.4
 XMC2 vgp_c vgn_c rc vss sg13_hv_nmos w=80u l=2u ng=8 $ matches XMC1, L of 2 for line
-XRC rc vss vss rppd w=0.5u l=498u $ 259 kOhm, VGS of XMC5 across it
+
+* R_C as 25 series segments of the drawn length, 256 kOhm with their contact heads
+XRC1 rc rc1 vss rppd w=0.5u l=19.66u
+XRC2 rc1 rc2 vss rppd w=0.5u l=19.66u
+XRC3 rc2 rc3 vss rppd w=0.5u l=19.66u
+XRC4 rc3 rc4 vss rppd w=0.5u l=19.66u
+XRC5 rc4 rc5 vss rppd w=0.5u l=19.66u
+XRC6 rc5 rc6 vss rppd w=0.5u l=19.66u
+XRC7 rc6 rc7 vss rppd w=0.5u l=19.66u
+XRC8 rc7 rc8 vss rppd w=0.5u l=19.66u
+XRC9 rc8 rc9 vss rppd w=0.5u l=19.66u
+XRC10 rc9 rc10 vss rppd w=0.5u l=19.66u
+XRC11 rc10 rc11 vss rppd w=0.5u l=19.66u
+XRC12 rc11 rc12 vss rppd w=0.5u l=19.66u
+XRC13 rc12 rc13 vss rppd w=0.5u l=19.66u
+XRC14 rc13 rc14 vss rppd w=0.5u l=19.66u
+XRC15 rc14 rc15 vss rppd w=0.5u l=19.66u
+XRC16 rc15 rc16 vss rppd w=0.5u l=19.66u
+XRC17 rc16 rc17 vss rppd w=0.5u l=19.66u
+XRC18 rc17 rc18 vss rppd w=0.5u l=19.66u
+XRC19 rc18 rc19 vss rppd w=0.5u l=19.66u
+XRC20 rc19 rc20 vss rppd w=0.5u l=19.66u
+XRC21 rc20 rc21 vss rppd w=0.5u l=19.66u
+XRC22 rc21 rc22 vss rppd w=0.5u l=19.66u
+XRC23 rc22 rc23 vss rppd w=0.5u l=19.66u
+XRC24 rc23 rc24 vss rppd w=0.5u l=19.66u
+XRC25 rc24 vss vss rppd w=0.5u l=19.66u
 
 * CTAT mirror
 XMC3 ac3 vgp_c vdd vdd sg13_hv_pmos w=10u l=8u ng=5 $ 5 units
