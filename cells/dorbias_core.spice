@@ -123,33 +123,4 @@ XMDC1 vgp_c pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 XMDC2 vgn_c pdi vss vss sg13_hv_nmos w=0.5u l=0.5u
 XMDS vgs pdi vss vss sg13_hv_nmos w=0.5u l=0.5u
 
-* wire load estimate
-Cvgp_p vgp_p vss 10f
-Cvgn_p vgn_p vss 5f
-Cvcp_p vcp_p vss 10f
-Cxp xp vss 5f
-Cdp2 dp2 vss 2f
-Crp rp vss 5f
-Cap3 ap3 vss 2f
-Cap4 ap4 vss 2f
-Cap5 ap5 vss 2f
-Csbp sbp vss 2f
-Cvgp_c vgp_c vss 10f
-Cvgn_c vgn_c vss 5f
-Cvcp_c vcp_c vss 10f
-Cxc xc vss 5f
-Crc rc vss 5f
-Cac3 ac3 vss 2f
-Cac4 ac4 vss 2f
-Cac6 ac6 vss 2f
-Csbc sbc vss 2f
-Can1 an1 vss 2f
-Cvcn vcn vss 10f
-Cvgs vgs vss 10f
-Cds ds vss 5f
-Cg0 g0 vss 2f
-Cg1 g1 vss 2f
-Cg2 g2 vss 2f
-Cg3 g3 vss 2f
-Cg4 g4 vss 2f
 .ends

@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and again in a second round, by working concrete
-cases through it by hand. Each finding below was checked against the circuit as built. The last
-column names the testbench, row or test that now covers it. Figures quoted here come from the
-schematic runs of ``signoff run signoff/dorbias.toml`` unless a row says otherwise.
+The plan was reviewed before any design work, and its layout and model sections again in a second
+round. Both rounds worked concrete cases through the plan by reading and hand calculation from the
+kit's model cards and DRC deck, with no simulation. Each finding below was then checked against the
+circuit as built. The last column names the testbench, row or test that now covers it. Figures
+quoted here come from the schematic runs of ``signoff run signoff/dorbias.toml`` unless a row says
+otherwise.
 
 .. list-table::
    :header-rows: 1

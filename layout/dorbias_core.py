@@ -1,0 +1,435 @@
+# dorbias_core drawn from the SG13G2 PCells, written to build/layout/dorbias_core.gds
+import os
+import sys
+
+import klayout.db as db
+
+GDS = "build/layout/dorbias_core.gds"
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("dorbias_core")
+
+
+def fail(message):
+    # klayout -r ends with status 0 on SystemExit, so exit explicitly
+    sys.stderr.write("dorbias_core.py: %s\n" % message)
+    sys.exit(1)
+
+
+kit = db.Library.library_by_name("SG13_dev", "sg13g2")
+if kit is None:
+    fail("library SG13_dev not found, is KLAYOUT_PATH the kit's klayout folder?")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+    "Metal2.text": (10, 25), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "Metal3.text": (30, 25),
+    "Via3": (49, 0), "Metal4": (50, 0),
+    "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+}
+
+TRACK = 0.6     # Metal2 track pitch in the routing zones
+WIRE = 0.3      # track and column width
+STUB = 0.28     # Metal1 stub width, kept below the 0.3 um wide-line class
+GAP_N = 0.5     # Activ gap between nMOS devices in a row
+GAP_P = 0.6
+GAP_R = 0.34    # resistor gap, so that pSD and SalBlock of neighbours merge
+
+
+def layer(name):
+    return layout.layer(*LAYERS[name])
+
+
+def box(name, x0, y0, x1, y1):
+    top.shapes(layer(name)).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def label(name, text, x, y):
+    top.shapes(layer(name)).insert(db.DText(text, db.DTrans(x, y)))
+
+
+def um(value):
+    return "%gu" % round(value, 4)
+
+
+def pcell(name, x, y, **params):
+    variant = layout.add_pcell_variant(kit, kit.layout().pcell_id(name), params)
+    top.insert(db.DCellInstArray(variant, db.DTrans(x, y)))
+
+
+def via1(x, y):
+    box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box("Metal1", x - STUB / 2, y - 0.145, x + STUB / 2, y + 0.145)
+
+
+def via(name, x, y):
+    box(name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+# Devices: each place() gives its width and pins (net, x, y, side), and draws only when asked
+
+def mos(kind, wf, l, ng, cols, gates):
+    pitch = l + 0.38
+
+    def place(x, y, supply, draw):
+        pins = []
+        if draw:
+            pcell("nmosHV" if kind == "n" else "pmosHV", x, y, w=um(wf * ng), l=um(l), ng=str(ng))
+        for i, net in enumerate(cols):
+            pins.append((net, x + 0.15 + i * pitch, y + wf, "top"))
+        for i, net in enumerate(gates):
+            xg = x + 0.34 + i * pitch + l / 2
+            if draw:
+                box("GatPoly", xg - l / 2, y - 0.53, xg + l / 2, y - 0.18)
+                box("Cont", xg - 0.08, y - 0.46, xg + 0.08, y - 0.30)
+                box("Metal1", xg - 0.14, y - 0.51, xg + 0.14, y - 0.25)
+            if net == supply:
+                # dummy gate tied to its own source column
+                if cols[i] != supply:
+                    fail("a supply gate needs a supply column beside it")
+                xs = x + 0.15 + i * pitch
+                if draw:
+                    box("Metal1", xs - 0.08, y - 0.51, xs + 0.08, y + 0.1)
+                    box("Metal1", xs - 0.08, y - 0.51, xg, y - 0.25)
+            else:
+                pins.append((net, xg, y - 0.51, "bottom"))
+        return ng * pitch + 0.3, pins
+    place.kind = kind
+    place.height = wf
+    return place
+
+
+def unit(kind, wf, l, s, d, g):
+    return mos(kind, wf, l, 1, [s, d], [g])
+
+
+def fingers(kind, wf, l, ng, s, d, g):
+    return mos(kind, wf, l, ng, [s if i % 2 == 0 else d for i in range(ng + 1)], [g] * ng)
+
+
+def chain(w, l, count, start, first, last):
+    """Series rppd segments joined by Metal1 at alternate ends, with a dummy at each side."""
+    pitch = w + GAP_R
+
+    def place(x, y, supply, draw):
+        heads = {"bottom": (y - 0.43, y - 0.13), "top": (y + l + 0.13, y + l + 0.43)}
+        other = {"top": "bottom", "bottom": "top"}
+        pins = []
+        for i in range(count + 2):
+            xs = x + i * pitch
+            if draw:
+                pcell("rppd", xs, y, w=um(w), l=um(l))
+            if i in (0, count + 1):
+                pins.append((supply, xs + w / 2, y - 0.43, "bottom"))
+                pins.append((supply, xs + w / 2, y + l + 0.43, "top"))
+        for i in range(count - 1):
+            side = other[start] if i % 2 == 0 else start
+            x0 = x + (i + 1) * pitch
+            if draw:
+                box("Metal1", x0 + 0.02, heads[side][0], x0 + pitch + w - 0.02, heads[side][1])
+        end = start if (count - 2) % 2 == 0 else other[start]
+        for index, side, net in ((1, start, first), (count, end, last)):
+            pins.append((net, x + index * pitch + w / 2, y - 0.43 if side == "bottom" else y + l + 0.43, side))
+        return (count + 2) * pitch - GAP_R, pins
+    place.kind = "r"
+    place.height = l + 0.43
+    return place
+
+
+def gap(width):
+    def place(x, y, supply, draw):
+        return width, []
+    place.kind = "gap"
+    place.height = 0
+    return place
+
+
+# Rows
+
+def spacing(left, right):
+    if "gap" in (left, right) or left is None:
+        return 0.0
+    return max({"n": GAP_N, "p": GAP_P, "r": GAP_R}[k] for k in (left, right))
+
+
+def row_pins(items, x, y, supply, draw):
+    pins, boxes, previous = [], [], None
+    for item in items:
+        x += spacing(previous, item.kind)
+        width, item_pins = item(x, y, supply, draw)
+        pins += item_pins
+        if item.kind in "np":
+            boxes.append((item.kind, x, x + width, item.height))
+        x += width
+        previous = item.kind
+    return x, pins, boxes
+
+
+def span(items):
+    return row_pins(items, 0.0, 0.0, None, False)[0]
+
+
+def line(*parts):
+    """Joins (x, items) parts into one row, each part starting at its own x."""
+    items, x = [], 0.0
+    for start, part in parts:
+        if start < x - 1e-9:
+            fail("parts of a row overlap")
+        items += [gap(start - x)] + part
+        x = start + span(part)
+    return items
+
+
+def zone_nets(pins, side, supply):
+    nets = []
+    for net, x, y, s in pins:
+        if s == side and net != supply and net not in nets:
+            nets.append(net)
+    return nets
+
+
+tracks = []     # (net, y, x0, x1, entry), entry is the stack's own edge where the track leaves on Metal4
+
+
+def track_nets(rows):
+    nets = []
+    for group in rows:
+        for supply, items in group:
+            pins = row_pins(items, 0.0, 0.0, supply, False)[1]
+            nets += zone_nets(pins, "bottom", supply) + zone_nets(pins, "top", supply)
+    return nets
+
+
+def draw_rows(rows, x0, y, entry=None, below=None):
+    """Stacks the rows upwards from y: gate tracks, devices, drain and source tracks, tie strip."""
+    wells = []
+    for group in rows:
+        shape = []
+        for supply, items in group:
+            pins = row_pins(items, x0, 0, supply, False)[1]
+            shape.append((len(zone_nets(pins, "bottom", supply)), len(zone_nets(pins, "top", supply)),
+                          max(item.height for item in items)))
+        bottom, upper, height = (max(s[i] for s in shape) for i in range(3))
+        for supply, items in group:
+            y_dev = y + 0.75 + TRACK * max(bottom - 1, 0) + 1.0
+            end, pins, boxes = row_pins(items, x0, y_dev, supply, True)
+            y_top = y_dev + height
+
+            # routing zones
+            for side in ("bottom", "top"):
+                for k, net in enumerate(zone_nets(pins, side, supply)):
+                    yt = y_dev - 1.0 - TRACK * k if side == "bottom" else y_top + 0.6 + TRACK * k
+                    ends = [(x, y_pin) for n, x, y_pin, s in pins if n == net and s == side]
+                    for x, y_pin in ends:
+                        box("Metal1", x - STUB / 2, y_pin + (0.1 if side == "bottom" else -0.1),
+                            x + STUB / 2, yt + (-0.145 if side == "bottom" else 0.145))
+                        via1(x, yt)
+                    tracks.append((net, yt, min(x for x, _ in ends), max(x for x, _ in ends), entry))
+            y_tie = max(y_top + 0.6 + TRACK * upper, y_top + 1.0)
+            for net, x, y_pin, side in pins:
+                if net == supply:
+                    if side == "bottom" and below != supply:
+                        fail("no %s strip below a row" % supply)
+                    target = y_tie + 0.3 if side == "top" else y - 0.3
+                    box("Metal1", x - STUB / 2, y_pin + (-0.1 if side == "top" else 0.1), x + STUB / 2, target)
+
+            # implants and thick oxide over the whole row
+            for kind in "np":
+                spans = [(a, b, h) for k, a, b, h in boxes if k == kind]
+                if spans:
+                    margin = 0.27 if kind == "n" else 0.62
+                    left, right = min(s[0] for s in spans), max(s[1] for s in spans)
+                    top_edge = y_dev + max(s[2] for s in spans)
+                    box("ThickGateOx", left - margin, y_dev - 0.62, right + margin, top_edge + 0.62)
+                    if kind == "p":
+                        box("pSD", left - 0.18, y_dev - 0.4, right + 0.18, top_edge + 0.4)
+
+            # tie strip with its Metal2 strap
+            tie_height = 1.0 if supply == "vdd" else 0.78
+            pcell("ntap1" if supply == "vdd" else "ptap1", x0 - 0.5, y_tie, w=um(end - x0 + 0.5), l=um(tie_height))
+            y_strap = y_tie + tie_height / 2
+            for k in range(int((end - x0 - 1.0) / 2.0) + 1):
+                via1(x0 + 0.5 + 2.0 * k, y_strap)
+            tracks.append((supply, y_strap, x0, end, entry))
+            if supply == "vdd":
+                wells.append((y + 0.7, y_tie + tie_height + 0.5, end + 1.0))
+            y = y_tie + tie_height
+            below = supply
+    return y, wells
+
+
+# Interleaving patterns, each checked for a common centroid
+
+SUM = "BB4BB3B4BB2B4BB3B4BB1BB4B3BB4B2BB4B3BB4BB0BB4BB3B4BB2B4BB3B4BB1BB4B3BB4B2BB4B3BB4BB"
+PTAT = "5345453535454535345"
+CTAT = "63466n463663d466463n66346"
+ABBA = "ABBAABBAABBAABBA"
+
+for pattern in (SUM, PTAT, CTAT, ABBA):
+    middle = (len(pattern) - 1) / 2
+    for code in set(pattern):
+        where = [i for i, c in enumerate(pattern) if c == code]
+        assert abs(sum(where) / len(where) - middle) < 1e-9, (pattern, code)
+
+# Devices of the core
+
+sum_gates = ["vgs" if c == "B" else "g" + c for c in SUM]
+switches = []
+for bit in range(5):
+    switches.append(unit("n", 0.5, 0.5, "g%d" % bit, "vgs", "t%db" % bit))
+    switches.append(unit("n", 0.5, 0.5, "vss", "g%d" % bit, "t%d" % bit))
+switches.append(unit("n", 0.5, 0.5, "vss", "vgs", "pdi"))
+sum_diode = [
+    unit("n", 0.6, 4, "vss", "vss", "vss"),
+    mos("n", 0.6, 4, len(SUM), ["vss" if i % 2 == 0 else "ds" for i in range(len(SUM) + 1)], sum_gates),
+    unit("n", 0.6, 4, "vss", "vss", "vss"),
+]
+sum_cascode = [fingers("n", 6, 2, 8, "ds", "vgs", "vcn")]
+
+resistors = [
+    chain(1.0, 18.25, 12, "top", "rp", "vss"),
+    gap(2.0),
+    chain(0.5, 19.66, 25, "bottom", "rc", "vss"),
+]
+
+ctat_unit = {"A": ("xc", "vgn_c"), "B": ("rc", "vgp_c")}
+ctat_pair = [unit("n", 10, 2, "vss", "vss", "vss")]
+ctat_pair += [unit("n", 10, 2, ctat_unit[c][0], ctat_unit[c][1], "vgn_c") for c in ABBA]
+ctat_pair += [unit("n", 10, 2, "vss", "vss", "vss")]
+ctat_diode = [fingers("n", 10, 1, 4, "vss", "xc", "xc")]
+ctat_bias = [
+    unit("n", 8, 1, "vss", "vcp_c", "xc"),
+    unit("n", 0.5, 0.5, "vss", "vcp_c", "pdi"),
+    unit("n", 0.5, 0.5, "vss", "vgn_c", "pdi"),
+    unit("n", 0.6, 8, "vss", "vcn", "vcn"),
+]
+ptat_bias = [
+    unit("n", 1, 8, "vss", "vcp_p", "xp"),
+    unit("n", 0.5, 0.5, "vss", "vcp_p", "pdi"),
+    unit("n", 0.5, 0.5, "vss", "vgn_p", "pdi"),
+    unit("n", 0.5, 0.5, "vss", "xp", "pdi"),
+]
+
+dummy = unit("n", 4, 8, "vss", "vss", "vss")
+k_unit = unit("n", 4, 8, "rp", "dp2", "xp")
+pair_edge = [dummy, k_unit, dummy]
+pair_middle = [k_unit, unit("n", 4, 8, "vss", "xp", "xp"), k_unit]
+ptat_cascode_n = [unit("n", 4, 2, "xp", "vgn_p", "vgn_p"), fingers("n", 8, 2, 2, "dp2", "vgp_p", "vgn_p")]
+
+
+def mirror(pattern, drains, gate):
+    units = [unit("p", 2, 8, "vdd", "vdd", "vdd")]
+    for code in pattern:
+        drain = drains[code]
+        units.append(unit("p", 2, 8, "vdd", drain, gate if drain != "vdd" else "vdd"))
+    return units + [unit("p", 2, 8, "vdd", "vdd", "vdd")]
+
+
+ptat_mirror = mirror(PTAT, {"3": "ap3", "4": "ap4", "5": "ap5"}, "vgp_p")
+ptat_cascode = [
+    fingers("p", 5, 1, 2, "ap3", "vgp_p", "vcp_p"),
+    fingers("p", 6, 1, 3, "ap5", "vgs", "vcp_p"),
+    fingers("p", 5, 1, 2, "ap4", "vgn_p", "vcp_p"),
+]
+ptat_bias_p = [
+    unit("p", 1, 1, "vdd", "sbp", "pdi"),
+    unit("p", 0.7, 8, "sbp", "vcp_p", "vcp_p"),
+    unit("p", 0.5, 0.5, "vdd", "vgp_p", "pdb"),
+]
+ctat_mirror = mirror(CTAT, {"3": "ac3", "4": "ac4", "6": "ac6", "n": "an1", "d": "vdd"}, "vgp_c")
+ctat_cascode = [
+    fingers("p", 5, 1, 2, "ac3", "vgp_c", "vcp_c"),
+    fingers("p", 6, 1, 4, "ac6", "vgs", "vcp_c"),
+    unit("p", 4, 1, "an1", "vcn", "vcp_c"),
+    fingers("p", 5, 1, 2, "ac4", "vgn_c", "vcp_c"),
+]
+ctat_bias_p = [
+    unit("p", 1, 1, "vdd", "sbc", "pdi"),
+    unit("p", 0.7, 8, "sbc", "vcp_c", "vcp_c"),
+    unit("p", 0.5, 0.5, "vdd", "vgp_c", "pdb"),
+]
+
+# Floorplan: the summing diode along the bottom, above it the nMOS halves of both loops on the left,
+# the Metal3 columns in the middle, and the resistors under the pMOS mirrors on the right
+
+x_diode = span(switches) + 2.0
+x_cascode = x_diode + span(sum_diode) + 2.0
+x_ctat = span(pair_middle) + 4.0 + span(ctat_pair) / 2
+x_bias = x_ctat + span(ctat_pair) / 2 + 2.0
+bottom_rows = [[("vss", line((0.0, switches), (x_diode, sum_diode), (x_cascode, sum_cascode)))]]
+left_rows = [
+    # the pair array, with the CTAT pair and then its stacked diode to its right
+    [("vss", line((0.0, pair_edge), (x_ctat - span(ctat_pair) / 2, ctat_pair))),
+     ("vss", line((0.0, pair_middle), (span(pair_middle) + 2.0, ptat_cascode_n),
+                  (x_ctat - span(ctat_diode) / 2, ctat_diode), (x_bias, ptat_bias))),
+     ("vss", line((0.0, pair_edge), (x_bias, ctat_bias)))],
+]
+
+x_mid_p = span(ptat_mirror) / 2
+x_mid_c = span(ctat_mirror) / 2
+right_rows = [
+    [("vss", resistors)],
+    [("vdd", ptat_mirror)],
+    [("vdd", line((0.0, ptat_bias_p), (x_mid_p - span(ptat_cascode) / 2, ptat_cascode)))],
+    [("vdd", ctat_mirror)],
+    [("vdd", line((0.0, ctat_bias_p), (x_mid_c - span(ctat_cascode) / 2, ctat_cascode)))],
+]
+
+# Metal3 columns between the two stacks, one a net that runs through more than one track or is a port
+
+PORTS = ("vdd vss pdi pdb t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b vgs vcn vgp_p vcp_p vgn_p xp "
+         "vgp_c vcp_c vgn_c xc").split()
+PROBES = "dp2 rp ap3 ap4 ap5 sbp rc ac3 ac4 ac6 sbc an1 ds g0 g1 g2 g3 g4".split()
+
+nets = track_nets(bottom_rows + left_rows + right_rows)
+signals = [net for net in PORTS if net not in ("vdd", "vss")]
+signals += sorted(set(net for net in nets if nets.count(net) > 1 and net not in signals + ["vdd", "vss"]))
+x_channel = max(span(items) for group in left_rows for _, items in group) + 1.5
+column = {"vss": x_channel + 0.5, "vdd": x_channel + 2.0}
+for k, net in enumerate(signals):
+    column[net] = x_channel + 3.1 + TRACK * k
+x_right = column[signals[-1]] + 2.0
+
+y_stacks, _ = draw_rows(bottom_rows, 0.0, 0.0)
+draw_rows(left_rows, 0.0, y_stacks, below="vss")
+_, wells = draw_rows(right_rows, x_right, y_stacks, entry=x_right - 0.8, below="vss")
+
+# one NWell over all pMOS rows, which lie next to each other
+box("NWell", x_right - 1.0, wells[0][0], max(w[2] for w in wells), wells[-1][1])
+
+# straps and tracks into the channel
+
+reach = {}
+for net, y, x0, x1, entry in tracks:
+    if net in column and entry is None:
+        x0, x1 = min(x0, column[net]), max(x1, column[net])
+    elif net in column:
+        x0 = entry
+        via("Via2", entry, y)
+        box("Metal3", entry - 0.25, y - WIRE / 2, entry + 0.25, y + WIRE / 2)
+        via("Via3", entry, y)
+        box("Metal4", column[net] - 0.2, y - WIRE / 2, entry + 0.2, y + WIRE / 2)
+    if net in column:
+        via("Via3" if entry is not None else "Via2", column[net], y)
+        reach.setdefault(net, []).append(y)
+    box("Metal2", x0 - 0.2, y - WIRE / 2, x1 + 0.2, y + WIRE / 2)
+
+for net, x in column.items():
+    if net not in reach:
+        fail("net %s has no track" % net)
+    half = 0.5 if net in ("vdd", "vss") else WIRE / 2
+    y0, y1 = min(reach[net]) - 0.3, max(reach[net]) + 0.3
+    box("Metal3", x - half, y0, x + half, y1)
+    if net in PORTS or net in PROBES:
+        label("Metal3.text", net, x, y1 - 0.2)
+
+for net in PROBES:
+    if net not in column:
+        y, x0 = next((y, x0) for n, y, x0, x1, entry in tracks if n == net)
+        label("Metal2.text", net, x0, y)
+
+os.makedirs(os.path.dirname(GDS), exist_ok=True)
+layout.write(GDS)
+size = top.dbbox()
+print("dorbias_core: %.1f x %.1f um, %s" % (size.width(), size.height(), GDS))
