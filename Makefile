@@ -4,7 +4,11 @@ CONFIG := signoff/dorbias.toml
 CORNER ?= tt
 BENCHES := function tempco line trim compliance mismatch startup supply stability ripple
 
-.PHONY: all test signoff $(BENCHES) typical clean
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+.PHONY: all test signoff layout crossings $(BENCHES) typical clean
 
 all: test signoff
 
@@ -13,17 +17,31 @@ test:
 	python3 -m pytest -q tests
 
 # the whole circuit at typical, printing the output currents
-typical:
+typical: layout
 	signoff sim $(CONFIG) function --corner tt
 
 # one bench at one corner, e.g. make tempco CORNER=ff_hot
-$(BENCHES):
+$(BENCHES): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# the drawn core, build/layout/dorbias_core.gds
+layout:
+	klayout -zz -r layout/dorbias_core.py
+
 # every row at every corner, as CI runs it
-signoff:
+signoff: layout
+	signoff run signoff/dorbias_core.toml
 	signoff run $(CONFIG)
 	@cat signoff/pending
+
+# the range crossings, once and outside CI; the run covers the five locked corners too, so that rows
+# of typical alone are judged only there
+CROSSINGS := crossings/dorbias_crossings.toml
+CROSSING_BENCHES := function tempco line compliance startup trim stability
+crossings: layout
+	mkdir -p build
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --samples 0 -j 2 > build/crossings.log 2>&1; \
+	status=$$?; cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build

@@ -3,6 +3,8 @@
 .include cells/dorbias.spice
 .include benches/pins.spice
 .include benches/loads.spice
+.include benches/sense.spice
+.include benches/core_replica.spice
 
 * supply
 vsup vdd_src 0 {vdd}
@@ -16,8 +18,8 @@ set num_threads=1
 op
 
 * both loops must be running
-let i_ptat = @n.xdut.xcore.xmp1.nsg13_hv_nmos[ids]
-let i_ctat = @n.xdut.xcore.xmc5.nsg13_hv_nmos[ids]
+let i_ptat = 5 * i(vsense_p)
+let i_ctat = 5 * i(vsense_c)
 print i_ptat i_ctat
 if i_ptat < 0.5e-6
   echo function: the PTAT loop carries no current
@@ -38,26 +40,172 @@ foreach out isrc0 isrc1
   print iout_ua
 end
 
-* worst saturation margin of the devices that carry bias current
-let sat_margin_mv = 1e4
-foreach dev xcore.xmp1 xcore.xmp2 xcore.xmp6 xcore.xmp7 xcore.xmpb3 xcore.xmc5 xcore.xmc1 xcore.xmc2 xcore.xmcb3 xcore.xmn2 xcore.xmsc xcore.xmsb xcore.xms0 xcore.xms1 xcore.xms2 xcore.xms3 xout.xmsink0 xout.xmsink1 xout.xmsink2 xout.xmsink3 xout.xmsinkcas0 xout.xmsinkcas1 xout.xmsinkcas2 xout.xmsinkcas3 xout.xmfeed xout.xmfeedcas xout.xmbias xout.xmbiascas
-  let margin = 1e3 * (abs(@n.xdut.{$dev}.nsg13_hv_nmos[vds]) - abs(@n.xdut.{$dev}.nsg13_hv_nmos[vdss]))
-  if margin < sat_margin_mv
-    let sat_margin_mv = margin
-    set worst_device = $dev
+* replica currents against the loop currents that the sense units read
+* A replica whose size has left the core's shows here, and its margin would be wrong.
+let unit_p = i(vsense_p)
+let unit_c = i(vsense_c)
+let loop_sum = 9 * unit_p + 12 * unit_c
+let replica_error_pct = 0
+foreach dev xmp3 xmp3c xmp4 xmp4c
+  let error = 100 * abs(abs(@n.xreplica.{$dev}.nsg13_hv_pmos[ids]) / (5 * unit_p) - 1)
+  if error > replica_error_pct
+    let replica_error_pct = error
+    set replica_worst = $dev
   end
 end
-foreach dev xcore.xmp3 xcore.xmp3c xcore.xmp4 xcore.xmp4c xcore.xmp5 xcore.xmp5c xcore.xmpb2 xcore.xmc3 xcore.xmc3c xcore.xmc4 xcore.xmc4c xcore.xmc6 xcore.xmc6c xcore.xmcb2 xcore.xmn1 xcore.xmn1c xout.xmpdiode xout.xmpdiodecas xout.xmsrc0 xout.xmsrc1 xout.xmsrccas0 xout.xmsrccas1 xout.xmbiasload
-  let margin = 1e3 * (abs(@n.xdut.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.xdut.{$dev}.nsg13_hv_pmos[vdss]))
+foreach dev xmp5 xmp5c
+  let error = 100 * abs(abs(@n.xreplica.{$dev}.nsg13_hv_pmos[ids]) / (9 * unit_p) - 1)
+  if error > replica_error_pct
+    let replica_error_pct = error
+    set replica_worst = $dev
+  end
+end
+foreach dev xmp1 xmp2 xmp6 xmp7
+  let error = 100 * abs(abs(@n.xreplica.{$dev}.nsg13_hv_nmos[ids]) / (5 * unit_p) - 1)
+  if error > replica_error_pct
+    let replica_error_pct = error
+    set replica_worst = $dev
+  end
+end
+foreach dev xmc3 xmc3c xmc4 xmc4c
+  let error = 100 * abs(abs(@n.xreplica.{$dev}.nsg13_hv_pmos[ids]) / (5 * unit_c) - 1)
+  if error > replica_error_pct
+    let replica_error_pct = error
+    set replica_worst = $dev
+  end
+end
+foreach dev xmc6 xmc6c
+  let error = 100 * abs(abs(@n.xreplica.{$dev}.nsg13_hv_pmos[ids]) / (12 * unit_c) - 1)
+  if error > replica_error_pct
+    let replica_error_pct = error
+    set replica_worst = $dev
+  end
+end
+foreach dev xmn1 xmn1c
+  let error = 100 * abs(abs(@n.xreplica.{$dev}.nsg13_hv_pmos[ids]) / (2 * unit_c) - 1)
+  if error > replica_error_pct
+    let replica_error_pct = error
+    set replica_worst = $dev
+  end
+end
+foreach dev xmc5 xmc1 xmc2
+  let error = 100 * abs(abs(@n.xreplica.{$dev}.nsg13_hv_nmos[ids]) / (5 * unit_c) - 1)
+  if error > replica_error_pct
+    let replica_error_pct = error
+    set replica_worst = $dev
+  end
+end
+foreach dev xmn2
+  let error = 100 * abs(abs(@n.xreplica.{$dev}.nsg13_hv_nmos[ids]) / (2 * unit_c) - 1)
+  if error > replica_error_pct
+    let replica_error_pct = error
+    set replica_worst = $dev
+  end
+end
+foreach dev xmsc
+  let error = 100 * abs(abs(@n.xreplica.{$dev}.nsg13_hv_nmos[ids]) / (loop_sum) - 1)
+  if error > replica_error_pct
+    let replica_error_pct = error
+    set replica_worst = $dev
+  end
+end
+foreach dev xmsb
+  let error = 100 * abs(abs(@n.xreplica.{$dev}.nsg13_hv_nmos[ids]) / (52 / 67 * loop_sum) - 1)
+  if error > replica_error_pct
+    let replica_error_pct = error
+    set replica_worst = $dev
+  end
+end
+foreach dev xms0
+  let error = 100 * abs(abs(@n.xreplica.{$dev}.nsg13_hv_nmos[ids]) / (1 / 67 * loop_sum) - 1)
+  if error > replica_error_pct
+    let replica_error_pct = error
+    set replica_worst = $dev
+  end
+end
+foreach dev xms1
+  let error = 100 * abs(abs(@n.xreplica.{$dev}.nsg13_hv_nmos[ids]) / (2 / 67 * loop_sum) - 1)
+  if error > replica_error_pct
+    let replica_error_pct = error
+    set replica_worst = $dev
+  end
+end
+foreach dev xms2
+  let error = 100 * abs(abs(@n.xreplica.{$dev}.nsg13_hv_nmos[ids]) / (4 / 67 * loop_sum) - 1)
+  if error > replica_error_pct
+    let replica_error_pct = error
+    set replica_worst = $dev
+  end
+end
+foreach dev xms3
+  let error = 100 * abs(abs(@n.xreplica.{$dev}.nsg13_hv_nmos[ids]) / (8 / 67 * loop_sum) - 1)
+  if error > replica_error_pct
+    let replica_error_pct = error
+    set replica_worst = $dev
+  end
+end
+foreach dev xmpb2
+  let error = 100 * abs(abs(@n.xreplica.{$dev}.nsg13_hv_pmos[ids]) / (abs(@n.xreplica.xmpb3.nsg13_hv_nmos[ids])) - 1)
+  if error > replica_error_pct
+    let replica_error_pct = error
+    set replica_worst = $dev
+  end
+end
+foreach dev xmcb2
+  let error = 100 * abs(abs(@n.xreplica.{$dev}.nsg13_hv_pmos[ids]) / (abs(@n.xreplica.xmcb3.nsg13_hv_nmos[ids])) - 1)
+  if error > replica_error_pct
+    let replica_error_pct = error
+    set replica_worst = $dev
+  end
+end
+print replica_error_pct
+if replica_error_pct > 2
+  echo function: the replica of $replica_worst does not carry the current of its core device
+  quit 1
+end
+
+* worst saturation margin of the devices that carry bias current
+* The core's devices are read on their replicas, out_mirror's by name.
+set core_nmos = ( xmp1 xmp2 xmp6 xmp7 xmpb3 xmc5 xmc1 xmc2 xmcb3 xmn2 xmsc xmsb xms0 xms1 xms2 xms3 )
+set core_pmos = ( xmp3 xmp3c xmp4 xmp4c xmp5 xmp5c xmpb2 xmc3 xmc3c xmc4 xmc4c xmc6 xmc6c xmcb2 xmn1 xmn1c )
+set out_nmos = ( xmsink0 xmsink1 xmsink2 xmsink3 xmsinkcas0 xmsinkcas1 xmsinkcas2 xmsinkcas3 xmfeed xmfeedcas xmbias xmbiascas )
+set out_pmos = ( xmpdiode xmpdiodecas xmsrc0 xmsrc1 xmsrccas0 xmsrccas1 xmbiasload )
+echo saturation margin over the core replicas $core_nmos $core_pmos
+echo saturation margin over out_mirror $out_nmos $out_pmos
+let sat_margin_mv = 1e4
+foreach dev $core_nmos
+  let margin = 1e3 * (abs(@n.xreplica.{$dev}.nsg13_hv_nmos[vds]) - abs(@n.xreplica.{$dev}.nsg13_hv_nmos[vdss]))
   if margin < sat_margin_mv
     let sat_margin_mv = margin
-    set worst_device = $dev
+    set worst_device = xcore.$dev
+  end
+end
+foreach dev $core_pmos
+  let margin = 1e3 * (abs(@n.xreplica.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.xreplica.{$dev}.nsg13_hv_pmos[vdss]))
+  if margin < sat_margin_mv
+    let sat_margin_mv = margin
+    set worst_device = xcore.$dev
+  end
+end
+foreach dev $out_nmos
+  let margin = 1e3 * (abs(@n.xdut.xout.{$dev}.nsg13_hv_nmos[vds]) - abs(@n.xdut.xout.{$dev}.nsg13_hv_nmos[vdss]))
+  if margin < sat_margin_mv
+    let sat_margin_mv = margin
+    set worst_device = xout.$dev
+  end
+end
+foreach dev $out_pmos
+  let margin = 1e3 * (abs(@n.xdut.xout.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.xdut.xout.{$dev}.nsg13_hv_pmos[vdss]))
+  if margin < sat_margin_mv
+    let sat_margin_mv = margin
+    set worst_device = xout.$dev
   end
 end
 echo worst saturation margin in $worst_device
 print sat_margin_mv
 
-let idd_ua = -1e6 * i(vsup)
+* the sense units draw from the same supply
+let idd_ua = -1e6 * (i(vsup) + i(vsense_p) + i(vsense_c))
 print idd_ua
 .endc
 .end

@@ -3,6 +3,7 @@
 .include cells/dorbias.spice
 .include benches/pins.spice
 .include benches/loads.spice
+.include benches/sense.spice
 
 * supply
 vsup vdd_src 0 {vdd}
@@ -14,10 +15,10 @@ xdut vdd vss pd trim4 trim3 trim2 trim1 trim0 isnk0 isnk1 isnk2 isnk3 isrc0 isrc
 .control
 set num_threads=1
 save i(vl_isnk0) i(vl_isnk1) i(vl_isnk2) i(vl_isnk3) i(vl_isrc0) i(vl_isrc1)
-+ @n.xdut.xcore.xmp1.nsg13_hv_nmos[ids] @n.xdut.xcore.xmc5.nsg13_hv_nmos[ids]
++ i(vsense_p) i(vsense_c)
 dc vsup 2.97 3.63 0.01
-let ip = @n.xdut.xcore.xmp1.nsg13_hv_nmos[ids]
-let ic = @n.xdut.xcore.xmc5.nsg13_hv_nmos[ids]
+let ip = 5 * i(vsense_p)
+let ic = 5 * i(vsense_c)
 if vecmin(ip) < 0.2e-6
   echo line: the PTAT loop stops somewhere in the sweep
   quit 1

@@ -15,6 +15,9 @@ NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 # the rounding.
 SINGULAR = 1e-8
 
+# relative spread of |T| that counts as the same peak
+TIE = 1e-6
+
 
 class MeasureError(Exception):
     """Data from which a figure cannot be computed."""
@@ -101,27 +104,65 @@ def _finite(name, *values):
 
 # Loop stability
 
+def _complex_finite(name, *values):
+    values = np.broadcast_arrays(*(np.asarray(value, dtype=complex) for value in values))
+    if not all(np.all(np.isfinite(value)) for value in values):
+        raise MeasureError(f"{name} needs finite values")
+    return values
+
+
 def closed_loop_ratio(z_nn, z_np, z_pn, z_pp):
-    """Current fed back into n per current injected at n, from the transimpedances."""
-    z = np.array(_finite("closed_loop_ratio", z_nn, z_np, z_pn, z_pp)).reshape(2, 2)
+    """Current fed back into n per current injected at n, from the transimpedances, at each frequency."""
+    z_nn, z_np, z_pn, z_pp = _complex_finite("closed_loop_ratio", z_nn, z_np, z_pn, z_pp)
+    z = np.stack([np.stack([z_nn, z_np], -1), np.stack([z_pn, z_pp], -1)], -2)
     spread = np.linalg.svd(z, compute_uv=False)
-    if spread[-1] <= SINGULAR * spread[0]:
-        raise MeasureError(f"transimpedance matrix {z.tolist()} is singular")
+    singular = spread[..., -1] <= SINGULAR * spread[..., 0]
+    if np.any(singular):
+        raise MeasureError(f"transimpedance matrix {z[singular][0].tolist()} is singular")
     y = np.linalg.inv(z)
-    return float(y[0, 1] * y[1, 0] / np.linalg.det(y))
+    ratio = y[..., 0, 1] * y[..., 1, 0] / np.linalg.det(y)
+    return ratio if ratio.ndim else complex(ratio)
 
 
 def closed_to_return_ratio(x):
-    """Return ratio T from the closed-loop ratio x = T / (1 - T)."""
-    (x,) = _finite("closed_to_return_ratio", x)
-    if x <= -1:
-        raise MeasureError(f"closed-loop ratio {x:.6g} is not above -1, so the return ratio would be 1 or more")
-    return x / (1 + x)
+    """Return ratio T from the closed-loop ratio x = T / (1 - T), at each frequency."""
+    (x,) = _complex_finite("closed_to_return_ratio", x)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        t = x / (1 + x)
+
+    # Where |T| reaches 1 the loop may not hold its operating point, and a small-signal sweep about that point
+    # shows nothing either way, so the bench fails here rather than print a figure.
+    big = ~(np.abs(t) < 1)
+    if np.any(big):
+        raise MeasureError(f"closed-loop ratio {complex(x[big][0]):.6g} gives a return ratio of 1 or more")
+    return t if t.ndim else complex(t)
 
 
 def return_ratio(z_nn, z_np, z_pn, z_pp):
-    """Return ratio T of a two-node loop from its transimpedances."""
+    """Return ratio T of a two-node loop from its transimpedances, at each frequency."""
     return closed_to_return_ratio(closed_loop_ratio(z_nn, z_np, z_pn, z_pp))
+
+
+def peak_return_ratio(frequency, t, low=1.0, high=1e9):
+    """Largest |T| of a sweep that spans low to high, and the lowest frequency where it is reached."""
+    frequency, t = np.asarray(frequency, dtype=float), np.asarray(t, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != t.shape or len(frequency) < 2:
+        raise MeasureError(f"sweep has {frequency.shape} frequencies and {t.shape} values")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(t))):
+        raise MeasureError("sweep holds a value that is not finite")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("sweep frequency does not increase")
+
+    # ngspice steps a decade sweep in floating point, so its ends may sit a few ulp inside the range.
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise MeasureError(f"sweep runs from {frequency[0]:.6g} to {frequency[-1]:.6g} Hz, not {low:g} to {high:g} Hz")
+
+    # Below the first pole |T| is flat to the last digits of the data, so the frequency given is the lowest
+    # one within TIE of the peak rather than the place of a rounding ripple.
+    magnitude = np.abs(t)
+    peak = magnitude.max()
+    first = int(np.argmax(magnitude >= peak * (1 - TIE)))
+    return float(peak), float(frequency[first])
 
 
 # Start-up

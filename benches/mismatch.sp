@@ -3,6 +3,7 @@
 .include cells/dorbias.spice
 .include benches/pins.spice
 .include benches/loads.spice
+.include benches/sense.spice
 
 * supply
 vsup vdd_src 0 {vdd}
@@ -14,11 +15,11 @@ xdut vdd vss pd trim4 trim3 trim2 trim1 trim0 isnk0 isnk1 isnk2 isnk3 isrc0 isrc
 .control
 set num_threads=1
 op
-if @n.xdut.xcore.xmp1.nsg13_hv_nmos[ids] < 0.5e-6
+if 5 * i(vsense_p) < 0.5e-6
   echo mismatch: the PTAT loop carries no current
   quit 1
 end
-if @n.xdut.xcore.xmc5.nsg13_hv_nmos[ids] < 0.5e-6
+if 5 * i(vsense_c) < 0.5e-6
   echo mismatch: the CTAT loop carries no current
   quit 1
 end

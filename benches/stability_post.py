@@ -1,19 +1,22 @@
-"""Loop gain of the PTAT and CTAT loops from the stability bench's transimpedances."""
+"""Peak return ratio of the PTAT and CTAT loops over the stability bench's sweep."""
 
 import sys
 
-from measure import MeasureError, closed_loop_ratio, closed_to_return_ratio, data_folder, read_row
+from measure import MeasureError, data_folder, peak_return_ratio, read_table, return_ratio
 
 LOOPS = ("ptat", "ctat")
 TERMS = ("z_nn", "z_np", "z_pn", "z_pp")
+LOW, HIGH = 1.0, 1e9
 
 
 def main():
-    row = read_row(data_folder() / "stability.txt", [f"{term}_{loop}" for loop in LOOPS for term in TERMS])
+    columns = [f"{term}_{loop}_{part}" for loop in LOOPS for term in TERMS for part in ("real", "imag")]
+    table = read_table(data_folder() / "stability.txt", ["frequency_hz"] + columns)
     lines = []
     for loop in LOOPS:
-        ratio = closed_loop_ratio(*(row[f"{term}_{loop}"] for term in TERMS))
-        lines += [f"closed_loop_ratio_{loop} = {ratio:.6g}", f"loop_gain = {closed_to_return_ratio(ratio):.6g}"]
+        z = [table[f"{term}_{loop}_real"] + 1j * table[f"{term}_{loop}_imag"] for term in TERMS]
+        peak, frequency = peak_return_ratio(table["frequency_hz"], return_ratio(*z), LOW, HIGH)
+        lines += [f"{loop} loop", f"loop_gain = {peak:.6g}", f"loop_gain_hz = {frequency:.6g}"]
     print("\n".join(lines))
 
 

@@ -56,6 +56,8 @@ vl_isrc1 lsrc1 lsrc1x 0
 rl_isrc1 isrc1 lsrc1 10k
 cl_isrc1 isrc1 0 1p
 
+.include benches/sense.spice
+
 xdut vdd vss pd trim4 trim3 trim2 trim1 trim0 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 dorbias
 
 * release-margin probes on each start-up's sense node, open until altered
@@ -73,8 +75,8 @@ set wr_vecnames
 op
 let vnom = @vcorner[dc]
 set vnom = "$&vnom"
-let i_ptat = @n.xdut.xcore.xmp1.nsg13_hv_nmos[ids]
-let i_ctat = @n.xdut.xcore.xmc5.nsg13_hv_nmos[ids]
+let i_ptat = 5 * i(vsense_p)
+let i_ctat = 5 * i(vsense_c)
 let i_isnk0 = -i(vl_isnk0)
 let i_isnk1 = -i(vl_isnk1)
 let i_isnk2 = -i(vl_isnk2)
@@ -120,15 +122,16 @@ alter rfns_c = 1e12
 alterparam pdhi = 1
 reset
 op
-let i_ptat = @n.xdut.xcore.xmp1.nsg13_hv_nmos[ids]
-let i_ctat = @n.xdut.xcore.xmc5.nsg13_hv_nmos[ids]
+let i_ptat = 5 * i(vsense_p)
+let i_ctat = 5 * i(vsense_c)
 let i_isnk0 = -i(vl_isnk0)
 let i_isnk1 = -i(vl_isnk1)
 let i_isnk2 = -i(vl_isnk2)
 let i_isnk3 = -i(vl_isnk3)
 let i_isrc0 = i(vl_isrc0)
 let i_isrc1 = i(vl_isrc1)
-let idd = -i(vsup)
+* the sense units draw from the same supply
+let idd = -i(vsup) - i(vsense_p) - i(vsense_c)
 wrdata startup_pd.txt i_isnk0 i_isnk1 i_isnk2 i_isnk3 i_isrc0 i_isrc1 i_ptat i_ctat idd
 let vcp_p_pd = v(xdut.vcp_p)
 let vcp_c_pd = v(xdut.vcp_c)

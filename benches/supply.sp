@@ -3,6 +3,7 @@
 .include cells/dorbias.spice
 .include benches/pins.spice
 .include benches/loads.spice
+.include benches/sense.spice
 
 * supply
 vsup vdd_src 0 {vdd}
@@ -13,10 +14,10 @@ xdut vdd vss pd trim4 trim3 trim2 trim1 trim0 isnk0 isnk1 isnk2 isnk3 isrc0 isrc
 
 .control
 set num_threads=1
-save i(vsup) i(vl_isrc0) i(vl_isrc1) @n.xdut.xcore.xmp1.nsg13_hv_nmos[ids] @n.xdut.xcore.xmc5.nsg13_hv_nmos[ids]
+save i(vsup) i(vl_isrc0) i(vl_isrc1) i(vsense_p) i(vsense_c)
 tran 0.1u 40u
-let ip = @n.xdut.xcore.xmp1.nsg13_hv_nmos[ids]
-let ic = @n.xdut.xcore.xmc5.nsg13_hv_nmos[ids]
+let ip = 5 * i(vsense_p)
+let ic = 5 * i(vsense_c)
 meas tran ip_end avg ip from=30u to=40u
 meas tran ic_end avg ic from=30u to=40u
 if ip_end < 0.5e-6
@@ -27,7 +28,8 @@ if ic_end < 0.5e-6
   echo supply: the CTAT loop carries no current
   quit 1
 end
-let inet = -i(vsup) - i(vl_isrc0) - i(vl_isrc1)
+* the sense units draw from the same supply
+let inet = -i(vsup) - i(vl_isrc0) - i(vl_isrc1) - i(vsense_p) - i(vsense_c)
 meas tran inet_avg avg inet from=30u to=40u
 let idd_ua = 1e6 * inet_avg
 print idd_ua

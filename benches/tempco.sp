@@ -3,6 +3,7 @@
 .include cells/dorbias.spice
 .include benches/pins.spice
 .include benches/loads.spice
+.include benches/sense.spice
 
 * supply
 vsup vdd_src 0 {vdd}
@@ -18,10 +19,10 @@ let vcorner = @vsup[dc]
 * reference point, 27 C and 3.3 V, from a sweep so the corner's own temperature stays set
 alter vsup dc = 3.3
 save i(vl_isnk0) i(vl_isnk1) i(vl_isnk2) i(vl_isnk3) i(vl_isrc0) i(vl_isrc1)
-+ @n.xdut.xcore.xmp1.nsg13_hv_nmos[ids] @n.xdut.xcore.xmc5.nsg13_hv_nmos[ids]
++ i(vsense_p) i(vsense_c)
 dc temp 27 27 1
-let ref_ptat = @n.xdut.xcore.xmp1.nsg13_hv_nmos[ids]
-let ref_ctat = @n.xdut.xcore.xmc5.nsg13_hv_nmos[ids]
+let ref_ptat = 5 * i(vsense_p)
+let ref_ctat = 5 * i(vsense_c)
 if ref_ptat < 0.5e-6
   echo tempco: the PTAT loop carries no current at the reference point
   quit 1
@@ -37,8 +38,8 @@ end
 * 1 C sweep at the corner's supply
 alter vsup dc = $&vcorner
 dc temp -40 125 1
-let ip = @n.xdut.xcore.xmp1.nsg13_hv_nmos[ids]
-let ic = @n.xdut.xcore.xmc5.nsg13_hv_nmos[ids]
+let ip = 5 * i(vsense_p)
+let ic = 5 * i(vsense_c)
 if vecmin(ip) < 0.2e-6
   echo tempco: the PTAT loop stops somewhere in the sweep
   quit 1

@@ -3,6 +3,7 @@
 .include cells/dorbias.spice
 .include benches/pins.spice
 .include benches/loads.spice
+.include benches/sense.spice
 
 * supply
 vsup vdd_src 0 {vdd}
@@ -27,11 +28,11 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   alterparam code = $c
   reset
   op
-  if @n.xdut.xcore.xmp1.nsg13_hv_nmos[ids] < 0.5e-6
+  if 5 * i(vsense_p) < 0.5e-6
     echo trim: the PTAT loop carries no current at code $c
     quit 1
   end
-  if @n.xdut.xcore.xmc5.nsg13_hv_nmos[ids] < 0.5e-6
+  if 5 * i(vsense_c) < 0.5e-6
     echo trim: the CTAT loop carries no current at code $c
     quit 1
   end

@@ -11,8 +11,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import measure
 from measure import (MeasureError, check_final, check_trim_steps, closed_loop_ratio, closed_to_return_ratio,
-                     crossing_time, pick_trim_code, read_row, read_table, return_ratio, settle_pct, value_at)
+                     crossing_time, peak_return_ratio, pick_trim_code, read_row, read_table, return_ratio, settle_pct,
+                     value_at)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -29,9 +31,28 @@ def write_table(path, names, rows):
 
 
 def loop_impedances(y11, y22, y12, y21):
-    """z_nn, z_np, z_pn, z_pp of a two-node loop given by its admittances."""
-    z = np.linalg.inv([[y11, y12], [y21, y22]])
-    return z[0, 0], z[0, 1], z[1, 0], z[1, 1]
+    """z_nn, z_np, z_pn, z_pp of a two-node loop given by its admittances, at one or more frequencies."""
+    y11, y22, y12, y21 = np.broadcast_arrays(*(np.asarray(y, dtype=complex) for y in (y11, y22, y12, y21)))
+    z = np.linalg.inv(np.stack([np.stack([y11, y12], -1), np.stack([y21, y22], -1)], -2))
+    return z[..., 0, 0], z[..., 0, 1], z[..., 1, 0], z[..., 1, 1]
+
+
+# Sweeps of the stability case: 10 points a decade from 1 Hz to 1 GHz
+SWEEP = np.logspace(0, 9, 91)
+
+
+def single_pole(frequency, pole=1e5):
+    """A loop with T = 0.5 / (1 + j f / pole)."""
+    return loop_impedances(2e-5 * (1 + 1j * frequency / pole), 5e-5, -1e-5, -5e-5)
+
+
+def resonant(frequency, peak=1e6, q=2.0):
+    """A loop with T = 0.3 / (1 - u^2 + j u / q), whose |T| peaks at peak, 0.3 q / sqrt(1 - 1 / (4 q^2))."""
+    u = frequency * np.sqrt(1 - 1 / (2 * q**2)) / peak
+    return loop_impedances(4e-5 * (1 - u**2 + 1j * u / q), 2.5e-5, 1e-5, 3e-5)
+
+
+RESONANT_PEAK = 0.6 / math.sqrt(1 - 1 / 16)
 
 
 def trim_table(gains, hit=21, base_units=52):
@@ -143,7 +164,8 @@ def test_return_ratio_either_node():
 def test_closed_to_return_ratio():
     assert closed_to_return_ratio(1.0) == pytest.approx(0.5)
     assert closed_to_return_ratio(0.25) == pytest.approx(0.2)
-    for x in (-1.0, -3.0, math.nan, math.inf):
+    assert closed_to_return_ratio(1j) == pytest.approx(0.5 + 0.5j)
+    for x in (-1.0, -3.0, -0.75, 2j - 1, math.nan, math.inf):
         with pytest.raises(MeasureError):
             closed_to_return_ratio(x)
 
@@ -158,6 +180,58 @@ def test_closed_to_return_ratio():
 def test_return_ratio_rejects(z):
     with pytest.raises(MeasureError):
         return_ratio(*z)
+
+
+def test_peak_single_pole():
+    t = return_ratio(*single_pole(SWEEP))
+    assert t[0] == pytest.approx(0.5 / (1 + 1j * 1e-5), rel=1e-9)
+    assert t[50] == pytest.approx(0.5 / (1 + 1j), rel=1e-9)
+    peak, frequency = peak_return_ratio(SWEEP, t)
+    assert peak == pytest.approx(0.5 / abs(1 + 1j * 1e-5), rel=1e-9)
+    assert frequency == 1.0
+
+
+def test_peak_middle():
+    peak, frequency = peak_return_ratio(SWEEP, return_ratio(*resonant(SWEEP)))
+    assert peak == pytest.approx(RESONANT_PEAK, rel=1e-6)
+    assert frequency == pytest.approx(1e6)
+    assert return_ratio(*resonant(SWEEP))[0] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_peak_either_order():
+    frequency = np.array([1.0, 1e3, 1e6, 1e9])
+    for t, expected in (([0.2, 0.5, 0.3, 0.4], (0.5, 1e3)), ([0.4, 0.3, 0.5, 0.2], (0.5, 1e6)),
+                        ([0.1, 0.2, 0.3, 0.7j], (0.7, 1e9)), ([-0.7, 0.3, 0.2, 0.1], (0.7, 1.0))):
+        assert peak_return_ratio(frequency, t) == pytest.approx(expected)
+
+
+def test_peak_flat_below_pole():
+    # a rounding ripple on the flat part keeps the lowest frequency, a real rise does not
+    frequency = np.array([1.0, 10.0, 100.0, 1e9])
+    assert peak_return_ratio(frequency, [0.6, 0.6 + 1e-8, 0.59, 0.1]) == pytest.approx((0.6 + 1e-8, 1.0))
+    assert peak_return_ratio(frequency, [0.6, 0.6 + 1e-4, 0.59, 0.1]) == pytest.approx((0.6 + 1e-4, 10.0))
+
+
+def test_peak_catches_closed_loop_slip(monkeypatch):
+    # Reporting x = T / (1 - T) in place of T reads 1.0 for this loop, against 0.5.
+    monkeypatch.setattr(measure, "closed_to_return_ratio", lambda x: x)
+    peak, _ = peak_return_ratio(SWEEP, measure.return_ratio(*single_pole(SWEEP)))
+    assert peak == pytest.approx(1.0, rel=1e-4)
+    assert peak != pytest.approx(0.5, rel=0.05)
+
+
+@pytest.mark.parametrize("frequency, t", [
+    (SWEEP[:-10], np.full(81, 0.5)),
+    (SWEEP[10:], np.full(81, 0.5)),
+    (SWEEP[::-1], np.full(91, 0.5)),
+    (SWEEP, np.full(90, 0.5)),
+    (SWEEP[:1], [0.5]),
+    (SWEEP, np.r_[np.full(90, 0.5), math.nan]),
+    (np.r_[SWEEP[:45], SWEEP[44:-1]], np.full(91, 0.5)),
+])
+def test_peak_rejects(frequency, t):
+    with pytest.raises(MeasureError):
+        peak_return_ratio(frequency, t)
 
 
 # Start-up
@@ -251,13 +325,36 @@ def test_trim_steps_reject():
 
 # Stability post script
 
+def stability_case(tmp_path, change=None):
+    """The stability case in tmp_path, with its table changed in place by change."""
+    path = copy_case("stability_good", tmp_path) / "stability.txt"
+    if change:
+        table = read_table(path)
+        change(table)
+        names = ["frequency_hz"] + list(table)
+        write_table(path, names, np.column_stack([table[name] for name in names]))
+    return path.parent
+
+
 def test_stability_post():
     done = run_post("stability_post.py", CASES / "stability_good")
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
-    assert found["loop_gain"] == pytest.approx([0.5, 0.2])
-    assert found["closed_loop_ratio_ptat"] == pytest.approx([1.0])
-    assert found["closed_loop_ratio_ctat"] == pytest.approx([0.25])
+    assert found["loop_gain"] == pytest.approx([0.5, RESONANT_PEAK], rel=1e-5)
+    assert found["loop_gain_hz"] == pytest.approx([1.0, 1e6])
+
+
+def test_stability_post_loops_swapped(tmp_path):
+    def swap(table):
+        for name in [name for name in table if "_ptat_" in name]:
+            other = name.replace("_ptat_", "_ctat_")
+            table[name], table[other] = table[other], table[name]
+
+    done = run_post("stability_post.py", stability_case(tmp_path, swap))
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["loop_gain"] == pytest.approx([RESONANT_PEAK, 0.5], rel=1e-5)
+    assert found["loop_gain_hz"] == pytest.approx([1e6, 1.0])
 
 
 def test_stability_post_missing(tmp_path):
@@ -268,21 +365,38 @@ def test_stability_post_missing(tmp_path):
 
 def test_stability_post_garbled(tmp_path):
     path = copy_case("stability_good", tmp_path) / "stability.txt"
-    path.write_text(path.read_text().replace("5.00000000e+05", "5.000O0000e+05"))
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e+0", "e+O", 1)
+    path.write_text("\n".join(lines) + "\n")
     done = run_post("stability_post.py", path.parent)
     assert done.returncode != 0
     assert "not a number" in done.stderr
 
 
+def test_stability_post_no_imaginary_part(tmp_path):
+    done = run_post("stability_post.py", stability_case(tmp_path, lambda table: table.pop("z_pn_ctat_imag")))
+    assert done.returncode != 0
+    assert "z_pn_ctat_imag" in done.stderr
+
+
+def test_stability_post_short_sweep(tmp_path):
+    path = copy_case("stability_good", tmp_path) / "stability.txt"
+    path.write_text("\n".join(path.read_text().splitlines()[:-5]) + "\n")
+    done = run_post("stability_post.py", path.parent)
+    assert done.returncode != 0
+    assert "sweep runs" in done.stderr
+
+
 def test_stability_post_dead_loop(tmp_path):
     # An off loop raises nothing here, so its loop gain near zero is left to the limit in signoff.
-    path = copy_case("stability_good", tmp_path) / "stability.txt"
-    table = read_table(path)
-    table.update(z_nn_ptat=[1e12], z_np_ptat=[1e3], z_pn_ptat=[1e3], z_pp_ptat=[1e12])
-    write_table(path, list(table), [[values[0] for values in table.values()]])
-    done = run_post("stability_post.py", path.parent)
+    def dead(table):
+        for term, value in (("z_nn", 1e12), ("z_np", 1e3), ("z_pn", 1e3), ("z_pp", 1e12)):
+            table[f"{term}_ptat_real"] = np.full_like(table[f"{term}_ptat_real"], value)
+            table[f"{term}_ptat_imag"] = np.zeros_like(table[f"{term}_ptat_imag"])
+
+    done = run_post("stability_post.py", stability_case(tmp_path, dead))
     assert done.returncode == 0, done.stderr
-    assert figures(done.stdout)["loop_gain"] == pytest.approx([1e-18, 0.2])
+    assert figures(done.stdout)["loop_gain"] == pytest.approx([1e-18, RESONANT_PEAK], rel=1e-5)
 
 
 # Start-up post script
