@@ -70,8 +70,11 @@ otherwise.
    * - R8
      - A drawn core would pass a configuration of kind models without DRC, LVS or extraction.
      - high
-     - The core is not drawn yet. It will get a configuration of kind analog and its layout key.
-     - listed in ``signoff/pending``
+     - ``signoff/dorbias_core.toml`` (kind analog) includes the locked ``dorbias_core.limits.toml``
+       and judges the core alone, and ``signoff/dorbias.toml`` gives dorbias_core its layout key, so
+       every row there simulates the extracted core.
+     - drc, lvs and pex items of ``signoff run signoff/dorbias_core.toml``; the planted layout fault
+       ``tests/faults/layout_rc_segment_shorted.patch`` fails lvs
    * - S1
      - A loop that never starts can pass the start-up row, because the final value came from the
        same transient and was only checked to be flat.
@@ -97,3 +100,42 @@ otherwise.
      - The trim post script fails unless every output rises at every step from code 0 to 31 by the
        step that W_b and u give, within a quarter of that step.
      - trim bench at every corner; tests with a reversed code and two swapped bits
+   * - L1
+     - Extraction renumbers devices, so every bench that read ``@n.xdut.xcore.xmp1...`` would stop
+       with an ngspice error on the extracted core, and nearly every row would fail.
+     - high
+     - The benches read each loop current through a sense unit on the core's gate and cascode lines
+       (``benches/sense.spice``, a fifth of the loop current). The core's saturation margin comes from
+       replicas driven by copies of its labelled nets (``benches/core_replica.spice``), and the
+       function testbench fails if a replica's current is more than 2 % from its expected share.
+     - every bench in ``signoff run signoff/dorbias.toml``, which simulates the extracted core; no
+       bench names a core device
+   * - L2
+     - One tightest-space figure cannot be held to the five wide-line rules of Metal1 to Metal5 and
+       TopMetal2.
+     - medium
+     - ``layout/rules.py`` prints the worst margin (space less the rule of its class) with class and
+       place in its log, and a class with no wide line prints the defined pass of 1 um.
+     - own rows tie_distance and wide_margin in ``signoff/dorbias_core.toml``;
+       ``tests/test_rules.py`` draws one violation of each class, a legal 0.22 um Metal1 space, ties
+       19 and 21 um away, and a missing and a garbled GDS
+   * - L3
+     - Each series resistor segment adds two contact heads, so 12 and 25 segments of the original
+       length would drop typical by about 2 %.
+     - medium
+     - The schematic holds the drawn segments (XRP1 to XRP12 at 18.25 um, XRC1 to XRC25 at 19.66 um),
+       with the length re-centred for the same total resistance. Typical stays at 9.95 uA.
+     - function at tt and core_sum, both on the extracted core; LVS compares the segment sizes
+   * - L4
+     - A fitted mirror factor in the model would absorb a copy-count slip, so the planted model fault
+       would pass.
+     - medium
+     - Unit counts, the code law and every output's ratio of 1 are to be constants of the model,
+       never fitted. The model is not built yet.
+     - ``signoff/pending`` (verilog_a_model, model_agreement and fault_circuit_model)
+   * - L5
+     - The first circuit fault was planned two steps after the circuits that it guards.
+     - medium
+     - ``tests/faults/sources_pd_polarity.patch`` wires out_mirror's pd input to pdi instead of pdb,
+       which holds both sources off in normal operation.
+     - its ``[[fault]]`` in ``signoff/dorbias.toml`` fails row iout_corners

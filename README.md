@@ -20,27 +20,46 @@ dorbias is a bias-current generator for the optical-link receiver in IHP SG13G2.
 
 ## Results
 
-From `signoff run signoff/dorbias.toml` on the schematic of every block (no layout is extracted yet), at the five corners of the locked limits: tt (3.3 V, 27 C), ss_cold (ss, low-resistance poly, 2.97 V, -40 C), ff_hot (ff, high-resistance poly, 3.63 V, 125 C), sf_cold and fs_hot. The verdict is SIGNOFF OPEN, because the items in `signoff/pending` are not built yet. Only SIGNOFF PASS is signed off.
+The figures below come from `signoff run signoff/dorbias.toml`, as `.ci/run` runs it, at the five corners of the locked limits: tt (3.3 V, 27 C), ss_cold (ss, low-resistance poly, 2.97 V, -40 C), ff_hot (ff, high-resistance poly, 3.63 V, 125 C), sf_cold and fs_hot. In that run dorbias_core is the netlist that Magic extracts from the drawn core (capacitance only), and startup, out_mirror and pd_driver are their schematics. signoff's table and `spec/values.csv` label every figure of this configuration "schematic", while the decks that it ran hold the extracted core, which we read in the run's `cells.spice`. The verdict is SIGNOFF OPEN, because the items in `signoff/pending` are not built yet. Only SIGNOFF PASS is signed off.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| iout_typ, each output at mid-code, typical | 9.7 to 10.3 uA | 9.950 uA | tt | schematic |
-| iout_corners, untrimmed at the corner | 5 to 15 uA | 8.05 to 12.12 uA | ff_hot, ss_cold | schematic |
-| drift, -40 to 125 C against 27 C, 3.3 V | 4 % | 2.17 % | ff_hot | schematic (the row asks for the extracted core, pending) |
-| line, 2.97 to 3.63 V | 1 % | 0.32 % | ff_hot, 125 C | schematic |
-| trim_error, nearest code | 1.5 % | 0.77 % | sf_cold | schematic |
-| untrimmed spread (printed) | | -17.7 to +21.2 % | ff_hot, ss_cold | schematic |
-| compliance, 1.0 V to vdd - 1.0 V at 2.97 V | 1 % | 0.051 % | ff_hot, -40 C | schematic |
-| mismatch, sigma of deviation from the mean of six | 1 % | 0.63 % | tt, 50 samples | schematic |
-| startup_settle, 20 us after a 10 us or 1 ms ramp or pd release | 1 % | 0.31 % | ff_hot, 125 C | schematic |
-| startup_draw, once settled | 1 uA | 0.31 uA | ff_hot, -40 C | schematic |
-| supply_current, outputs excluded | 45 uA | 32.7 uA | tt | schematic |
-| loop_gain, return ratio T | 0.8 | 0.62 | fs_hot (PTAT loop) | schematic |
-| ripple, 100 mV amplitude at 100 kHz (stretch) | 0.5 % | 0.25 % | ff_hot | schematic |
-| drift_stretch | 2.5 % | 2.17 % | ff_hot | schematic |
+| iout_typ, each output at mid-code, typical | 9.7 to 10.3 uA | 9.949 uA | tt | extracted core |
+| iout_corners, untrimmed at the corner | 5 to 15 uA | 8.08 to 12.07 uA | ff_hot, ss_cold | extracted core |
+| drift, -40 to 125 C against 27 C, 3.3 V | 4 % | 1.96 % | ff_hot | extracted core |
+| line, 2.97 to 3.63 V | 1 % | 0.32 % | ff_hot, 125 C | extracted core |
+| trim_error, nearest code | 1.5 % | 0.62 % | sf_cold | extracted core |
+| untrimmed spread (printed) | | -17.6 to +21.0 % | ff_hot, ss_cold | extracted core |
+| compliance, 1.0 V to vdd - 1.0 V at 2.97 V | 1 % | 0.051 % | ff_hot, -40 C | extracted core |
+| mismatch, sigma of deviation from the mean of six | 1 % | 0.70 % | tt, 50 samples | extracted core |
+| startup_settle, 20 us after a 10 us or 1 ms ramp or pd release | 1 % | 0.30 % | ff_hot, 125 C | extracted core |
+| startup_draw, once settled | 1 uA | 0.31 uA | ff_hot, -40 C | extracted core |
+| supply_current, outputs excluded | 45 uA | 32.7 uA | tt | extracted core |
+| loop_gain, peak of the return ratio T over 1 Hz to 1 GHz | 0.8 | 0.62 at 1 Hz | fs_hot (PTAT loop) | extracted core |
+| ripple, 100 mV amplitude at 100 kHz (stretch) | 0.5 % | 0.41 % | ff_hot | extracted core |
+| drift_stretch | 2.5 % | 1.96 % | ff_hot | extracted core |
 | model_agreement | 1 % | not built | | pending |
 
-Rows of the design's own, from its review: worst saturation margin 73 mV (at least 50, ff_hot), start-up release margin 4.0 (at least 2), output and loop leakage at pd 0.0003 uA (at most 0.01), supply at pd 0.008 uA (at most 1), and the drift of 30 fixed-seed mismatch samples at typical, 1.17 % worst (at most 4).
+Rows of the design's own, from its review, in the same run: worst saturation margin 73 mV (at least 50, XMSC at ff_hot, over every biased device of the core through replicas and of out_mirror by name), start-up release margin 4.0 (at least 2), output and loop leakage at pd 0.0003 uA (at most 0.01), supply at pd 0.009 uA (at most 1), and the drift of 30 fixed-seed mismatch samples, 0.92 % worst at tt and 2.36 % worst at ff_hot (at most 4). The planted circuit fault (`tests/faults/sources_pd_polarity.patch`) fails row iout_corners.
+
+The drawn core is judged alone by `signoff run signoff/dorbias_core.toml` (kind analog, corners tt, ss_cold and ff_hot), which ends in SIGNOFF PASS:
+
+| item | limit | figure | source |
+|---|---|---|---|
+| DRC, the kit's KLayout deck | no violation | no violation | drawn core |
+| LVS, Magic and netgen | match | 90 devices and 24 ports match | drawn core |
+| core_sum, a 67-unit copy of the summing diode at mid-code | 5 to 15 uA | 8.08 to 12.07 uA | extracted core |
+| tie_distance, own measurement of LU.b | at most 20 um | 14.8 um | drawn core |
+| wide_margin, own measurement of the wide-line spaces | at least 0 um | 0.21 um | drawn core |
+| wiring capacitance (printed) | | 2224 fF | extracted core |
+
+Its planted layout fault (`tests/faults/layout_rc_segment_shorted.patch`, one R_C segment shorted by a Metal1 strap) fails LVS. The range crossings, four pairings of process, resistors, supply and temperature that the locked corners leave out, were run once outside CI with `make crossings` on the schematic, and every row holds there (`doc/crossings.md`).
+
+## Layout
+
+![dorbias_core](doc/dorbias_core.png)
+
+The core is 416 x 94 um. The summing diode runs along the bottom as one row of 83 fingers with its trim segments spread about the centre. Above it, on the left, are the 3 x 3 common-centroid PTAT pair, the ABBA CTAT pair and the stacked diode, and on the right R_P and R_C as unit segments under the two pMOS mirror rows, each with its cascode row. Metal3 columns between the two halves carry the shared nets. `layout/dorbias_core.py` draws it from the kit's PCells, `layout/picture.py` renders the picture, and the GDS is never committed. Antenna rules are not run by signoff and were not checked.
 
 ## Ports
 
@@ -54,21 +73,24 @@ Rows of the design's own, from its review: worst saturation margin 73 mV (at lea
 
 ## Using it
 
-The project needs `signoff`, the sign-off command installed on these machines, with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Python 3 with numpy runs the measurement scripts, and pytest their tests.
+The project needs `signoff`, the sign-off command installed on these machines, with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Python 3 with numpy and the klayout module runs the measurement scripts, and pytest their tests.
 
 ```
+make layout       # draws the core into build/layout/dorbias_core.gds
 make typical      # the whole circuit at typical, printing the output currents
 make test         # the measurement tests
 ```
 
-`make tempco CORNER=ff_hot` runs one testbench at one corner, and `make signoff` runs every row at every corner, as CI does (`.ci/run`).
+`make tempco CORNER=ff_hot` runs one testbench at one corner, `make signoff` runs both configurations whole, as CI does (`.ci/run`), and `make crossings` runs the range crossings (about 8 minutes on two cores, not part of CI). The layout needs KLayout with the kit's PCell library (`KLAYOUT_PATH` is set by the Makefile), and DRC, LVS and extraction run inside `signoff` on KLayout, Magic and netgen.
 
 ## Files
 
 | path | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block: `dorbias_core`, `startup`, `out_mirror`, `pd_driver`, and the top `dorbias` |
-| `benches/` | ngspice testbenches, one for each group of rows, and the Python that turns their data into figures (`measure.py`) |
-| `tests/` | tests of the measurement code, with inputs in `tests/cases/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the error budget, the design review and the design failures |
+| `layout/` | the core's layout script, its picture, and the own measurement of LU.b and the wide-line spaces (`rules.py`) |
+| `benches/` | ngspice testbenches, one for each group of rows, the sense copies and core replicas they share, and the Python that turns their data into figures (`measure.py`) |
+| `tests/` | tests of the measurement code and of `rules.py`, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | the two configurations, the locked limits and the pending list |
+| `crossings/` | the configuration of the range crossings, run by `make crossings` outside CI |
+| `doc/` | the error budget, the design review, the range crossings, the design failures and the layout picture |

@@ -53,3 +53,15 @@ Fix: the same 48u/2u cascode.
 ## Simulator failures in the startup bench
 
 The pd = 1 operating point did not converge, because many nodes sit between off devices. 1 TOhm from every node to ground (rshunt) fixed it, but then the 1 ms ramp stopped at 0.5 ms with 'timestep too small'. A 1 nF supply decoupling capacitor in the testbench, which the product has on its supply in any case, let both run.
+
+## Small Metal3 pads in the layout
+
+The first Metal3 landing pads under the Via2 and Via3 stacks, where a Metal2 track leaves on Metal4 into the routing channel, were smaller than the kit's minimum Metal3 area of 0.144 um2, and the kit's DRC reported M3.d. The pads are now 0.5 x 0.3 um.
+
+## Layout script failures ended with status 0
+
+In `klayout -zz -r` a script that raises SystemExit with a message ends with status 0 and prints nothing, so a layout that could not be drawn would have left an old GDS in place without any error. The layout script now writes its message to stderr and calls `sys.exit(1)`, and CI checks that the GDS exists.
+
+## Extracted gate-line capacitance far above the estimate
+
+The schematic carried 5 to 10 fF of wire load on each gate line. Extraction gives 2.2 pF of wiring over the core, with 336 fF on vgs, 164 fF on vgp_c and 130 fF on vgp_p, because the Metal2 tracks that join each row run up to 400 um. No row moved by more than 0.001 %, and the return ratio still peaks at the lowest frequency of the sweep, so the layout was kept.
