@@ -64,4 +64,4 @@ In `klayout -zz -r` a script that raises SystemExit with a message ends with sta
 
 ## Extracted gate-line capacitance far above the estimate
 
-The schematic carried 5 to 10 fF of wire load on each gate line. Extraction gives 2.2 pF of wiring over the core, with 336 fF on vgs, 164 fF on vgp_c and 130 fF on vgp_p, because the Metal2 tracks that join each row run up to 400 um. No row moved by more than 0.001 %, and the return ratio still peaks at the lowest frequency of the sweep, so the layout was kept.
+The schematic carried 5 to 10 fF of wire load on each gate line. Extraction gives 2.2 pF of wiring over the core, with 336 fF on vgs, 164 fF on vgp_c and 130 fF on vgp_p, because the Metal2 tracks that join each row run up to 400 um. The DC rows moved by at most 0.001 % (drift at ff_hot 1.9625 % on the schematic, 1.9629 % extracted), and the return ratio still peaks at the lowest frequency of the sweep. The supply ripple did move: at ff_hot the outputs swing 0.41 % under the 100 mV, 100 kHz ripple on the extracted core against 0.19 % on the schematic (`signoff sim signoff/dorbias.toml ripple --corner ff_hot`, with and without `--schematic`). The ripple row is a stretch row and is still met, so the layout was kept. A kit capacitor from each pMOS gate line to vdd is the next step if that row must gain margin.
