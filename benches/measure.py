@@ -102,6 +102,18 @@ def _finite(name, *values):
     return values
 
 
+def _waveform(scale, values, name, axis):
+    """A scale and its values, checked to be one finite, increasing curve of two points or more."""
+    scale = np.asarray(scale, dtype=float)
+    if scale.ndim != 1 or scale.shape != values.shape or len(scale) < 2:
+        raise MeasureError(f"{name} has {scale.shape} points of {axis} and {values.shape} values")
+    if not (np.all(np.isfinite(scale)) and np.all(np.isfinite(values))):
+        raise MeasureError(f"{name} holds a value that is not finite")
+    if np.any(np.diff(scale) <= 0):
+        raise MeasureError(f"{name} {axis} does not increase")
+    return scale, values
+
+
 # Loop stability
 
 def _complex_finite(name, *values):
@@ -145,13 +157,7 @@ def return_ratio(z_nn, z_np, z_pn, z_pp):
 
 def peak_return_ratio(frequency, t, low=1.0, high=1e9):
     """Largest |T| of a sweep that spans low to high, and the lowest frequency where it is reached."""
-    frequency, t = np.asarray(frequency, dtype=float), np.asarray(t, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != t.shape or len(frequency) < 2:
-        raise MeasureError(f"sweep has {frequency.shape} frequencies and {t.shape} values")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(t))):
-        raise MeasureError("sweep holds a value that is not finite")
-    if np.any(np.diff(frequency) <= 0):
-        raise MeasureError("sweep frequency does not increase")
+    frequency, t = _waveform(frequency, np.asarray(t, dtype=complex), "sweep", "frequency")
 
     # ngspice steps a decade sweep in floating point, so its ends may sit a few ulp inside the range.
     if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
@@ -180,14 +186,8 @@ def crossing_time(t_start, t_ramp, vdd_final, level=2.97):
 
 def value_at(t, values, time):
     """A waveform's value at one time, linearly interpolated."""
-    t, values = np.asarray(t, dtype=float), np.asarray(values, dtype=float)
+    t, values = _waveform(t, np.asarray(values, dtype=float), "waveform", "time")
     (time,) = _finite("value_at", time)
-    if t.ndim != 1 or t.shape != values.shape or len(t) < 2:
-        raise MeasureError(f"waveform has {t.shape} times and {values.shape} values")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(values))):
-        raise MeasureError("waveform holds a value that is not finite")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("waveform time does not increase")
     if not t[0] <= time <= t[-1]:
         raise MeasureError(f"{time:.6g} s lies outside the waveform, which runs from {t[0]:.6g} to {t[-1]:.6g} s")
     return float(np.interp(time, t, values))
