@@ -53,7 +53,7 @@ The drawn core is judged alone by `signoff run signoff/dorbias_core.toml` (kind 
 | wide_margin, own measurement of the wide-line spaces | at least 0 um | 0.21 um | drawn core |
 | wiring capacitance (printed) | | 2224 fF | extracted core |
 
-Its planted layout fault (`tests/faults/layout_rc_segment_shorted.patch`, one R_C segment shorted by a Metal1 strap) fails LVS. The range crossings, four pairings of process, resistors, supply and temperature that the locked corners leave out, were run once outside CI with `make crossings` on the schematic, and every row holds there (`doc/crossings.md`).
+Its planted layout fault (`tests/faults/layout_rc_segment_shorted.patch`, one R_C segment shorted by a Metal1 strap) fails LVS. The range crossings, four pairings of process, resistors, supply and temperature that the locked corners leave out, were run once outside CI with `make crossings` on the extracted core, and every row holds there (`doc/crossings.md`).
 
 ## Layout
 
@@ -81,7 +81,7 @@ make typical      # the whole circuit at typical, printing the output currents
 make test         # the measurement tests
 ```
 
-`make tempco CORNER=ff_hot` runs one testbench at one corner, `make signoff` runs both configurations whole, as CI does (`.ci/run`), and `make crossings` runs the range crossings (about 8 minutes on two cores, not part of CI). The layout needs KLayout with the kit's PCell library (`KLAYOUT_PATH` is set by the Makefile), and DRC, LVS and extraction run inside `signoff` on KLayout, Magic and netgen.
+`make tempco CORNER=ff_hot` runs one testbench at one corner, `make signoff` runs both configurations whole, as CI does (`.ci/run`), and `make crossings` runs the range crossings (about 20 minutes on two cores, not part of CI). The layout needs KLayout with the kit's PCell library (`KLAYOUT_PATH` is set by the Makefile), and DRC, LVS and extraction run inside `signoff` on KLayout, Magic and netgen.
 
 ## Files
 

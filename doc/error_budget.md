@@ -51,7 +51,7 @@ The untrimmed mid-code output at 27 C and 3.3 V spans -17.6 % (ff_hot) to +21.0 
 
 ## Range crossings
 
-The document Range crossings runs the testbenches at four pairings of process, resistors, supply and temperature that the sign-off corners leave out. The drift there, on the schematic from `make crossings` before the core was drawn, stays inside the shares above:
+The document Range crossings runs the testbenches at four pairings of process, resistors, supply and temperature that the sign-off corners leave out. The drift there, from `make crossings` on the schematic and again on the extracted core (the two agree to the digits printed), stays inside the shares above:
 
 | crossing | drift % | at -40 C % | at 125 C % | PTAT share | supply shift % |
 |---|---|---|---|---|---|
@@ -64,4 +64,4 @@ ff_hot_low is the worst, 0.23 % above ff_hot, because the sweep runs at 2.97 V a
 
 ## What is not in these figures
 
-The range crossings are schematic figures and were not rerun on the extracted core. The mismatch runs cover tt, ff_hot and the crossing ff_hot_low. The 1 C sweeps over supply and all 32 codes, and the Verilog-A model fitted from them, are not built yet.
+The mismatch runs cover tt, ff_hot and the crossing ff_hot_low. The 1 C sweeps over supply and all 32 codes, and the Verilog-A model fitted from them, are not built yet.
