@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +22,14 @@ TIE = 1e-6
 
 class MeasureError(Exception):
     """Data from which a figure cannot be computed."""
+
+
+def run_post(main, name):
+    """Run a post script's main, and end it with a message and status 1 on data it cannot measure."""
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"{name}: {error}")
 
 
 # Tables written by wrdata

@@ -1,8 +1,7 @@
 """Peak return ratio of the PTAT and CTAT loops over the stability bench's sweep."""
 
-import sys
 
-from measure import MeasureError, data_folder, peak_return_ratio, read_table, return_ratio
+from measure import data_folder, peak_return_ratio, read_table, return_ratio, run_post
 
 LOOPS = ("ptat", "ctat")
 TERMS = ("z_nn", "z_np", "z_pn", "z_pp")
@@ -21,7 +20,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"stability_post: {error}")
+    run_post(main, "stability_post")

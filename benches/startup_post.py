@@ -1,8 +1,8 @@
 """Start-up settling and power-down leakage of dorbias from the start-up bench."""
 
-import sys
 
-from measure import OUTPUTS, MeasureError, check_final, crossing_time, data_folder, read_row, read_table, settle_pct, value_at
+from measure import (OUTPUTS, MeasureError, check_final, crossing_time, data_folder, read_row, read_table, run_post,
+                     settle_pct, value_at)
 
 # Limits
 SUPPLY_LEVEL = 2.97      # V, lowest operating supply
@@ -52,7 +52,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"startup_post: {error}")
+    run_post(main, "startup_post")

@@ -1,10 +1,9 @@
 """Nearest trim code from the trim bench's 32-code table."""
 
-import sys
 
 import numpy as np
 
-from measure import OUTPUTS, MeasureError, check_trim_steps, data_folder, pick_trim_code, read_table
+from measure import OUTPUTS, MeasureError, check_trim_steps, data_folder, pick_trim_code, read_table, run_post
 
 TARGET = 10e-6
 
@@ -26,7 +25,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"trim_post: {error}")
+    run_post(main, "trim_post")
