@@ -2,13 +2,13 @@
 
 CONFIG := signoff/dorbias.toml
 CORNER ?= tt
-BENCHES := function tempco line trim compliance mismatch startup supply stability ripple
+BENCHES := function tempco line trim compliance mismatch startup supply stability ripple model
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all test signoff layout crossings $(BENCHES) typical clean
+.PHONY: all test signoff layout model crossings $(BENCHES) typical clean
 
 all: test signoff
 
@@ -17,19 +17,26 @@ test:
 	python3 -m pytest -q tests
 
 # the whole circuit at typical, printing the output currents
-typical: layout
+typical: layout model
 	signoff sim $(CONFIG) function --corner tt
 
 # one bench at one corner, e.g. make tempco CORNER=ff_hot
-$(BENCHES): layout
+$(BENCHES): layout model
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the drawn core, build/layout/dorbias_core.gds
 layout:
 	klayout -zz -r layout/dorbias_core.py
 
+# the Verilog-A model, compiled for ngspice
+model: build/model/dorbias.osdi
+
+build/model/dorbias.osdi: model/dorbias.va
+	mkdir -p build/model
+	openvaf model/dorbias.va -o $@
+
 # every row at every corner, as CI runs it
-signoff: layout
+signoff: layout model
 	signoff run signoff/dorbias_core.toml
 	signoff run $(CONFIG)
 	@cat signoff/pending
@@ -38,7 +45,7 @@ signoff: layout
 # of typical alone are judged only there
 CROSSINGS := crossings/dorbias_crossings.toml
 CROSSING_BENCHES := function tempco line compliance startup trim stability
-crossings: layout
+crossings: layout model
 	mkdir -p build
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --samples 0 -j 2 > build/crossings.log 2>&1; \
 	status=$$?; cat build/crossings.log; exit $$status
