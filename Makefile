@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all test signoff layout model crossings $(BENCHES) typical clean
+.PHONY: all test signoff layout osdi crossings $(BENCHES) typical clean
 
 all: test signoff
 
@@ -17,11 +17,11 @@ test:
 	python3 -m pytest -q tests
 
 # the whole circuit at typical, printing the output currents
-typical: layout model
+typical: layout osdi
 	signoff sim $(CONFIG) function --corner tt
 
 # one bench at one corner, e.g. make tempco CORNER=ff_hot
-$(BENCHES): layout model
+$(BENCHES): layout osdi
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the drawn core, build/layout/dorbias_core.gds
@@ -29,14 +29,14 @@ layout:
 	klayout -zz -r layout/dorbias_core.py
 
 # the Verilog-A model, compiled for ngspice
-model: build/model/dorbias.osdi
+osdi: build/model/dorbias.osdi
 
 build/model/dorbias.osdi: model/dorbias.va
 	mkdir -p build/model
 	openvaf model/dorbias.va -o $@
 
 # every row at every corner, as CI runs it
-signoff: layout model
+signoff: layout osdi
 	signoff run signoff/dorbias_core.toml
 	signoff run $(CONFIG)
 	@cat signoff/pending
@@ -45,7 +45,7 @@ signoff: layout model
 # of typical alone are judged only there
 CROSSINGS := crossings/dorbias_crossings.toml
 CROSSING_BENCHES := function tempco line compliance startup trim stability
-crossings: layout model
+crossings: layout osdi
 	mkdir -p build
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --samples 0 -j 2 > build/crossings.log 2>&1; \
 	status=$$?; cat build/crossings.log; exit $$status
