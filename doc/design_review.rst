@@ -130,9 +130,11 @@ otherwise.
      - A fitted mirror factor in the model would absorb a copy-count slip, so the planted model fault
        would pass.
      - medium
-     - Unit counts, the code law and every output's ratio of 1 are to be constants of the model,
-       never fitted. The model is not built yet.
-     - ``signoff/pending`` (verilog_a_model, model_agreement and fault_circuit_model)
+     - Unit counts, the code law and every output's ratio of 1 are local parameters of
+       ``model/dorbias.va``, never fitted. Only the loop currents, the resistor laws, the out_mirror
+       knee and conductance and the quiescent current are fitted.
+     - row model_agreement, and ``tests/faults/model_ctat_copy_11_units.patch`` (XMC6 drawn and
+       netlisted with 11 units), whose ``[[fault]]`` fails that row
    * - L5
      - The first circuit fault was planned two steps after the circuits that it guards.
      - medium

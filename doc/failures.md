@@ -65,3 +65,7 @@ In `klayout -zz -r` a script that raises SystemExit with a message ends with sta
 ## Extracted gate-line capacitance far above the estimate
 
 The schematic carried 5 to 10 fF of wire load on each gate line. Extraction gives 2.2 pF of wiring over the core, with 336 fF on vgs, 164 fF on vgp_c and 130 fF on vgp_p, because the Metal2 tracks that join each row run up to 400 um. The DC rows moved by at most 0.001 % (drift at ff_hot 1.9625 % on the schematic, 1.9629 % extracted), and the return ratio still peaks at the lowest frequency of the sweep. The supply ripple did move: at ff_hot the outputs swing 0.41 % under the 100 mV, 100 kHz ripple on the extracted core against 0.19 % on the schematic (`signoff sim signoff/dorbias.toml ripple --corner ff_hot`, with and without `--schematic`). The ripple row is a stretch row and is still met, so the layout was kept. A kit capacitor from each pMOS gate line to vdd is the next step if that row must gain margin.
+
+## Model mobility as a quadratic
+
+The first model wrote the PTAT loop's mobility as a quadratic in T - 300.15 K. At typical it left 0.27 % at the fit points themselves and 0.32 % against the whole circuit (`signoff sim signoff/dorbias.toml model --corner tt`), because the mobility goes as a power of T and a quadratic cannot follow it over 165 K. A cubic brought the fit residual to 0.04 % and the model error to 0.19 %. The CTAT voltage took a cubic term too, for 0.005 % instead of 0.04 %.
