@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all test signoff layout osdi crossings $(BENCHES) typical clean
+.PHONY: all test signoff layout osdi crossings sweeps $(BENCHES) typical clean
 
 all: test signoff
 
@@ -49,6 +49,12 @@ crossings: layout osdi
 	mkdir -p build
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --samples 0 -j 2 > build/crossings.log 2>&1; \
 	status=$$?; cat build/crossings.log; exit $$status
+
+# the model's 1 C sweeps over supply and all 32 codes at each corner, once and outside CI, into doc/sweeps.md
+MODEL_CARDS := build/signoff/dorbias.sim.model/spec/model
+sweeps: layout osdi
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2
+	python3 model/sweeps.py $(MODEL_CARDS)
 
 clean:
 	rm -rf build

@@ -89,7 +89,9 @@ class Bench:
             status = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out,
                                     stderr=subprocess.STDOUT, timeout=1200).returncode
         text = log.read_text()
-        if status != 0 or re.search(r"\berror\b", text, re.IGNORECASE) or "simulation(s) aborted" in text:
+        # ngspice only warns of a card parameter that the model lacks, and runs on with its default
+        failed = re.search(r"\berror\b|model issue|unrecognized parameter", text, re.IGNORECASE)
+        if status != 0 or failed or "simulation(s) aborted" in text:
             raise MeasureError(f"ngspice failed on {deck} (status {status}); see {log}")
 
     def circuit(self, model=None):
