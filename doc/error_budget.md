@@ -64,4 +64,6 @@ ff_hot_low is the worst, 0.23 % above ff_hot, because the sweep runs at 2.97 V a
 
 ## What is not in these figures
 
-The mismatch runs cover tt, ff_hot and the crossing ff_hot_low. The 1 C sweeps over supply and all 32 codes, and the Verilog-A model fitted from them, are not built yet.
+The mismatch runs cover tt, ff_hot and the crossing ff_hot_low, and no other corner.
+
+The 1 C sweeps over supply and all 32 codes (`make sweeps`, summarised in `doc/sweeps.md`) come from the Verilog-A model, not from transistors. The model is fitted at each corner and agrees with the whole circuit within 0.20 % (row model_agreement), and its worst drift is 2.20 % at ff_hot (code 31, 2.97 V, 125 C). That is 0.24 % above the tempco testbench's 1.96 %, because the sweep takes every supply from 2.97 to 3.63 V against the 3.3 V reference, as the crossing ff_hot_low does. The model scales the magnitude alone with the code, so by itself it cannot show a drift that changes with the code. The model bench, though, compares codes 0, 5, 11, 22 and 31 with the transistors over the whole temperature range, and the largest error there is 0.20 %, so the transistors' drift at those codes lies within 0.4 % of the model's.
