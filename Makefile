@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all test signoff layout osdi crossings sweeps $(BENCHES) typical clean
+.PHONY: all test signoff layout osdi crossings sweeps plots $(BENCHES) typical clean
 
 all: test signoff
 
@@ -55,6 +55,13 @@ MODEL_CARDS := build/signoff/dorbias.sim.model/spec/model
 sweeps: layout osdi
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2
 	python3 model/sweeps.py $(MODEL_CARDS)
+
+# datasheet plots in doc/ from a whole run, e.g. make plots RUN=build/signoff/dorbias. No row uses the
+# noise bench, so the whole run leaves it out and it is run here on its own.
+RUN ?= build/signoff/dorbias
+plots: layout osdi
+	signoff sim $(CONFIG) noise --corner tt
+	python3 doc/plots.py $(RUN) --noise build/signoff/dorbias.sim.noise
 
 clean:
 	rm -rf build

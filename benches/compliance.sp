@@ -13,6 +13,8 @@ xdut vdd vss pd trim4 trim3 trim2 trim1 trim0 isnk0 isnk1 isnk2 isnk3 isrc0 isrc
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 let vmid = @vsup[dc] / 2
 let vtop = @vsup[dc] - 1
 foreach out isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
@@ -21,6 +23,7 @@ foreach out isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
   let iout = i(vl_{$out})
   let change_pct = 100 * (vecmax(iout) - vecmin(iout)) / abs(mean(iout))
   print change_pct
+  wrdata compliance_{$out}.txt iout
   alter rl_{$out} = 10k
   alter vl_{$out} dc = $&vmid
 end
