@@ -20,7 +20,7 @@ dorbias is a bias-current generator for the optical-link receiver in IHP SG13G2.
 
 ## Results
 
-The figures below come from `signoff run signoff/dorbias.toml`, as `.ci/run` runs it, at the five corners of the locked limits: tt (3.3 V, 27 C), ss_cold (ss, low-resistance poly, 2.97 V, -40 C), ff_hot (ff, high-resistance poly, 3.63 V, 125 C), sf_cold and fs_hot. In that run dorbias_core is the netlist that Magic extracts from the drawn core (capacitance only), and startup, out_mirror and pd_driver are their schematics. signoff's table and `spec/values.csv` label every figure of this configuration "schematic", while the decks that it ran hold the extracted core, which we read in the run's `cells.spice`. The verdict is SIGNOFF OPEN, because the items in `signoff/pending` are not built yet. Only SIGNOFF PASS is signed off.
+The figures below come from `signoff run signoff/dorbias.toml`, as `.ci/run` runs it, at the five corners of the locked limits: tt (3.3 V, 27 C), ss_cold (ss, low-resistance poly, 2.97 V, -40 C), ff_hot (ff, high-resistance poly, 3.63 V, 125 C), sf_cold and fs_hot. In that run dorbias_core is the netlist that Magic extracts from the drawn core (capacitance only), and startup, out_mirror and pd_driver are their schematics. signoff's table and `spec/values.csv` label every figure of this configuration "schematic", while the decks that it ran hold the extracted core, which we read in the run's `cells.spice`. Only SIGNOFF PASS is signed off.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
@@ -38,9 +38,9 @@ The figures below come from `signoff run signoff/dorbias.toml`, as `.ci/run` run
 | loop_gain, peak of the return ratio T over 1 Hz to 1 GHz | 0.8 | 0.62 at 1 Hz | fs_hot (PTAT loop) | extracted core |
 | ripple, 100 mV amplitude at 100 kHz (stretch) | 0.5 % | 0.41 % | ff_hot | extracted core |
 | drift_stretch | 2.5 % | 1.96 % | ff_hot | extracted core |
-| model_agreement | 1 % | not built | | pending |
+| model_agreement, Verilog-A model against the whole circuit over -40 to 125 C | 1 % | 0.20 % | ff_hot | model against extracted core |
 
-Rows of the design's own, from its review, in the same run: worst saturation margin 73 mV (at least 50, XMSC at ff_hot, over every biased device of the core through replicas and of out_mirror by name), start-up release margin 4.0 (at least 2), output and loop leakage at pd 0.0003 uA (at most 0.01), supply at pd 0.009 uA (at most 1), and the drift of 30 fixed-seed mismatch samples, 0.92 % worst at tt and 2.36 % worst at ff_hot (at most 4). The planted circuit fault (`tests/faults/sources_pd_polarity.patch`) fails row iout_corners.
+Rows of the design's own, from its review, in the same run: worst saturation margin 73 mV (at least 50, XMSC at ff_hot, over every biased device of the core through replicas and of out_mirror by name), start-up release margin 4.0 (at least 2), output and loop leakage at pd 0.0003 uA (at most 0.01), supply at pd 0.009 uA (at most 1), and the drift of 30 fixed-seed mismatch samples, 0.92 % worst at tt and 2.36 % worst at ff_hot (at most 4). The planted circuit fault (`tests/faults/sources_pd_polarity.patch`) fails row iout_corners, and the planted model fault (`tests/faults/model_ctat_copy_11_units.patch`, the CTAT copy XMC6 drawn and netlisted with 11 units instead of 12) fails row model_agreement at every corner by about 5.5 %.
 
 The drawn core is judged alone by `signoff run signoff/dorbias_core.toml` (kind analog, corners tt, ss_cold and ff_hot), which ends in SIGNOFF PASS:
 
@@ -54,6 +54,14 @@ The drawn core is judged alone by `signoff run signoff/dorbias_core.toml` (kind 
 | wiring capacitance (printed) | | 2224 fF | extracted core |
 
 Its planted layout fault (`tests/faults/layout_rc_segment_shorted.patch`, one R_C segment shorted by a Metal1 strap) fails LVS. The range crossings, four pairings of process, resistors, supply and temperature that the locked corners leave out, were run once outside CI with `make crossings` on the extracted core, and every row holds there (`doc/crossings.md`).
+
+## Model
+
+`model/dorbias.va` is a Verilog-A model of the whole IP for OpenVAF, with the ports of `dorbias`. The PTAT loop current goes as 1 / (mu(T) R_P(T)^2) and the CTAT loop current as V_GS(T) / R_C(T), each with a cubic or quadratic in T - 300.15 K and a linear supply term. The copies add them with 9 and 12 units, the code law is 67 / (52 + 31 - n), and each output carries the sum at a ratio of 1 with a smooth compliance knee. Start-up is not modelled. The unit counts and the code law are constants, so a slip in a count shows as a model error. The model bench (`benches/model.py`) fits the loop currents through the sense copies at five temperatures and two supplies, the resistor laws from the kit's rppd strings, and out_mirror's knee and conductance from a replica of the summing diode fed with a known current. It then compares the model with the whole circuit, extracted core included, at 1 C steps, at 3.1, 3.3 and 3.5 V and at codes 0, 5, 11, 22 and 31, none of which the fit used.
+
+`make sweeps` runs the fitted model over -40 to 125 C in 1 C steps, 2.97 to 3.63 V in 67 steps and all 32 codes at the five corners, and writes `doc/sweeps.md`. Every limit of rows 1 and 2 holds there, at every code and supply. The datasheet is `doc/datasheet.md`.
+
+There is no logic in this design. The trim and pd pins are static and buffered by transistor inverters, so no RTL testbench, OpenROAD flow or logic fault applies.
 
 ## Layout
 
@@ -73,15 +81,16 @@ The core is 416 x 94 um. The summing diode runs along the bottom as one row of 8
 
 ## Using it
 
-The project needs `signoff`, the sign-off command installed on these machines, with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Python 3 with numpy and the klayout module runs the measurement scripts, and pytest their tests.
+The project needs `signoff`, the sign-off command installed on these machines, with ngspice, OpenVAF and the IHP SG13G2 kit under `$PDK_ROOT`. Python 3 with numpy and the klayout module runs the measurement scripts, pytest their tests, and matplotlib the plots.
 
 ```
 make layout       # draws the core into build/layout/dorbias_core.gds
+make osdi         # compiles the model into build/model/dorbias.osdi
 make typical      # the whole circuit at typical, printing the output currents
 make test         # the measurement tests
 ```
 
-`make tempco CORNER=ff_hot` runs one testbench at one corner, `make signoff` runs both configurations whole, as CI does (`.ci/run`), and `make crossings` runs the range crossings (about 20 minutes on two cores, not part of CI). The layout needs KLayout with the kit's PCell library (`KLAYOUT_PATH` is set by the Makefile), and DRC, LVS and extraction run inside `signoff` on KLayout, Magic and netgen.
+`make tempco CORNER=ff_hot` runs one testbench at one corner, and `make signoff` runs both configurations whole, as CI does (`.ci/run`). Three targets are not part of CI: `make crossings` runs the range crossings (about 20 minutes on two cores), `make sweeps` the model sweeps (about 4 minutes), and `make plots RUN=build/signoff/dorbias` draws the datasheet's plots from a whole run and the noise testbench. The layout needs KLayout with the kit's PCell library (`KLAYOUT_PATH` is set by the Makefile), and DRC, LVS and extraction run inside `signoff` on KLayout, Magic and netgen.
 
 ## Files
 
@@ -92,5 +101,6 @@ make test         # the measurement tests
 | `benches/` | ngspice testbenches, one for each group of rows, the sense copies and core replicas they share, and the Python that turns their data into figures (`measure.py`) |
 | `tests/` | tests of the measurement code and of `rules.py`, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the two configurations, the locked limits and the pending list |
+| `model/` | the Verilog-A model and the script of its sweeps |
 | `crossings/` | the configuration of the range crossings, run by `make crossings` outside CI |
-| `doc/` | the error budget, the design review, the range crossings, the design failures and the layout picture |
+| `doc/` | the datasheet and its plots (`plots.py`), the model sweeps, the error budget, the design review, the range crossings, the design failures and the layout picture |
