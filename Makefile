@@ -56,12 +56,13 @@ sweeps: layout osdi
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2
 	python3 model/sweeps.py $(MODEL_CARDS)
 
-# datasheet plots in doc/ from a whole run, e.g. make plots RUN=build/signoff/dorbias. No row uses the
+# datasheet plots in doc/ from a whole run, e.g. make plots RUN=build/signoff/dorbias LABEL="...". No row uses the
 # noise bench, so the whole run leaves it out and it is run here on its own.
 RUN ?= build/signoff/dorbias
 plots: layout osdi
 	signoff sim $(CONFIG) noise --corner tt
-	python3 doc/plots.py $(RUN) --noise build/signoff/dorbias.sim.noise
+	python3 doc/plots.py $(RUN) --noise build/signoff/dorbias.sim.noise \
+	    --noise-label "signoff sim $(CONFIG) noise --corner tt" $(if $(LABEL),--label "$(LABEL)")
 
 clean:
 	rm -rf build

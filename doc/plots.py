@@ -414,7 +414,7 @@ def draw(data, label, noise_label, folder):
     axes.set_xlabel("code (trim4..trim0)")
     axes.set_ylabel("output current (uA)")
     axes.legend(fontsize=8)
-    written.append(save(fig, "code.png", f"{label}, benches trim and model. Points: {EXTRACTED}; lines: {MODEL} with the tt card.", folder))
+    written.append(save(fig, "code.png", f"{label}, benches trim and model. Points: {EXTRACTED}; lines: {MODEL}.", folder))
 
     # supply
     fig, axes = figure("Output current against supply, tt, mid-code")
@@ -500,6 +500,7 @@ def main(argv=None):
     parser.add_argument("--noise", help="run folder of the noise bench, which no row runs (default: run)")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for the PNGs")
     parser.add_argument("--label", help="the run as the captions name it (default: its folder)")
+    parser.add_argument("--noise-label", help="the noise run as its caption names it (default: its folder)")
     args = parser.parse_args(argv)
     run, noise_run, out = Path(args.run), Path(args.noise or args.run), Path(args.out)
 
@@ -516,7 +517,7 @@ def main(argv=None):
 
     out.mkdir(parents=True, exist_ok=True)
     label = args.label or run_label(run)
-    for path in draw(data, label, args.label or run_label(noise_run), out):
+    for path in draw(data, label, args.noise_label or run_label(noise_run), out):
         print(path)
 
 

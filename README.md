@@ -20,7 +20,7 @@ dorbias is a bias-current generator for the optical-link receiver in IHP SG13G2.
 
 ## Results
 
-The figures below come from `signoff run signoff/dorbias.toml`, as `.ci/run` runs it, at the five corners of the locked limits: tt (3.3 V, 27 C), ss_cold (ss, low-resistance poly, 2.97 V, -40 C), ff_hot (ff, high-resistance poly, 3.63 V, 125 C), sf_cold and fs_hot. In that run dorbias_core is the netlist that Magic extracts from the drawn core (capacitance only), and startup, out_mirror and pd_driver are their schematics. signoff's table and `spec/values.csv` label every figure of this configuration "schematic", while the decks that it ran hold the extracted core, which we read in the run's `cells.spice`. Only SIGNOFF PASS is signed off.
+The figures below come from `signoff run signoff/dorbias.toml`, as `.ci/run` ran it at commit 65b0063, at the five corners of the locked limits: tt (3.3 V, 27 C), ss_cold (ss, low-resistance poly, 2.97 V, -40 C), ff_hot (ff, high-resistance poly, 3.63 V, 125 C), sf_cold and fs_hot. In that run dorbias_core is the netlist that Magic extracts from the drawn core (capacitance only), and startup, out_mirror and pd_driver are their schematics. signoff's table and `spec/values.csv` label every figure of this configuration "schematic", while the decks that it ran hold the extracted core, which we read in the run's `cells.spice`. That run ended in SIGNOFF PASS, and only SIGNOFF PASS is signed off.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
