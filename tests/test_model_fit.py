@@ -31,19 +31,14 @@ def test_resistor_law_recovered():
     assert np.allclose(fit.resistor_law(TEMPS, resistance(R_P, TEMPS)), R_P, rtol=1e-9)
 
 
-def test_ptat_coefficients_recovered():
+@pytest.mark.parametrize("model, fitter, truth, resistor", [
+    (fit.ptat_current, fit.fit_ptat, PTAT, R_P),
+    (fit.ctat_current, fit.fit_ctat, CTAT, R_C),
+], ids=["ptat", "ctat"])
+def test_loop_coefficients_recovered(model, fitter, truth, resistor):
     temps, supplies = grid()
-    current = fit.ptat_current(PTAT, temps, supplies, R_P)
-    p = fit.fit_ptat(temps, supplies, current, R_P)
-    for name, value in PTAT.items():
-        assert p[name] == pytest.approx(value, rel=1e-6), name
-
-
-def test_ctat_coefficients_recovered():
-    temps, supplies = grid()
-    current = fit.ctat_current(CTAT, temps, supplies, R_C)
-    p = fit.fit_ctat(temps, supplies, current, R_C)
-    for name, value in CTAT.items():
+    p = fitter(temps, supplies, model(truth, temps, supplies, resistor), resistor)
+    for name, value in truth.items():
         assert p[name] == pytest.approx(value, rel=1e-6), name
 
 

@@ -245,22 +245,22 @@ def test_startup_without_its_stimulus_fails(tmp_path):
 
 # The script
 
-def test_script_fails_on_a_folder_that_is_not_a_run(tmp_path):
-    done = subprocess.run([sys.executable, str(ROOT / "doc" / "plots.py"), str(tmp_path), "--out", str(tmp_path)],
+def assert_script_fails(folder, message):
+    done = subprocess.run([sys.executable, str(ROOT / "doc" / "plots.py"), str(folder), "--out", str(folder)],
                           capture_output=True, text=True)
     assert done.returncode != 0
-    assert "not a run folder" in done.stderr
-    assert not list(tmp_path.glob("*.png"))
+    assert message in done.stderr
+    assert not list(folder.glob("*.png"))
+
+
+def test_script_fails_on_a_folder_that_is_not_a_run(tmp_path):
+    assert_script_fails(tmp_path, "not a run folder")
 
 
 def test_script_fails_on_a_run_without_the_model_bench(tmp_path):
     compliance_run(tmp_path)
     noise_run(tmp_path, lambda f: np.full(len(f), 1e-12))
-    done = subprocess.run([sys.executable, str(ROOT / "doc" / "plots.py"), str(tmp_path), "--out", str(tmp_path)],
-                          capture_output=True, text=True)
-    assert done.returncode != 0
-    assert "model" in done.stderr
-    assert not list(tmp_path.glob("*.png"))
+    assert_script_fails(tmp_path, "model")
 
 
 def test_compliance_curve_of_the_wrong_sign_fails(tmp_path):

@@ -188,39 +188,37 @@ def test_read_corner_of_a_good_case(tmp_path, monkeypatch):
     assert row["line"] == pytest.approx(0.66, abs=1e-6)
 
 
-def test_read_corner_fails_on_a_missing_table(tmp_path, monkeypatch):
-    monkeypatch.setattr(sweeps, "CODES", 2)
-    folder = corner_folder(tmp_path)
+def drop_table(folder):
     (folder / "code1_3.txt").unlink()
-    with pytest.raises(MeasureError, match="code1_3.txt"):
-        sweeps.read_corner(folder)
 
 
-def test_read_corner_fails_on_a_garbled_table(tmp_path, monkeypatch):
-    monkeypatch.setattr(sweeps, "CODES", 2)
-    folder = corner_folder(tmp_path)
+def garble_table(folder):
     path = folder / "code0_2.txt"
     lines = path.read_text().splitlines()
     lines[40] = lines[40].replace("e-06", "e-0x", 1)
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(MeasureError, match="not a number"):
-        sweeps.read_corner(folder)
 
 
-def test_read_corner_fails_on_a_short_sweep(tmp_path, monkeypatch):
-    monkeypatch.setattr(sweeps, "CODES", 2)
-    folder = corner_folder(tmp_path)
+def shorten_sweep(folder):
     path = folder / "code0_0.txt"
     path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
-    with pytest.raises(MeasureError, match="1 C steps"):
-        sweeps.read_corner(folder)
 
 
-def test_read_corner_fails_on_the_wrong_code(tmp_path, monkeypatch):
+def swap_code(folder):
+    shutil.copy(folder / "code0_5.txt", folder / "code1_5.txt")
+
+
+@pytest.mark.parametrize("damage, message", [
+    (drop_table, "code1_3.txt"),
+    (garble_table, "not a number"),
+    (shorten_sweep, "1 C steps"),
+    (swap_code, "code 0, not 1"),
+], ids=["missing", "garbled", "short", "wrong_code"])
+def test_read_corner_fails_on_a_damaged_table(tmp_path, monkeypatch, damage, message):
     monkeypatch.setattr(sweeps, "CODES", 2)
     folder = corner_folder(tmp_path)
-    shutil.copy(folder / "code0_5.txt", folder / "code1_5.txt")
-    with pytest.raises(MeasureError, match="code 0, not 1"):
+    damage(folder)
+    with pytest.raises(MeasureError, match=message):
         sweeps.read_corner(folder)
 
 
