@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -30,6 +31,28 @@ def run_post(main, name):
         main()
     except MeasureError as error:
         sys.exit(f"{name}: {error}")
+
+
+# Runs of the project's own decks
+
+FAILED = re.compile(r"\berror\b|simulation\(s\) aborted", re.IGNORECASE)
+
+# ngspice only warns of a .model parameter that the device lacks, and runs on with its default
+UNKNOWN_PARAMETER = re.compile(r"model issue|unrecognized parameter", re.IGNORECASE)
+
+
+def run_ngspice(deck, timeout=1200):
+    """Run a deck in batch mode in its own folder, with its log beside it, and return the log's text.
+    Raise on a non-zero status, an error or an unknown model parameter in the log."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    with log.open("w") as out:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out,
+                                stderr=subprocess.STDOUT, timeout=timeout).returncode
+    text = log.read_text()
+    if status != 0 or FAILED.search(text) or UNKNOWN_PARAMETER.search(text):
+        raise MeasureError(f"ngspice failed on {deck} (status {status}); see {log}")
+    return text
 
 
 # Tables written by wrdata

@@ -1,7 +1,6 @@
 """Model bench: fits model/dorbias.va at the corner and prints its error against the transistor circuit."""
 
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -10,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 import model_fit as fit
-from measure import OUTPUTS, MeasureError, read_table, run_post
+from measure import OUTPUTS, MeasureError, read_table, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -84,15 +83,7 @@ class Bench:
                         f"{body}\n"
                         ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
                         f"{control}\n.endc\n.end\n")
-        log = self.folder / f"{name}.log"
-        with log.open("w") as out:
-            status = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out,
-                                    stderr=subprocess.STDOUT, timeout=1200).returncode
-        text = log.read_text()
-        # ngspice only warns of a card parameter that the model lacks, and runs on with its default
-        failed = re.search(r"\berror\b|model issue|unrecognized parameter", text, re.IGNORECASE)
-        if status != 0 or failed or "simulation(s) aborted" in text:
-            raise MeasureError(f"ngspice failed on {deck} (status {status}); see {log}")
+        run_ngspice(deck)
 
     def circuit(self, model=None):
         """The whole IP with its pin drivers, loads and sense copies, or the model with the same pins and loads."""

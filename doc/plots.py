@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import CODES, OUTPUTS, MeasureError, read_table  # noqa: E402
+from measure import CODES, OUTPUTS, MeasureError, read_table, run_ngspice  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 OSDI = ROOT / "build" / "model" / "dorbias.osdi"
@@ -201,11 +201,11 @@ wrdata {name}.txt {outputs}
         folder = Path(folder)
         (folder / ".spiceinit").write_text(f"osdi '{OSDI}'\n")
         (folder / f"{name}.sp").write_text(deck)
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=300)
-        log = done.stdout + done.stderr
-        if done.returncode or re.search(r"\berror\b", log, re.IGNORECASE) or "aborted" in log:
-            raise MeasureError(f"ngspice failed on the model run {name}:\n{log[-2000:]}")
+        try:
+            run_ngspice(folder / f"{name}.sp", timeout=300)
+        except MeasureError as error:
+            log = (folder / f"{name}.log").read_text()
+            raise MeasureError(f"{error}:\n{log[-2000:]}") from None
         return read_table(folder / f"{name}.txt", [f"i_{out}" for out in OUTPUTS])
 
 

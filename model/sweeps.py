@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import CODES, OUTPUTS, MeasureError, read_table  # noqa: E402
+from measure import CODES, OUTPUTS, MeasureError, read_table, run_ngspice  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 TEMPS = np.arange(-40, 126, 1)
@@ -168,17 +168,11 @@ def simulate(corner, card, out):
         old.unlink()
     (folder / ".spiceinit").write_text(f"osdi {OSDI}\n")
     (folder / "sweeps.sp").write_text(deck(corner, card))
-    log = folder / "sweeps.log"
-    with log.open("w") as handle:
-        status = subprocess.run(["ngspice", "-b", "sweeps.sp"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=TIMEOUT).returncode
-    text = log.read_text()
-    if status != 0 or re.search(r"\berror\b", text, re.IGNORECASE) or "simulation(s) aborted" in text:
-        raise MeasureError(f"ngspice failed at {corner} (status {status}); see {log}")
+    text = run_ngspice(folder / "sweeps.sp", timeout=TIMEOUT)
 
-    # ngspice only warns about a card parameter that the model does not know, and runs on with the default
+    # the model alone is expected to run without a single warning
     if re.search(r"warning", text, re.IGNORECASE):
-        raise MeasureError(f"ngspice warned at {corner}; see {log}")
+        raise MeasureError(f"ngspice warned at {corner}; see {folder / 'sweeps.log'}")
     return folder
 
 

@@ -491,3 +491,27 @@ def test_trim_post_rejects(tmp_path):
     text[5] = text[5].replace("e-06", "e-0x", 1)
     (garbled / "trim.txt").write_text("\n".join(text) + "\n")
     assert run_post("trim_post.py", garbled).returncode != 0
+
+
+# ngspice runs
+
+DIODE = "* run_ngspice case\nv1 a 0 1\nr1 a b 1k\nd1 b 0 dmod\n.model dmod d is=1e-14{extra}\n{body}.control\nop\nprint v(b)\n.endc\n.end\n"
+
+
+def test_run_ngspice_returns_the_log(tmp_path):
+    deck = tmp_path / "good.sp"
+    deck.write_text(DIODE.format(extra="", body=""))
+    text = measure.run_ngspice(deck)
+    assert "v(b) = " in text
+    assert (tmp_path / "good.log").read_text() == text
+
+
+@pytest.mark.parametrize("extra, body, name", [
+    ("", "x1 a 0 nosuch\n", "unknown subcircuit"),
+    (" bogus=1", "", "unknown model parameter"),
+])
+def test_run_ngspice_fails(tmp_path, extra, body, name):
+    deck = tmp_path / "bad.sp"
+    deck.write_text(DIODE.format(extra=extra, body=body))
+    with pytest.raises(MeasureError, match="ngspice failed"):
+        measure.run_ngspice(deck)
