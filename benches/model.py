@@ -42,6 +42,7 @@ let i_isnk3 = -i(vl_isnk3)
 let i_isrc0 = i(vl_isrc0)
 let i_isrc1 = i(vl_isrc1)"""
 OUTPUT_COLUMNS = " ".join(f"i_{name}" for name in OUTPUTS)
+PIN_COLUMNS = " ".join(f"v(trim{bit})" for bit in range(4, -1, -1))
 
 
 class Bench:
@@ -178,13 +179,12 @@ vm_isrc1 isrc1 src 0"""
         knees = {}
         for side, names in (("sinks", OUTPUTS[:4]), ("sources", OUTPUTS[4:])):
             columns = [f"i(vm_{name})" for name in names]
-            table = read_table(self.folder / f"{side}.txt", ["i_in"] + columns)
+            scale = "v_src" if side == "sources" else "v-sweep"
+            table = read_table(self.folder / f"{side}.txt", [scale, "i_in"] + columns)
 
             # a source's own voltage is the supply less its terminal, so its sweep runs backwards
-            if side == "sources":
-                voltage, order = table["v_src"][::-1], slice(None, None, -1)
-            else:
-                voltage, order = table["v-sweep"], slice(None)
+            order = slice(None, None, -1) if side == "sources" else slice(None)
+            voltage = table[scale][order]
             fits = [fit.fit_knee(voltage, table[column][order] / table["i_in"][order], self.vdd) for column in columns]
             knees[side] = tuple(float(np.mean(values)) for values in zip(*fits))
         return knees
@@ -197,14 +197,18 @@ vm_isrc1 isrc1 src 0"""
         control = []
         for k, (code, supply) in enumerate(check_points()):
             control += [f"alterparam code = {code}", "reset", f"alter vsup dc = {supply}",
-                        f"dc temp {start} {stop} {step}", OUTPUT_VECTORS,
-                        f"wrdata {name}_{k}.txt {OUTPUT_COLUMNS}"]
+                        f"dc temp {start} {stop} {step}", OUTPUT_VECTORS, "let supply = v(vdd_src)",
+                        f"wrdata {name}_{k}.txt {OUTPUT_COLUMNS} supply {PIN_COLUMNS}"]
         self.run(name, body, "\n".join(control))
         tables = []
-        for k in range(len(check_points())):
-            table = read_table(self.folder / f"{name}_{k}.txt", ["temp-sweep"] + [f"i_{out}" for out in OUTPUTS])
+        for k, (code, supply) in enumerate(check_points()):
+            path = self.folder / f"{name}_{k}.txt"
+            table = read_table(path, ["temp-sweep", "supply"] + [f"i_{out}" for out in OUTPUTS] + PIN_COLUMNS.split())
             if not np.allclose(table["temp-sweep"], np.arange(start, stop + step, step)):
-                raise MeasureError(f"{name}_{k}.txt does not run from {start} to {stop} C in {step} C steps")
+                raise MeasureError(f"{path} does not run from {start} to {stop} C in {step} C steps")
+
+            # a failed alter or alterparam leaves the last point's supply or code silently in place
+            fit.check_point(table["supply"], [table[pin] for pin in PIN_COLUMNS.split()], code, supply, path)
             tables.append(table)
         return tables
 

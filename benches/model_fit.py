@@ -149,6 +149,18 @@ def fit_knee(voltage, current, supply):
     return v_share / math.atanh(KNEE_SHARE), conductance
 
 
+def check_point(supply_column, pins, code, supply, name="sweep"):
+    """Raise unless a sweep ran at the supply and code asked for, read from its supply and trim4..trim0."""
+    supply_column, *pins = _series(name, supply_column, *pins)
+    if len(pins) != 5:
+        raise MeasureError(f"{name} needs the five trim pins, not {len(pins)}")
+    if not np.allclose(supply_column, supply, rtol=0, atol=1e-6):
+        raise MeasureError(f"{name} runs at {supply_column[0]:g} V, not {supply:g} V")
+    seen = sum((pin > supply / 2).astype(int) << (4 - bit) for bit, pin in enumerate(pins))
+    if np.any(seen != code):
+        raise MeasureError(f"{name} runs at code {seen[np.argmax(seen != code)]}, not {code}")
+
+
 def error_pct(transistor, model):
     """Largest |model - transistor| / |transistor| in %, over the points of one output."""
     transistor, model = _series("error_pct", transistor, model)

@@ -157,3 +157,28 @@ def test_worst_output_fails_on_bad_input():
         fit.worst_output({})
     with pytest.raises(MeasureError):
         fit.worst_output({"isnk0": float("nan")})
+
+
+# check points
+
+def pins_of(code, supply, rows=3):
+    return [np.full(rows, supply * ((code >> (4 - bit)) & 1)) for bit in range(5)]
+
+
+def test_check_point_accepts_the_point_asked_for():
+    fit.check_point(np.full(3, 3.1), pins_of(22, 3.1), 22, 3.1)
+
+
+@pytest.mark.parametrize("supply_run, code_run, match", [
+    (3.3, 22, "3.3 V, not 3.1 V"),
+    (3.1, 11, "code 11, not 22"),
+    (3.1, 13, "code 13, not 22"),
+])
+def test_check_point_catches_a_failed_alter(supply_run, code_run, match):
+    with pytest.raises(MeasureError, match=match):
+        fit.check_point(np.full(3, supply_run), pins_of(code_run, supply_run), 22, 3.1)
+
+
+def test_check_point_needs_five_pins():
+    with pytest.raises(MeasureError, match="five trim pins"):
+        fit.check_point(np.full(3, 3.3), pins_of(16, 3.3)[:4], 16, 3.3)
