@@ -33,6 +33,20 @@ def run_post(main, name):
         sys.exit(f"{name}: {error}")
 
 
+# Output currents as the benches load them: a sink's load current runs into the pin, a source's out of it
+OUTPUT_VECTORS = "\n".join(f"let i_{name} = {'-' if name.startswith('isnk') else ''}i(vl_{name})" for name in OUTPUTS)
+
+
+def code_of(levels, supply):
+    """Trim code from the pin voltages trim4 .. trim0."""
+    levels = np.asarray(levels, dtype=float)
+    high = levels > 0.9 * supply
+    low = levels < 0.1 * supply
+    if not np.all(high | low):
+        raise MeasureError(f"trim pins at {levels.tolist()} V are not logic levels of a {supply:g} V supply")
+    return int(sum(1 << (4 - bit) for bit in range(5) if high[bit]))
+
+
 # Runs of the project's own decks
 
 FAILED = re.compile(r"\berror\b|simulation\(s\) aborted", re.IGNORECASE)

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 import model_fit as fit
-from measure import OUTPUTS, MeasureError, read_table, run_ngspice
+from measure import OUTPUT_VECTORS, OUTPUTS, MeasureError, read_table, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -35,12 +35,6 @@ SUPPLY = """vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 2
 vgnd vss 0 0
 """
-OUTPUT_VECTORS = """let i_isnk0 = -i(vl_isnk0)
-let i_isnk1 = -i(vl_isnk1)
-let i_isnk2 = -i(vl_isnk2)
-let i_isnk3 = -i(vl_isnk3)
-let i_isrc0 = i(vl_isrc0)
-let i_isrc1 = i(vl_isrc1)"""
 OUTPUT_COLUMNS = " ".join(f"i_{name}" for name in OUTPUTS)
 PIN_COLUMNS = " ".join(f"v(trim{bit})" for bit in range(4, -1, -1))
 

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from measure import MeasureError
+from measure import MeasureError, code_of
 
 TREF = 27.0
 VREF = 3.3
@@ -156,9 +156,10 @@ def check_point(supply_column, pins, code, supply, name="sweep"):
         raise MeasureError(f"{name} needs the five trim pins, not {len(pins)}")
     if not np.allclose(supply_column, supply, rtol=0, atol=1e-6):
         raise MeasureError(f"{name} runs at {supply_column[0]:g} V, not {supply:g} V")
-    seen = sum((pin > supply / 2).astype(int) << (4 - bit) for bit, pin in enumerate(pins))
-    if np.any(seen != code):
-        raise MeasureError(f"{name} runs at code {seen[np.argmax(seen != code)]}, not {code}")
+    for row in np.transpose(pins):
+        seen = code_of(row, supply)
+        if seen != code:
+            raise MeasureError(f"{name} runs at code {seen}, not {code}")
 
 
 def error_pct(transistor, model):

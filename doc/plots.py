@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import CODES, OUTPUTS, MeasureError, read_table, run_ngspice  # noqa: E402
+from measure import CODES, OUTPUT_VECTORS, OUTPUTS, MeasureError, read_table, run_ngspice  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 OSDI = ROOT / "build" / "model" / "dorbias.osdi"
@@ -187,12 +187,7 @@ alterparam code = {code}
 reset
 alter vsup dc = {supply}
 {sweep}
-let i_isnk0 = -i(vl_isnk0)
-let i_isnk1 = -i(vl_isnk1)
-let i_isnk2 = -i(vl_isnk2)
-let i_isnk3 = -i(vl_isnk3)
-let i_isrc0 = i(vl_isrc0)
-let i_isrc1 = i(vl_isrc1)
+{OUTPUT_VECTORS}
 wrdata {name}.txt {outputs}
 .endc
 .end

@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import CODES, OUTPUTS, MeasureError, read_table, run_ngspice  # noqa: E402
+from measure import CODES, OUTPUT_VECTORS, OUTPUTS, MeasureError, code_of, read_table, run_ngspice  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 TEMPS = np.arange(-40, 126, 1)
@@ -89,16 +89,6 @@ def worst(values):
     return tuple(int(k) for k in index), float(values[index])
 
 
-def code_of(levels, supply):
-    """Trim code from the pin voltages trim4 .. trim0."""
-    levels = np.asarray(levels, dtype=float)
-    high = levels > 0.9 * supply
-    low = levels < 0.1 * supply
-    if not np.all(high | low):
-        raise MeasureError(f"trim pins at {levels.tolist()} V are not logic levels of a {supply:g} V supply")
-    return int(sum(1 << (4 - bit) for bit in range(5) if high[bit]))
-
-
 def summarise(currents, temps=TEMPS, supplies=SUPPLIES):
     """Figures of one code: reference outputs, the worst drift and the worst line change, with their places."""
     drift = drift_pct(currents, temps, supplies)
@@ -153,8 +143,7 @@ def deck(corner, card):
             lines += [f"alter vsup dc = {supply:.4f}",
                       f"dc temp {TEMPS[0]} {TEMPS[-1]} 1",
                       "let supply = v(vdd_src)"]
-            lines += [f"let i_{out} = -i(vl_{out})" for out in OUTPUTS[:4]]
-            lines += [f"let i_{out} = i(vl_{out})" for out in OUTPUTS[4:]]
+            lines += OUTPUT_VECTORS.splitlines()
             lines += [f"wrdata code{code}_{k}.txt {' '.join(COLUMNS[1:])}", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
