@@ -13,13 +13,14 @@ from measure import OUTPUT_VECTORS, OUTPUTS, MeasureError, read_table, run_ngspi
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# fit points: five temperatures inside the range, so that both ends are checked as extrapolation
-FIT_TEMPS = (-35, 121, 39)
+# fit points: five temperatures inside the range, so that both ends are checked as extrapolation. They lie
+# half-way between the check sweep's 1 C steps, so no check point repeats a fit point.
+FIT_TEMPS = (-35.5, 120.5, 39)
 FIT_SUPPLIES = (2.97, 3.63)
 
 # check points, none of them used by the fit
 CHECK_TEMPS = (-40, 125, 1)
-CHECK_SUPPLIES = (3.1, 3.3, 3.5)
+CHECK_SUPPLIES = (2.97, 3.1, 3.3, 3.5, 3.63)
 CHECK_CODES = (0, 5, 11, 22, 31)
 MID_CODE = 16
 
@@ -29,6 +30,11 @@ R_C = {"segments": 25, "w": "0.5u", "l": "19.66u", "volts": 0.6}
 
 # the cascode bias of out_mirror is a 2-unit copy of the CTAT loop in the core
 VCN_UNITS = 2
+
+# supply current less the sourced outputs, and for the transistors less the bench's sense copies too
+SOURCED = "- i_isrc0 - i_isrc1"
+TRANSISTOR_SUPPLY = f"-i(vsup) - i(vsense_p) - i(vsense_c) {SOURCED}"
+MODEL_SUPPLY = f"-i(vsup) {SOURCED}"
 
 DUT = "xdut vdd vss pd trim4 trim3 trim2 trim1 trim0 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1"
 SUPPLY = """vsup vdd_src 0 {vdd}
@@ -120,19 +126,20 @@ class Bench:
                         "let i_ptat = 5 * i(vsense_p)",
                         "let i_ctat = 5 * i(vsense_c)",
                         OUTPUT_VECTORS,
-                        "let i_supply = -i(vsup) - i(vsense_p) - i(vsense_c) - i_isrc0 - i_isrc1",
+                        f"let i_supply = {TRANSISTOR_SUPPLY}",
                         f"wrdata loops{k}.txt i_ptat i_ctat i_supply {OUTPUT_COLUMNS}"]
         self.run("loops", self.circuit(), "\n".join(control))
 
         temps, supplies, ptat, ctat, quiescent = [], [], [], [], []
         for k, supply in enumerate(FIT_SUPPLIES):
-            table = read_table(self.folder / f"loops{k}.txt", ["temp-sweep", "i_ptat", "i_ctat", "i_supply"])
+            table = read_table(self.folder / f"loops{k}.txt", ["temp-sweep", "i_ptat", "i_ctat", "i_supply"]
+                               + [f"i_{name}" for name in OUTPUTS[:4]])
             temps.append(table["temp-sweep"])
             supplies.append(np.full(len(table["temp-sweep"]), supply))
             ptat.append(table["i_ptat"])
             ctat.append(table["i_ctat"])
-            quiescent.append(table["i_supply"] / ((fit.PTAT_UNITS * table["i_ptat"] + fit.CTAT_UNITS * table["i_ctat"])
-                                                  / fit.LOOP_UNITS))
+            quiescent.append(fit.loop_supply_share(table["i_supply"], table["i_ptat"], table["i_ctat"],
+                                                   np.mean([table[f"i_{name}"] for name in OUTPUTS[:4]], axis=0)))
         return [np.concatenate(column) for column in (temps, supplies, ptat, ctat)], float(np.mean(np.concatenate(quiescent)))
 
     def mirror(self, i_sum, i_ctat):
@@ -185,19 +192,21 @@ vm_isrc1 isrc1 src 0"""
 
     # check
 
-    def sweeps(self, name, body):
-        """Each output over the check temperatures at every check point, written as name_N.txt."""
+    def sweeps(self, name, body, supply_current):
+        """Each output and the supply current over the check temperatures at every check point, as name_N.txt."""
         start, stop, step = CHECK_TEMPS
         control = []
         for k, (code, supply) in enumerate(check_points()):
             control += [f"alterparam code = {code}", "reset", f"alter vsup dc = {supply}",
                         f"dc temp {start} {stop} {step}", OUTPUT_VECTORS, "let supply = v(vdd_src)",
-                        f"wrdata {name}_{k}.txt {OUTPUT_COLUMNS} supply {PIN_COLUMNS}"]
+                        f"let i_supply = {supply_current}",
+                        f"wrdata {name}_{k}.txt {OUTPUT_COLUMNS} i_supply supply {PIN_COLUMNS}"]
         self.run(name, body, "\n".join(control))
         tables = []
         for k, (code, supply) in enumerate(check_points()):
             path = self.folder / f"{name}_{k}.txt"
-            table = read_table(path, ["temp-sweep", "supply"] + [f"i_{out}" for out in OUTPUTS] + PIN_COLUMNS.split())
+            table = read_table(path, ["temp-sweep", "supply", "i_supply"] + [f"i_{out}" for out in OUTPUTS]
+                               + PIN_COLUMNS.split())
             if not np.allclose(table["temp-sweep"], np.arange(start, stop + step, step)):
                 raise MeasureError(f"{path} does not run from {start} to {stop} C in {step} C steps")
 
@@ -243,8 +252,8 @@ def main():
     (bench.folder / "model.spice").write_text(card + "\n")
 
     # the transistor circuit and the model at the check points
-    transistor = bench.sweeps("transistor", bench.circuit())
-    model = bench.sweeps("model", bench.circuit(card))
+    transistor = bench.sweeps("transistor", bench.circuit(), TRANSISTOR_SUPPLY)
+    model = bench.sweeps("model", bench.circuit(card), MODEL_SUPPLY)
 
     errors = {}
     for out in OUTPUTS:
@@ -253,7 +262,9 @@ def main():
     worst, _ = fit.worst_output(errors)
     print(f"model: worst output {worst}", file=sys.stderr)
 
-    lines = [f"fit_residual_pct = {residual:.6g}"]
+    supply_error = max(fit.error_pct(t["i_supply"], m["i_supply"]) for t, m in zip(transistor, model))
+
+    lines = [f"fit_residual_pct = {residual:.6g}", f"supply_error_pct = {supply_error:.6g}"]
     lines += [f"error_pct = {errors[out]:.6g}" for out in OUTPUTS]
     print("\n".join(lines))
 

@@ -16,6 +16,7 @@ CTAT_UNITS = 12
 BASE_UNITS = 52
 SEGMENT_UNITS = 31
 OUTPUT_UNITS = 67
+MIRROR_UNITS = 74
 
 # the compliance knee is placed where an output reaches this share of its flat current
 KNEE_SHARE = 0.9
@@ -122,6 +123,15 @@ def output_current(i_ptat, i_ctat, code=16):
         raise MeasureError(f"code {code} lies outside 0 to 31")
     i_sum = (PTAT_UNITS * np.asarray(i_ptat) + CTAT_UNITS * np.asarray(i_ctat)) / LOOP_UNITS
     return i_sum * OUTPUT_UNITS / (BASE_UNITS + SEGMENT_UNITS - code)
+
+
+def loop_supply_share(i_supply, i_ptat, i_ctat, i_out):
+    """kq: the supply current less out_mirror's feed and bias branches, per unit of the summed loop copies."""
+    i_supply, i_ptat, i_ctat, i_out = _series("loop_supply_share", i_supply, i_ptat, i_ctat, i_out)
+    i_sum = (PTAT_UNITS * i_ptat + CTAT_UNITS * i_ctat) / LOOP_UNITS
+    if np.any(i_sum <= 0) or np.any(i_out <= 0):
+        raise MeasureError("loop_supply_share needs positive loop and output currents")
+    return (i_supply - MIRROR_UNITS / OUTPUT_UNITS * i_out) / i_sum
 
 
 def fit_knee(voltage, current, supply):

@@ -15,6 +15,9 @@ module dorbias(vdd, vss, pd, trim4, trim3, trim2, trim1, trim0, isnk0, isnk1, is
     localparam real output_units = 67;
     localparam real ratio = 1.0;
 
+    // out_mirror's branches besides the outputs, in output units: the feed sink and the cascode bias
+    localparam real mirror_units = 74;
+
     // reference point
     parameter real tref = 300.15;
     parameter real vref = 3.3;
@@ -44,7 +47,7 @@ module dorbias(vdd, vss, pd, trim4, trim3, trim2, trim1, trim0, isnk0, isnk1, is
     parameter real vk_src = 0.15 from (0:inf);
     parameter real g_src = 0;
 
-    // supply current besides the sources, per unit of summed current
+    // supply current of the loops, copies and cascode biases, per unit of summed current
     parameter real kq = 1.3;
 
     // width of the smooth logic thresholds on trim and pd
@@ -98,7 +101,7 @@ module dorbias(vdd, vss, pd, trim4, trim3, trim2, trim1, trim0, isnk0, isnk1, is
         v_out = V(vdd, isrc1);
         I(vdd, isrc1) <+ on * i_out * tanh(v_out / vk_src) * (1 + g_src * (v_out - 0.5 * supply));
 
-        // loops, copies and mirror branches
-        I(vdd, vss) <+ on * kq * i_sum;
+        // loops and copies follow the sum, and out_mirror's feed and bias branches follow the trimmed output
+        I(vdd, vss) <+ on * (kq * i_sum + mirror_units / output_units * i_out);
     end
 endmodule

@@ -42,6 +42,26 @@ def test_loop_coefficients_recovered(model, fitter, truth, resistor):
         assert p[name] == pytest.approx(value, rel=1e-6), name
 
 
+def test_loop_supply_share():
+    # 1.4 per unit of sum on the loop side, and out_mirror's 74 units of output on top
+    i_ptat, i_ctat = np.array([2.5e-6, 2.0e-6]), np.array([2.3e-6, 2.6e-6])
+    i_sum = (9 * i_ptat + 12 * i_ctat) / 5
+    i_out = np.array([8e-6, 12e-6])
+    i_supply = 1.4 * i_sum + 74 / 67 * i_out
+    assert np.allclose(fit.loop_supply_share(i_supply, i_ptat, i_ctat, i_out), 1.4, rtol=1e-9)
+
+    # the output side taken off with the wrong sign gives about twice the share
+    wrong = 1.4 * i_sum - 74 / 67 * i_out
+    assert np.all(fit.loop_supply_share(wrong, i_ptat, i_ctat, i_out) < 0.5)
+
+
+@pytest.mark.parametrize("i_out", [np.array([8e-6]), np.array([0.0, 1e-5]), np.array([np.nan, 1e-5])],
+                         ids=["short", "zero", "nan"])
+def test_loop_supply_share_fails(i_out):
+    with pytest.raises(MeasureError):
+        fit.loop_supply_share(np.array([3e-5, 3e-5]), np.array([2.5e-6, 2.5e-6]), np.array([2.3e-6, 2.3e-6]), i_out)
+
+
 def test_supply_slope_sign():
     temps, supplies = grid()
     falling = dict(PTAT, kvp=-PTAT["kvp"])
