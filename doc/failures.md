@@ -69,3 +69,9 @@ The schematic carried 5 to 10 fF of wire load on each gate line. Extraction give
 ## Model mobility as a quadratic
 
 The first model wrote the PTAT loop's mobility as a quadratic in T - 300.15 K. At typical it left 0.27 % at the fit points themselves and 0.32 % against the whole circuit (`signoff sim signoff/dorbias.toml model --corner tt`), because the mobility goes as a power of T and a quadratic cannot follow it over 165 K. A cubic brought the fit residual to 0.04 % and the model error to 0.19 %. The CTAT voltage took a cubic term too, for 0.005 % instead of 0.04 %.
+
+## Cascode on the CTAT pair does not fit at ss_cold
+
+XMC1 is a diode at about 0.72 V while XMC2's drain sits on the pMOS side at 1.70 V (typical), so DIBL puts 2.4 mV between their gate-source voltages. That is 0.42 % of I_C, and it follows the supply, so it is the CTAT loop's whole line term. We tried the PTAT pair's cure on a copy of the core: a diode XMC7 stacked on XMC1 and a cascode XMC8 under vgp_c, both 80u/2u like the pair, with XMC4C's drain moved to the new cascode gate. It runs at tt, but at ss_cold (2.97 V, -40 C) the cascode gate sits at 2.60 V and leaves 0.37 V for the pMOS mirror and its cascode. XMC4C then has V_DS 139 mV below V_DSsat. A weak-inversion XMC7 (320u/1u) only brings the gate to 2.54 V and XMC4C to -90 mV. The run was a scratch operating-point deck on the schematic at ss_cold and tt.
+
+A longer L on the pair would hold the drains no closer and would put about 330 fF of drain capacitance on vgp_c, which costs more supply rejection than the routing fixes gain. So the pair stays as it is, and the 0.42 % term stays inside row 2 (1 %). The line bench prints the CTAT loop's own change as `ctat_change_pct`.
