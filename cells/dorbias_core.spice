@@ -4,7 +4,7 @@
 + vgs vcn vgp_p vcp_p vgn_p xp vgp_c vcp_c vgn_c xc
 
 * PTAT loop, 1:4 pair with self-biased nMOS cascodes
-XMP1 xp xp vss vss sg13_hv_nmos w=4u l=8u $ unit of the pair, Vov 0.3 V, 32 um2 for offset
+XMP1 xp xp vss vss sg13_hv_nmos w=4u l=8u $ unit of the pair, VGT 0.35 V, 32 um2 for offset
 XMP2 dp2 xp rp vss sg13_hv_nmos w=16u l=8u ng=4 $ K = 4 units, T about 0.6
 XMP6 vgn_p vgn_p xp vss sg13_hv_nmos w=4u l=2u $ sets the cascode gate one VGS above xp
 XMP7 vgp_p vgn_p dp2 vss sg13_hv_nmos w=16u l=2u ng=2 $ holds dp2 near xp, so the pair sees no supply
@@ -23,8 +23,8 @@ XRP10 rp9 rp10 vss rppd w=1u l=18.25u
 XRP11 rp10 rp11 vss rppd w=1u l=18.25u
 XRP12 rp11 vss vss rppd w=1u l=18.25u
 
-* PTAT mirror, units of 2u/8u at 0.5 uA
-XMP3 ap3 vgp_p vdd vdd sg13_hv_pmos w=10u l=8u ng=5 $ 5 units, Vov 0.2 V
+* PTAT mirror, units of 2u/8u at 0.49 uA
+XMP3 ap3 vgp_p vdd vdd sg13_hv_pmos w=10u l=8u ng=5 $ 5 units, VGT 0.34 V
 XMP3C vgp_p vcp_p ap3 vdd sg13_hv_pmos w=10u l=1u ng=2 $ LV cascode, diode side
 XMP4 ap4 vgp_p vdd vdd sg13_hv_pmos w=10u l=8u ng=5 $ 5 units
 XMP4C vgn_p vcp_p ap4 vdd sg13_hv_pmos w=10u l=1u ng=2
@@ -36,7 +36,7 @@ XMP5C vgs vcp_p ap5 vdd sg13_hv_pmos w=18u l=1u ng=3 $ width follows current, sa
 * PTAT cascode bias
 XMPB1 sbp pdi vdd vdd sg13_hv_pmos w=1u l=1u $ opens the bias branch at pd
 XMPB2 vcp_p vcp_p sbp vdd sg13_hv_pmos w=0.7u l=8u $ weak diode, 0.12 V over VDSsat at ss_cold
-XMPB3 vcp_p xp vss vss sg13_hv_nmos w=1u l=8u $ 0.6 uA copy of the pair unit
+XMPB3 vcp_p xp vss vss sg13_hv_nmos w=1u l=8u $ 0.56 uA copy of the pair unit
 XMPB4 vcp_p pdi vss vss sg13_hv_nmos w=0.5u l=0.5u $ pd leaves vcp at its conducting side
 
 * CTAT loop, stacked diode under the reference device
@@ -84,13 +84,13 @@ XMC6C vgs vcp_c ac6 vdd sg13_hv_pmos w=24u l=1u ng=4
 * CTAT cascode bias
 XMCB1 sbc pdi vdd vdd sg13_hv_pmos w=1u l=1u
 XMCB2 vcp_c vcp_c sbc vdd sg13_hv_pmos w=0.7u l=8u
-XMCB3 vcp_c xc vss vss sg13_hv_nmos w=8u l=1u $ 0.5 uA copy of the stacked diode
+XMCB3 vcp_c xc vss vss sg13_hv_nmos w=8u l=1u $ 0.58 uA copy of the stacked diode
 XMCB4 vcp_c pdi vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * nMOS cascode bias, shared with out_mirror
-XMN1 an1 vgp_c vdd vdd sg13_hv_pmos w=4u l=8u ng=2 $ 2 units, 1 uA
+XMN1 an1 vgp_c vdd vdd sg13_hv_pmos w=4u l=8u ng=2 $ 2 units, 0.92 uA
 XMN1C vcn vcp_c an1 vdd sg13_hv_pmos w=4u l=1u
-XMN2 vcn vcn vss vss sg13_hv_nmos w=0.6u l=8u $ vcn about VGS + 0.35 V, for 50 mV over VDSsat at ff_hot
+XMN2 vcn vcn vss vss sg13_hv_nmos w=0.6u l=8u $ vcn about VGS + 0.41 V, for 50 mV over VDSsat at ff_hot
 
 * summing diode, 52 base units plus 31 trim units
 * Every unit is one 0.6u finger, the same finger as the output devices, so narrow-width
