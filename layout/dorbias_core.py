@@ -189,7 +189,37 @@ def zone_nets(pins, side, supply):
     return nets
 
 
-tracks = []     # (net, y, x0, x1, entry), entry is the stack's own edge where the track leaves on Metal4
+# Sides of the nets. The pMOS gate lines, the cascode biases and the cascode inner nodes ride on vdd,
+# every other signal on vss, and pdb and pdi are driven to the rails.
+VDD_SIDE = set("vgp_p vcp_p vgp_c vcp_c ap3 ap4 ap5 ac3 ac4 ac6 an1 sbp sbc".split())
+RAILS = {"vdd": "vdd", "pdb": "vdd", "vss": "vss", "pdi": "vss"}
+
+# shield tracks between two neighbours that must not face each other
+SHIELDS = {("p", "n"): ["vdd", "vss"], ("n", "p"): ["vss", "vdd"], ("p", "vss"): ["vdd"], ("vss", "p"): ["vdd"],
+           ("n", "vdd"): ["vss"], ("vdd", "n"): ["vss"]}
+
+
+def side_of(net):
+    return RAILS.get(net, "p" if net in VDD_SIDE else "n")
+
+
+def zone_order(pins, side, supply, outer):
+    """Tracks of a zone from the devices outwards, as (net, shield), with shields where the sides change."""
+    own = ["n", "vss", "vdd", "p"] if supply == "vss" else ["p", "vdd", "vss", "n"]
+    nets = sorted(zone_nets(pins, side, supply), key=lambda net: own.index(side_of(net)))
+    order, last = [], own[0]
+    for net in nets + [None]:
+        following = side_of(net) if net else outer
+        order += [(shield, True) for shield in SHIELDS.get((last, following), [])]
+        if net:
+            order.append((net, False))
+            last = following
+    return order
+
+
+tracks = []     # dicts of net, y, x0, x1, pins, entry (the stack's own edge where it leaves on Metal4), shield
+zones = []      # track indices of each zone, from the devices outwards
+ties = []       # substrate and well tie strips as (x0, y0, x1, y1)
 
 
 def track_nets(rows):
@@ -205,27 +235,34 @@ def draw_rows(rows, x0, y, entry=None, below=None):
     """Stacks the rows upwards from y: gate tracks, devices, drain and source tracks, tie strip."""
     wells = []
     for group in rows:
-        shape = []
+        orders, outer = [], below
         for supply, items in group:
             pins = row_pins(items, x0, 0, supply, False)[1]
-            shape.append((len(zone_nets(pins, "bottom", supply)), len(zone_nets(pins, "top", supply)),
-                          max(item.height for item in items)))
-        bottom, upper, height = (max(s[i] for s in shape) for i in range(3))
-        for supply, items in group:
+            orders.append({"bottom": zone_order(pins, "bottom", supply, outer),
+                           "top": zone_order(pins, "top", supply, supply)})
+            outer = supply
+        bottom = max(len(order["bottom"]) for order in orders)
+        upper = max(len(order["top"]) for order in orders)
+        height = max(item.height for _, items in group for item in items)
+        for (supply, items), order in zip(group, orders):
             y_dev = y + 0.75 + TRACK * max(bottom - 1, 0) + 1.0
             end, pins, boxes = row_pins(items, x0, y_dev, supply, True)
             y_top = y_dev + height
 
             # routing zones
             for side in ("bottom", "top"):
-                for k, net in enumerate(zone_nets(pins, side, supply)):
+                zones.append([])
+                for k, (net, shield) in enumerate(order[side]):
                     yt = y_dev - 1.0 - TRACK * k if side == "bottom" else y_top + 0.6 + TRACK * k
-                    ends = [(x, y_pin) for n, x, y_pin, s in pins if n == net and s == side]
+                    ends = [] if shield else [(x, y_pin) for n, x, y_pin, s in pins if n == net and s == side]
                     for x, y_pin in ends:
                         box("Metal1", x - STUB / 2, y_pin + (0.1 if side == "bottom" else -0.1),
                             x + STUB / 2, yt + (-0.145 if side == "bottom" else 0.145))
                         via1(x, yt)
-                    tracks.append((net, yt, min(x for x, _ in ends), max(x for x, _ in ends), entry))
+                    xs = [x for x, _ in ends]
+                    zones[-1].append(len(tracks))
+                    tracks.append({"net": net, "y": yt, "x0": min(xs, default=None), "x1": max(xs, default=None),
+                                   "pins": xs, "entry": entry, "shield": shield})
             y_tie = max(y_top + 0.6 + TRACK * upper, y_top + 1.0)
             for net, x, y_pin, side in pins:
                 if net == supply:
@@ -248,15 +285,37 @@ def draw_rows(rows, x0, y, entry=None, below=None):
             # tie strip with its Metal2 strap
             tie_height = 1.0 if supply == "vdd" else 0.78
             pcell("ntap1" if supply == "vdd" else "ptap1", x0 - 0.5, y_tie, w=um(end - x0 + 0.5), l=um(tie_height))
+            ties.append((x0 - 0.5, y_tie, end, y_tie + tie_height))
             y_strap = y_tie + tie_height / 2
             for k in range(int((end - x0 - 1.0) / 2.0) + 1):
                 via1(x0 + 0.5 + 2.0 * k, y_strap)
-            tracks.append((supply, y_strap, x0, end, entry))
+            tracks.append({"net": supply, "y": y_strap, "x0": x0, "x1": end, "pins": [], "entry": entry,
+                           "shield": False})
             if supply == "vdd":
                 wells.append((y + 0.7, y_tie + tie_height + 0.5, end + 1.0))
             y = y_tie + tie_height
             below = supply
     return y, wells
+
+
+def tie_column(x, y0, y1):
+    """A vertical ptap strip from y0 to y1, broken where it crosses a tie strip, joined in Metal1 to the ties beside it."""
+    width = 0.78
+    start = y0
+    for tx0, ty0, tx1, ty1 in sorted(ties, key=lambda tie: tie[1]):
+        if ty1 <= y0 or ty0 >= y1:
+            continue
+        if tx0 < x + width and tx1 > x:
+            if ty0 - 0.5 - start > 1.0:
+                pcell("ptap1", x, start, w=um(width), l=um(ty0 - 0.5 - start))
+            start = ty1 + 0.5
+        elif x + width <= tx0 < x + width + 1.0:
+            box("Metal1", x, ty0 + 0.1, tx0 + 0.3, ty1 - 0.1)
+        elif x - 1.0 < tx1 <= x:
+            box("Metal1", tx1 - 0.3, ty0 + 0.1, x + width, ty1 - 0.1)
+    if y1 - start > 1.0:
+        pcell("ptap1", x, start, w=um(width), l=um(y1 - start))
+    box("Metal1", x, y0, x + width, y1)
 
 
 # Interleaving patterns, each checked for a common centroid
@@ -361,7 +420,7 @@ bottom_rows = [[("vss", line((0.0, switches), (x_diode, sum_diode), (x_cascode, 
 left_rows = [
     # the pair array, with the CTAT pair and then its stacked diode to its right
     [("vss", line((0.0, pair_edge), (x_ctat - span(ctat_pair) / 2, ctat_pair))),
-     ("vss", line((0.0, pair_middle), (span(pair_middle) + 2.0, ptat_cascode_n),
+     ("vss", line((0.0, pair_middle), (span(pair_middle) + 3.0, ptat_cascode_n),
                   (x_ctat - span(ctat_diode) / 2, ctat_diode), (x_bias, ptat_bias))),
      ("vss", line((0.0, pair_edge), (x_bias, ctat_bias)))],
 ]
@@ -376,58 +435,132 @@ right_rows = [
     [("vdd", line((0.0, ctat_bias_p), (x_mid_c - span(ctat_cascode) / 2, ctat_cascode)))],
 ]
 
-# Metal3 columns between the two stacks, one a net that runs through more than one track or is a port
+# Metal3 columns between the two stacks, one a net that is a port or runs between rows of both stacks.
+# The ground-side columns sit left of the vss and vdd columns and the vdd-side ones right of them, so no
+# pMOS gate line runs beside a ground-side net. A net in more than one row of the pMOS stack alone is
+# strapped locally in Metal3.
 
 PORTS = ("vdd vss pdi pdb t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b vgs vcn vgp_p vcp_p vgn_p xp "
          "vgp_c vcp_c vgn_c xc").split()
 PROBES = "dp2 rp ap3 ap4 ap5 sbp rc ac3 ac4 ac6 sbc an1 ds g0 g1 g2 g3 g4".split()
 
-nets = track_nets(bottom_rows + left_rows + right_rows)
+left_nets = track_nets(bottom_rows + left_rows)
+right_nets = track_nets(right_rows)
+nets = left_nets + right_nets
 signals = [net for net in PORTS if net not in ("vdd", "vss")]
-signals += sorted(set(net for net in nets if nets.count(net) > 1 and net not in signals + ["vdd", "vss"]))
+signals += sorted(set(net for net in left_nets if nets.count(net) > 1 and net not in signals + ["vdd", "vss"]))
+local = sorted(set(net for net in right_nets if right_nets.count(net) > 1 and net not in signals + ["vdd", "vss"]))
+ground = [net for net in signals if side_of(net) in ("n", "vss")]
+quiet = [net for net in signals if side_of(net) == "p"] + [net for net in signals if side_of(net) == "vdd"]
+
 x_channel = max(span(items) for group in left_rows for _, items in group) + 1.5
-column = {"vss": x_channel + 0.5, "vdd": x_channel + 2.0}
-for k, net in enumerate(signals):
-    column[net] = x_channel + 3.1 + TRACK * k
-x_right = column[signals[-1]] + 2.0
+column = {}
+for k, net in enumerate(ground):
+    column[net] = x_channel + TRACK * k
+column["vss"] = column[ground[-1]] + 1.15
+column["vdd"] = column["vss"] + 1.5
+for k, net in enumerate(quiet):
+    column[net] = column["vdd"] + 1.05 + TRACK * k
+x_right = column[quiet[-1]] + 2.0
 
 y_stacks, _ = draw_rows(bottom_rows, 0.0, 0.0)
-draw_rows(left_rows, 0.0, y_stacks, below="vss")
+y_left, _ = draw_rows(left_rows, 0.0, y_stacks, below="vss")
 _, wells = draw_rows(right_rows, x_right, y_stacks, entry=x_right - 0.8, below="vss")
 
 # one NWell over all pMOS rows, which lie next to each other
 box("NWell", x_right - 1.0, wells[0][0], max(w[2] for w in wells), wells[-1][1])
 
-# straps and tracks into the channel
+# substrate rings: the resistor block and the PTAT pair, closed by the tie strips above and below them
+resistor_tie = next(tie for tie in ties if tie[0] == x_right - 0.5)
+sum_tie = ties[0]
+tie_column(x_right - 1.78, sum_tie[1], resistor_tie[3])
+tie_column(resistor_tie[2] + 1.0, sum_tie[1], resistor_tie[3])
+tie_column(-1.78, sum_tie[1], y_left)
+tie_column(span(pair_middle) + 1.11, sum_tie[1], y_left)
 
-reach = {}
-for net, y, x0, x1, entry in tracks:
-    if net in column and entry is None:
-        x0, x1 = min(x0, column[net]), max(x1, column[net])
-    elif net in column:
-        x0 = entry
+# track ends: a column net runs to its column, or to the stack's edge and on Metal4 to it; a shield covers
+# the tracks beside it
+
+
+def reach(track):
+    x0, x1, entry = track["x0"], track["x1"], track["entry"]
+    if track["net"] in column:
+        if entry is None:
+            x0, x1 = min(x0, column[track["net"]]), max(x1, column[track["net"]])
+        else:
+            x0 = entry
+    return x0, x1
+
+
+for zone in zones:
+    for position, index in enumerate(zone):
+        track = tracks[index]
+        if not track["shield"]:
+            continue
+        guarded = []
+        for step in (-1, 1):
+            k = position + step
+            while 0 <= k < len(zone) and tracks[zone[k]]["shield"]:
+                k += step
+            if 0 <= k < len(zone):
+                guarded.append(reach(tracks[zone[k]]))
+        track["x0"], track["x1"] = min(g[0] for g in guarded), max(g[1] for g in guarded)
+
+ends = {}
+for track in tracks:
+    net, y, entry = track["net"], track["y"], track["entry"]
+    x0, x1 = reach(track)
+    if net in column and entry is not None:
         via("Via2", entry, y)
         box("Metal3", entry - 0.25, y - WIRE / 2, entry + 0.25, y + WIRE / 2)
         via("Via3", entry, y)
         box("Metal4", column[net] - 0.2, y - WIRE / 2, entry + 0.2, y + WIRE / 2)
     if net in column:
         via("Via3" if entry is not None else "Via2", column[net], y)
-        reach.setdefault(net, []).append(y)
+        ends.setdefault(net, []).append(y)
+    track["x0"], track["x1"] = x0, x1
     box("Metal2", x0 - 0.2, y - WIRE / 2, x1 + 0.2, y + WIRE / 2)
 
 for net, x in column.items():
-    if net not in reach:
+    if net not in ends:
         fail("net %s has no track" % net)
     half = 0.5 if net in ("vdd", "vss") else WIRE / 2
-    y0, y1 = min(reach[net]) - 0.3, max(reach[net]) + 0.3
+    y0, y1 = min(ends[net]) - 0.3, max(ends[net]) + 0.3
     box("Metal3", x - half, y0, x + half, y1)
     if net in PORTS or net in PROBES:
         label("Metal3.text", net, x, y1 - 0.2)
 
+# local straps: Metal3 from a mirror's drain track up to its cascode's source track, clear of the vias below
+
+
+def strap_x(lower, upper):
+    x0, x1 = max(lower["x0"], upper["x0"]), min(lower["x1"], upper["x1"])
+    if x1 - x0 < 0.8:
+        # a single pin: lengthen its track so that Via2 sits beside the pin's Via1
+        short = lower if lower["x1"] - lower["x0"] < upper["x1"] - upper["x0"] else upper
+        short["x1"] += 0.8
+        box("Metal2", short["x0"] - 0.2, short["y"] - WIRE / 2, short["x1"] + 0.2, short["y"] + WIRE / 2)
+        x0, x1 = max(lower["x0"], upper["x0"]), min(lower["x1"], upper["x1"])
+    pins = lower["pins"] + upper["pins"]
+    steps = [round(x0 + (x1 - x0) * k / 20, 2) for k in range(21)]
+    for x in sorted(steps, key=lambda x: abs(x - (x0 + x1) / 2)):
+        if all(abs(x - pin) > 0.4 for pin in pins):
+            return x
+    fail("no room for a strap of %s" % lower["net"])
+
+
+for net in local:
+    runs = sorted((track for track in tracks if track["net"] == net), key=lambda track: track["y"])
+    for lower, upper in zip(runs, runs[1:]):
+        x = strap_x(lower, upper)
+        via("Via2", x, lower["y"])
+        via("Via2", x, upper["y"])
+        box("Metal3", x - WIRE / 2, lower["y"] - 0.3, x + WIRE / 2, upper["y"] + 0.3)
+
 for net in PROBES:
     if net not in column:
-        y, x0 = next((y, x0) for n, y, x0, x1, entry in tracks if n == net)
-        label("Metal2.text", net, x0, y)
+        track = next(track for track in tracks if track["net"] == net)
+        label("Metal2.text", net, track["x0"], track["y"])
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
