@@ -203,8 +203,9 @@ def side_of(net):
     return RAILS.get(net, "p" if net in VDD_SIDE else "n")
 
 
-def zone_order(pins, side, supply, outer):
-    """Tracks of a zone from the devices outwards, as (net, shield), with shields where the sides change."""
+def zone_order(pins, side, supply, outer, entry):
+    """Lanes of a zone from the devices outwards, each a list of (net, shield), with shields where the sides
+    change. A net shares a lane with nets of its own side that lie clear of it along the lane."""
     own = ["n", "vss", "vdd", "p"] if supply == "vss" else ["p", "vdd", "vss", "n"]
     nets = sorted(zone_nets(pins, side, supply), key=lambda net: own.index(side_of(net)))
     order, last = [], own[0]
@@ -214,11 +215,32 @@ def zone_order(pins, side, supply, outer):
         if net:
             order.append((net, False))
             last = following
-    return order
+
+    def extent(net):
+        xs = [x for n, x, y, s in pins if n == net and s == side]
+        x0, x1 = min(xs), max(xs)
+        if net in column:
+            x0, x1 = (entry, x1) if entry is not None else (min(x0, column[net]), max(x1, column[net]))
+        return x0 - 0.5, x1 + 0.5
+
+    lanes = []
+    for net, shield in order:
+        lane = None
+        if not shield:
+            for k in range(len(lanes) - 1, -1, -1):
+                if any(s or side_of(n) != side_of(net) for n, s in lanes[k]):
+                    break
+                if all(extent(n)[1] < extent(net)[0] or extent(net)[1] < extent(n)[0] for n, _ in lanes[k]):
+                    lane = lanes[k]
+        if lane is None:
+            lanes.append([])
+            lane = lanes[-1]
+        lane.append((net, shield))
+    return lanes
 
 
 tracks = []     # dicts of net, y, x0, x1, pins, entry (the stack's own edge where it leaves on Metal4), shield
-zones = []      # track indices of each zone, from the devices outwards
+zones = []      # lanes of each zone from the devices outwards, each a list of track indices
 ties = []       # substrate and well tie strips as (x0, y0, x1, y1)
 
 
@@ -238,8 +260,8 @@ def draw_rows(rows, x0, y, entry=None, below=None):
         orders, outer = [], below
         for supply, items in group:
             pins = row_pins(items, x0, 0, supply, False)[1]
-            orders.append({"bottom": zone_order(pins, "bottom", supply, outer),
-                           "top": zone_order(pins, "top", supply, supply)})
+            orders.append({"bottom": zone_order(pins, "bottom", supply, outer, entry),
+                           "top": zone_order(pins, "top", supply, supply, entry)})
             outer = supply
         bottom = max(len(order["bottom"]) for order in orders)
         upper = max(len(order["top"]) for order in orders)
@@ -252,17 +274,19 @@ def draw_rows(rows, x0, y, entry=None, below=None):
             # routing zones
             for side in ("bottom", "top"):
                 zones.append([])
-                for k, (net, shield) in enumerate(order[side]):
+                for k, lane in enumerate(order[side]):
                     yt = y_dev - 1.0 - TRACK * k if side == "bottom" else y_top + 0.6 + TRACK * k
-                    ends = [] if shield else [(x, y_pin) for n, x, y_pin, s in pins if n == net and s == side]
-                    for x, y_pin in ends:
-                        box("Metal1", x - STUB / 2, y_pin + (0.1 if side == "bottom" else -0.1),
-                            x + STUB / 2, yt + (-0.145 if side == "bottom" else 0.145))
-                        via1(x, yt)
-                    xs = [x for x, _ in ends]
-                    zones[-1].append(len(tracks))
-                    tracks.append({"net": net, "y": yt, "x0": min(xs, default=None), "x1": max(xs, default=None),
-                                   "pins": xs, "entry": entry, "shield": shield})
+                    zones[-1].append([])
+                    for net, shield in lane:
+                        ends = [] if shield else [(x, y_pin) for n, x, y_pin, s in pins if n == net and s == side]
+                        for x, y_pin in ends:
+                            box("Metal1", x - STUB / 2, y_pin + (0.1 if side == "bottom" else -0.1),
+                                x + STUB / 2, yt + (-0.145 if side == "bottom" else 0.145))
+                            via1(x, yt)
+                        xs = [x for x, _ in ends]
+                        zones[-1][-1].append(len(tracks))
+                        tracks.append({"net": net, "y": yt, "x0": min(xs, default=None), "x1": max(xs, default=None),
+                                       "pins": xs, "entry": entry, "shield": shield})
             y_tie = max(y_top + 0.6 + TRACK * upper, y_top + 1.0)
             for net, x, y_pin, side in pins:
                 if net == supply:
@@ -492,19 +516,24 @@ def reach(track):
     return x0, x1
 
 
+def shielding(lane):
+    return all(tracks[index]["shield"] for index in lane)
+
+
 for zone in zones:
-    for position, index in enumerate(zone):
-        track = tracks[index]
-        if not track["shield"]:
+    for position, lane in enumerate(zone):
+        if not shielding(lane):
             continue
         guarded = []
         for step in (-1, 1):
             k = position + step
-            while 0 <= k < len(zone) and tracks[zone[k]]["shield"]:
+            while 0 <= k < len(zone) and shielding(zone[k]):
                 k += step
             if 0 <= k < len(zone):
-                guarded.append(reach(tracks[zone[k]]))
-        track["x0"], track["x1"] = min(g[0] for g in guarded), max(g[1] for g in guarded)
+                guarded += [reach(tracks[index]) for index in zone[k]]
+        for index in lane:
+            tracks[index]["x0"] = min(g[0] for g in guarded)
+            tracks[index]["x1"] = max(g[1] for g in guarded)
 
 ends = {}
 for track in tracks:
