@@ -484,15 +484,15 @@ for k, net in enumerate(ground):
 column["vss"] = column[ground[-1]] + 1.15
 column["vdd"] = column["vss"] + 1.5
 for k, net in enumerate(quiet):
-    column[net] = column["vdd"] + 1.05 + TRACK * k
+    column[net] = column["vdd"] + 1.15 + TRACK * k
 x_right = column[quiet[-1]] + 2.0
 
 y_stacks, _ = draw_rows(bottom_rows, 0.0, 0.0)
 y_left, _ = draw_rows(left_rows, 0.0, y_stacks, below="vss")
 _, wells = draw_rows(right_rows, x_right, y_stacks, entry=x_right - 0.8, below="vss")
 
-# one NWell over all pMOS rows, which lie next to each other
-box("NWell", x_right - 1.0, wells[0][0], max(w[2] for w in wells), wells[-1][1])
+# one NWell over all pMOS rows, which lie next to each other, and under the vdd-side columns
+box("NWell", column["vdd"] - 0.5, wells[0][0], max(w[2] for w in wells), wells[-1][1])
 
 # substrate rings: the resistor block and the PTAT pair, closed by the tie strips above and below them
 resistor_tie = next(tie for tie in ties if tie[0] == x_right - 0.5)
@@ -503,7 +503,7 @@ tie_column(-1.78, sum_tie[1], y_left)
 tie_column(span(pair_middle) + 1.11, sum_tie[1], y_left)
 
 # track ends: a column net runs to its column, or to the stack's edge and on Metal4 to it; a shield covers
-# the tracks beside it
+# the tracks between it and the next shield
 
 
 def reach(track):
@@ -529,8 +529,9 @@ for zone in zones:
             k = position + step
             while 0 <= k < len(zone) and shielding(zone[k]):
                 k += step
-            if 0 <= k < len(zone):
+            while 0 <= k < len(zone) and not shielding(zone[k]):
                 guarded += [reach(tracks[index]) for index in zone[k]]
+                k += step
         for index in lane:
             tracks[index]["x0"] = min(g[0] for g in guarded)
             tracks[index]["x1"] = max(g[1] for g in guarded)
