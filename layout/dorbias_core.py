@@ -376,9 +376,13 @@ resistors = [
     chain(0.5, 19.66, 25, "bottom", "rc", "vss"),
 ]
 
+# Every other unit is mirrored, so that the two B drains (vgp_c) of a BB pair face each other rather
+# than a ground-side source.
 ctat_unit = {"A": ("xc", "vgn_c"), "B": ("rc", "vgp_c")}
 ctat_pair = [unit("n", 10, 2, "vss", "vss", "vss")]
-ctat_pair += [unit("n", 10, 2, ctat_unit[c][0], ctat_unit[c][1], "vgn_c") for c in ABBA]
+for k, c in enumerate(ABBA):
+    source, drain = ctat_unit[c]
+    ctat_pair.append(unit("n", 10, 2, source, drain, "vgn_c") if k % 2 else unit("n", 10, 2, drain, source, "vgn_c"))
 ctat_pair += [unit("n", 10, 2, "vss", "vss", "vss")]
 ctat_diode = [fingers("n", 10, 1, 4, "vss", "xc", "xc")]
 ctat_bias = [
