@@ -453,14 +453,12 @@ left_rows = [
      ("vss", line((0.0, pair_edge), (x_bias, ctat_bias)))],
 ]
 
-x_mid_p = span(ptat_mirror) / 2
-x_mid_c = span(ctat_mirror) / 2
 right_rows = [
     [("vss", resistors)],
     [("vdd", ptat_mirror)],
-    [("vdd", line((0.0, ptat_bias_p), (x_mid_p - span(ptat_cascode) / 2, ptat_cascode)))],
+    [("vdd", line((0.0, ptat_bias_p), (span(ptat_bias_p) + 1.0, ptat_cascode)))],
     [("vdd", ctat_mirror)],
-    [("vdd", line((0.0, ctat_bias_p), (x_mid_c - span(ctat_cascode) / 2, ctat_cascode)))],
+    [("vdd", line((0.0, ctat_bias_p), (span(ctat_bias_p) + 1.0, ctat_cascode)))],
 ]
 
 # Metal3 columns between the two stacks, one a net that is a port or runs between rows of both stacks.
@@ -552,6 +550,9 @@ for track in tracks:
     if net in column:
         via("Via3" if entry is not None else "Via2", column[net], y)
         ends.setdefault(net, []).append(y)
+    if x1 - x0 < 0.2:
+        # a lone pin, lengthened to the minimum Metal2 area
+        x0, x1 = x0 - 0.1, x1 + 0.1
     track["x0"], track["x1"] = x0, x1
     box("Metal2", x0 - 0.2, y - WIRE / 2, x1 + 0.2, y + WIRE / 2)
 
@@ -568,19 +569,23 @@ for net, x in column.items():
 
 
 def strap_x(lower, upper):
-    x0, x1 = max(lower["x0"], upper["x0"]), min(lower["x1"], upper["x1"])
-    if x1 - x0 < 0.8:
-        # a single pin: lengthen its track so that Via2 sits beside the pin's Via1
-        short = lower if lower["x1"] - lower["x0"] < upper["x1"] - upper["x0"] else upper
-        short["x1"] += 0.8
-        box("Metal2", short["x0"] - 0.2, short["y"] - WIRE / 2, short["x1"] + 0.2, short["y"] + WIRE / 2)
-        x0, x1 = max(lower["x0"], upper["x0"]), min(lower["x1"], upper["x1"])
-    pins = lower["pins"] + upper["pins"]
-    steps = [round(x0 + (x1 - x0) * k / 20, 2) for k in range(21)]
-    for x in sorted(steps, key=lambda x: abs(x - (x0 + x1) / 2)):
-        if all(abs(x - pin) > 0.4 for pin in pins):
-            return x
-    fail("no room for a strap of %s" % lower["net"])
+    """Strap position on the cascode's track, clear of the mirror track's vias; the mirror track is
+    lengthened to reach it where needed."""
+    middle = round((upper["x0"] + upper["x1"]) / 2, 2)
+    steps = sorted({round(upper["x0"] + (upper["x1"] - upper["x0"]) * k / 20, 2) for k in range(21)},
+                   key=lambda x: abs(x - middle))
+    x = next((x for x in steps if all(abs(x - pin) > 0.4 for pin in lower["pins"])), None)
+    if x is None:
+        fail("no room for a strap of %s" % lower["net"])
+    if not lower["x0"] <= x <= lower["x1"]:
+        x0, x1 = min(lower["x0"], x), max(lower["x1"], x)
+        for track in tracks:
+            if track is not lower and abs(track["y"] - lower["y"]) < 1e-6 and track["x0"] < x1 + 0.7 \
+                    and track["x1"] > x0 - 0.7:
+                fail("the track of %s cannot reach its strap" % lower["net"])
+        lower["x0"], lower["x1"] = x0, x1
+        box("Metal2", x0 - 0.2, lower["y"] - WIRE / 2, x1 + 0.2, lower["y"] + WIRE / 2)
+    return x
 
 
 for net in local:
