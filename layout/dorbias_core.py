@@ -137,6 +137,13 @@ def chain(w, l, count, start, first, last):
     return place
 
 
+def mos_capacitor(kind, line, wf, l, ng):
+    """A MOS capacitor on a gate line, its source, drain and bulk on the row's supply (vdd for pmosHV). It goes
+    into a row as one more part, e.g. (200.0, [mos_capacitor("p", "vcp_p", 2, 10, 10)]) in the PTAT cascode row."""
+    supply = "vdd" if kind == "p" else "vss"
+    return mos(kind, wf, l, ng, [supply] * (ng + 1), [line] * ng)
+
+
 def gap(width):
     def place(x, y, supply, draw):
         return width, []
