@@ -503,13 +503,15 @@ _, wells = draw_rows(right_rows, x_right, y_stacks, entry=x_right - 0.8, below="
 # one NWell over all pMOS rows, which lie next to each other, and under the vdd-side columns
 box("NWell", column["vdd"] - 0.5, wells[0][0], max(w[2] for w in wells), wells[-1][1])
 
-# substrate rings: the resistor block and the PTAT pair, closed by the tie strips above and below them
+# substrate rings around the resistor block and the PTAT pair, closed by the tie strips above and below
+# them, and a strip along the channel
 resistor_tie = next(tie for tie in ties if tie[0] == x_right - 0.5)
 sum_tie = ties[0]
 tie_column(x_right - 1.78, sum_tie[1], resistor_tie[3])
 tie_column(resistor_tie[2] + 1.0, sum_tie[1], resistor_tie[3])
 tie_column(-1.78, sum_tie[1], y_left)
 tie_column(span(pair_middle) + 1.11, sum_tie[1], y_left)
+tie_column(x_channel - 0.9, sum_tie[1], y_left)
 
 # track ends: a column net runs to its column, or to the stack's edge and on Metal4 to it; a shield covers
 # the tracks between it and the next shield
