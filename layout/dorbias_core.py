@@ -230,14 +230,17 @@ def zone_order(pins, side, supply, outer, entry):
             x0, x1 = (entry, x1) if entry is not None else (min(x0, column[net]), max(x1, column[net]))
         return x0 - 0.5, x1 + 0.5
 
+    def clear(a, b):
+        return extent(a)[1] < extent(b)[0] or extent(b)[1] < extent(a)[0]
+
     lanes = []
     for net, shield in order:
         lane = None
         if not shield:
             for k in range(len(lanes) - 1, -1, -1):
-                if any(s or side_of(n) != side_of(net) for n, s in lanes[k]):
+                if any(is_shield or side_of(other) != side_of(net) for other, is_shield in lanes[k]):
                     break
-                if all(extent(n)[1] < extent(net)[0] or extent(net)[1] < extent(n)[0] for n, _ in lanes[k]):
+                if all(clear(other, net) for other, _ in lanes[k]):
                     lane = lanes[k]
         if lane is None:
             lanes.append([])
@@ -330,7 +333,8 @@ def draw_rows(rows, x0, y, entry=None, below=None):
 
 
 def tie_column(x, y0, y1):
-    """A vertical ptap strip from y0 to y1, broken where it crosses a tie strip, joined in Metal1 to the ties beside it."""
+    """A vertical ptap strip from y0 to y1, broken where it crosses a tie strip and joined in Metal1 to the
+    ties beside it."""
     width = 0.78
     start = y0
     for tx0, ty0, tx1, ty1 in sorted(ties, key=lambda tie: tie[1]):
@@ -468,10 +472,10 @@ right_rows = [
     [("vdd", line((0.0, ctat_bias_p), (span(ctat_bias_p) + 1.0, ctat_cascode)))],
 ]
 
-# Metal3 columns between the two stacks, one a net that is a port or runs between rows of both stacks.
-# The ground-side columns sit left of the vss and vdd columns and the vdd-side ones right of them, so no
-# pMOS gate line runs beside a ground-side net. A net in more than one row of the pMOS stack alone is
-# strapped locally in Metal3.
+# Metal3 columns between the two stacks, one for each port and each net that joins zones outside the
+# pMOS stack. The ground-side columns sit left of the vss and vdd columns and the vdd-side ones right of
+# them, so no pMOS gate line runs beside a ground-side net. A net that joins rows of the pMOS stack alone
+# is strapped locally in Metal3.
 
 PORTS = ("vdd vss pdi pdb t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b vgs vcn vgp_p vcp_p vgn_p xp "
          "vgp_c vcp_c vgn_c xc").split()
@@ -483,29 +487,30 @@ nets = left_nets + right_nets
 signals = [net for net in PORTS if net not in ("vdd", "vss")]
 signals += sorted(set(net for net in left_nets if nets.count(net) > 1 and net not in signals + ["vdd", "vss"]))
 local = sorted(set(net for net in right_nets if right_nets.count(net) > 1 and net not in signals + ["vdd", "vss"]))
-ground = [net for net in signals if side_of(net) in ("n", "vss")]
-quiet = [net for net in signals if side_of(net) == "p"] + [net for net in signals if side_of(net) == "vdd"]
+ground_side = [net for net in signals if side_of(net) in ("n", "vss")]
+vdd_side = [net for net in signals if side_of(net) == "p"] + [net for net in signals if side_of(net) == "vdd"]
 
 x_channel = max(span(items) for group in left_rows for _, items in group) + 1.5
 column = {}
-for k, net in enumerate(ground):
+for k, net in enumerate(ground_side):
     column[net] = x_channel + TRACK * k
-column["vss"] = column[ground[-1]] + 1.15
+column["vss"] = column[ground_side[-1]] + 1.15
 column["vdd"] = column["vss"] + 1.5
-for k, net in enumerate(quiet):
+for k, net in enumerate(vdd_side):
     column[net] = column["vdd"] + 1.15 + TRACK * k
-x_right = column[quiet[-1]] + 2.0
+x_right = column[vdd_side[-1]] + 2.0
 
 y_stacks, _ = draw_rows(bottom_rows, 0.0, 0.0)
 y_left, _ = draw_rows(left_rows, 0.0, y_stacks, below="vss")
+right_ties = len(ties)
 _, wells = draw_rows(right_rows, x_right, y_stacks, entry=x_right - 0.8, below="vss")
+resistor_tie = ties[right_ties]
 
 # one NWell over all pMOS rows, which lie next to each other, and under the vdd-side columns
 box("NWell", column["vdd"] - 0.5, wells[0][0], max(w[2] for w in wells), wells[-1][1])
 
 # substrate rings around the resistor block and the PTAT pair, closed by the tie strips above and below
 # them, and a strip along the channel
-resistor_tie = next(tie for tie in ties if tie[0] == x_right - 0.5)
 sum_tie = ties[0]
 tie_column(x_right - 1.78, sum_tie[1], resistor_tie[3])
 tie_column(resistor_tie[2] + 1.0, sum_tie[1], resistor_tie[3])

@@ -67,7 +67,7 @@ There is no logic in this design. The trim and pd pins are static and buffered b
 
 ![dorbias_core](doc/dorbias_core.png)
 
-The core is 416 x 94 um. The summing diode runs along the bottom as one row of 83 fingers with its trim segments spread about the centre. Above it, on the left, are the 3 x 3 common-centroid PTAT pair, the ABBA CTAT pair and the stacked diode, and on the right R_P and R_C as unit segments under the two pMOS mirror rows, each with its cascode row. Metal3 columns between the two halves carry the shared nets. `layout/dorbias_core.py` draws it from the kit's PCells, `layout/picture.py` renders the picture, and the GDS is never committed. Antenna rules are not run by signoff and were not checked.
+The core is 418 x 92 um. The summing diode runs along the bottom as one row of 83 fingers with its trim segments spread about the centre. Above it, on the left, are the 3 x 3 common-centroid PTAT pair, the ABBA CTAT pair and the stacked diode, and on the right R_P and R_C as unit segments under the two pMOS mirror rows, each with its cascode row. A ptap ring closes around the resistor block and around the PTAT pair. Metal3 columns between the two halves carry the shared nets: the ground-side ones left of the vss and vdd columns, and the pMOS gate lines and cascode biases (vgp_p, vcp_p, vgp_c, vcp_c) right of them, over the nWell. In the routing zones a pMOS gate line has vdd beside it and an nMOS gate line vss, with a vdd and a vss shield track where the two kinds meet. The cascodes sit at the channel end of their rows and reach their mirror devices through short Metal3 straps, so the cascode inner nodes stay out of the channel. A MOS capacitor on a gate line can be added to a row as one more part (`mos_capacitor`). `layout/dorbias_core.py` draws it from the kit's PCells, `layout/picture.py` renders the picture, and the GDS is never committed. Antenna rules are not run by signoff and were not checked.
 
 ## Ports
 

@@ -69,3 +69,15 @@ The schematic carried 5 to 10 fF of wire load on each gate line. Extraction give
 ## Model mobility as a quadratic
 
 The first model wrote the PTAT loop's mobility as a quadratic in T - 300.15 K. At typical it left 0.27 % at the fit points themselves and 0.32 % against the whole circuit (`signoff sim signoff/dorbias.toml model --corner tt`), because the mobility goes as a power of T and a quadratic cannot follow it over 165 K. A cubic brought the fit residual to 0.04 % and the model error to 0.19 %. The CTAT voltage took a cubic term too, for 0.005 % instead of 0.04 %.
+
+## Ring strips bridged across the channel
+
+The first substrate rings joined each vertical ptap strip in Metal1 to every tie strip in its height, wherever that strip ended. The bridge from the resistor ring ran 40 um across the channel and the resistor block, and LVS found vdd, vss and most signal ports shorted through the substrate net. A strip now joins only a tie that ends within 1 um of it. The pieces of a strip first stopped 0.3 um short of the tie strips they cross, which put their pSD 0.24 um apart and broke pSD.b (0.31 um). They now stop 0.5 um short, and Metal1 joins them.
+
+## Local straps off the 5 nm grid
+
+The Metal3 straps between a mirror's drain track and its cascode's source track were first placed at the exact middle of the overlap of the two tracks, so their Via2 and Metal3 fell off the kit's 5 nm drawing grid. The strap position is now rounded to 10 nm. Once the cascodes moved to the channel end of their rows, a lone-pin source track (an1) was no longer lengthened for its strap and fell under the minimum Metal2 area (M2.d, 0.144 um2). Lone-pin tracks are now drawn 0.6 um long.
+
+## Ripple left after the gate lines moved to the vdd side
+
+With every pMOS gate line and cascode bias in vdd-side columns and shielded zones, the 100 kHz ripple at ff_hot fell from 0.41 % to 0.255 %. We then took the extracted netlist of that run and removed groups of couplings in the ripple deck (transient, whole circuit, ff_hot). Without any core wiring at all the outputs move 0.178 % (the sources; the sinks 0.133 %), so the rest comes from out_mirror and the devices. The remaining 40 fF from the four pMOS lines to ground-side nets was worth 0.057 %, and 22 fF from the nMOS gate lines to vdd-side nets 0.024 %. Most of the first was inside the CTAT pair, where each XMC2 drain faced the source of the next unit (rc or xc), and in the cascode rows, where vgs, vgn_p, vgn_c and vcn ran 100 um over the nWell from the cascodes at the row centre to the channel. Every other CTAT unit is now mirrored so that the two drains of a BB pair face each other, and the cascodes sit at the channel end of their rows. The figure is 0.241 %. What is left is mostly each pMOS line's capacitance to the substrate under its nMOS-side wiring (4 to 7 fF) and the gate-to-drain overlap of XMC2, which the routing cannot remove.
