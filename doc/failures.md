@@ -80,4 +80,4 @@ The Metal3 straps between a mirror's drain track and its cascode's source track 
 
 ## Ripple left after the gate lines moved to the vdd side
 
-With every pMOS gate line and cascode bias in vdd-side columns and shielded zones, the 100 kHz ripple at ff_hot fell from 0.41 % to 0.255 %. We then took the extracted netlist of that run and removed groups of couplings in the ripple deck (transient, whole circuit, ff_hot). Without any core wiring at all the outputs move 0.178 % (the sources; the sinks 0.133 %), so the rest comes from out_mirror and the devices. The remaining 40 fF from the four pMOS lines to ground-side nets was worth 0.057 %, and 22 fF from the nMOS gate lines to vdd-side nets 0.024 %. Most of the first was inside the CTAT pair, where each XMC2 drain faced the source of the next unit (rc or xc), and in the cascode rows, where vgs, vgn_p, vgn_c and vcn ran 100 um over the nWell from the cascodes at the row centre to the channel. Every other CTAT unit is now mirrored so that the two drains of a BB pair face each other, and the cascodes sit at the channel end of their rows. The figure is 0.241 %. What is left is mostly each pMOS line's capacitance to the substrate under its nMOS-side wiring (4 to 7 fF) and the gate-to-drain overlap of XMC2, which the routing cannot remove.
+With every pMOS gate line and cascode bias in vdd-side columns and shielded zones, the 100 kHz ripple at ff_hot fell from 0.41 % to 0.255 %. We then took the extracted netlist of that run and removed groups of couplings in the ripple deck (transient, whole circuit, ff_hot). Without any core wiring at all the outputs move 0.178 % (the sources; the sinks 0.133 %), so the rest comes from out_mirror and the devices. The remaining 40 fF from the four pMOS lines to ground-side nets was worth 0.057 %, and every coupling between a vdd-side and a ground-side net together (61 fF) 0.065 %. Most of the first was inside the CTAT pair, where each XMC2 drain faced the source of the next unit (rc or xc), and in the cascode rows, where vgs, vgn_p, vgn_c and vcn ran 100 um over the nWell from the cascodes at the row centre to the channel. Every other CTAT unit is now mirrored so that the two drains of a BB pair face each other, and the cascodes sit at the channel end of their rows. The figure is 0.241 %. The four lines still have 28 fF to ground-side nets, worth 0.047 % in the same test, and the nMOS gate lines 16 fF to vdd-side nets, worth 0.024 %. Most of the first is each line's capacitance to the substrate (4 to 7 fF, about half of it under the nMOS-side wiring and the nMOS drains that the line serves) and 3 fF from XMC2's drains to their own gate (vgn_c), which the routing cannot remove.
