@@ -75,3 +75,15 @@ The first model wrote the PTAT loop's mobility as a quadratic in T - 300.15 K. A
 XMC1 is a diode at about 0.72 V while XMC2's drain sits on the pMOS side at 1.70 V (typical), so DIBL puts 2.4 mV between their gate-source voltages. That is 0.42 % of I_C, and it follows the supply, so it is the CTAT loop's whole line term. We tried the PTAT pair's cure on a copy of the core: a diode XMC7 stacked on XMC1 and a cascode XMC8 under vgp_c, both 80u/2u like the pair, with XMC4C's drain moved to the new cascode gate. It runs at tt, but at ss_cold (2.97 V, -40 C) the cascode gate sits at 2.60 V and leaves 0.37 V for the pMOS mirror and its cascode. XMC4C then has V_DS 139 mV below V_DSsat. A weak-inversion XMC7 (320u/1u) only brings the gate to 2.54 V and XMC4C to -90 mV. The run was a scratch operating-point deck on the schematic at ss_cold and tt.
 
 A longer L on the pair would hold the drains no closer and would put about 330 fF of drain capacitance on vgp_c, which costs more supply rejection than the routing fixes gain. So the pair stays as it is, and the 0.42 % term stays inside row 2 (1 %). The line bench prints the CTAT loop's own change as `ctat_change_pct`.
+
+## Ring strips bridged across the channel
+
+The first substrate rings joined each vertical ptap strip in Metal1 to every tie strip in its height, wherever that strip ended. The bridge from the resistor ring ran 40 um across the channel and the resistor block, and LVS found vdd, vss and most signal ports shorted through the substrate net. A strip now joins only a tie that ends within 1 um of it. The pieces of a strip first stopped 0.3 um short of the tie strips they cross, which put their pSD 0.24 um apart and broke pSD.b (0.31 um). They now stop 0.5 um short, and Metal1 joins them.
+
+## Local straps off the 5 nm grid
+
+The Metal3 straps between a mirror's drain track and its cascode's source track were first placed at the exact middle of the overlap of the two tracks, so their Via2 and Metal3 fell off the kit's 5 nm drawing grid. The strap position is now rounded to 10 nm. Once the cascodes moved to the channel end of their rows, a lone-pin source track (an1) was no longer lengthened for its strap and fell under the minimum Metal2 area (M2.d, 0.144 um2). Lone-pin tracks are now drawn 0.6 um long.
+
+## Ripple left after the gate lines moved to the vdd side
+
+With every pMOS gate line and cascode bias in vdd-side columns and shielded zones, the 100 kHz ripple at ff_hot fell from 0.41 % to 0.255 %. We then took the extracted netlist of that run and removed groups of couplings in the ripple deck (transient, whole circuit, ff_hot). Without any core wiring at all the outputs move 0.178 % (the sources; the sinks 0.133 %), so the rest comes from out_mirror and the devices. The remaining 40 fF from the four pMOS lines to ground-side nets was worth 0.057 %, and every coupling between a vdd-side and a ground-side net together (61 fF) 0.065 %. Most of the first was inside the CTAT pair, where each XMC2 drain faced the source of the next unit (rc or xc), and in the cascode rows, where vgs, vgn_p, vgn_c and vcn ran 100 um over the nWell from the cascodes at the row centre to the channel. Every other CTAT unit is now mirrored so that the two drains of a BB pair face each other, and the cascodes sit at the channel end of their rows. The figure is 0.241 %. The four lines still have 28 fF to ground-side nets, worth 0.047 % in the same test, and the nMOS gate lines 16 fF to vdd-side nets, worth 0.024 %. Most of the first is each line's capacitance to the substrate (4 to 7 fF, about half of it under the nMOS-side wiring and the nMOS drains that the line serves) and 3 fF from XMC2's drains to their own gate (vgn_c), which the routing cannot remove.
