@@ -1,0 +1,44 @@
+"""Peak change of each output per 100 mV on the supply, over the psrr bench's sweep."""
+
+import numpy as np
+
+from measure import OUTPUTS, MeasureError, _waveform, data_folder, read_row, read_table, run_post
+
+LOW, HIGH = 1.0, 100e6
+STEP = 0.1
+
+# An output below this carries no bias, so its ratio would mean nothing.
+LEAST_DC = 1e-6
+
+
+def peak_change(frequency, change, dc, low=LOW, high=HIGH, step=STEP):
+    """Largest |change| of an output for a supply step of step volts, in % of its DC current, over a sweep of
+    1 V of supply signal that spans low to high, and the frequency where it is reached."""
+    frequency, change = _waveform(frequency, np.asarray(change, dtype=complex), "sweep", "frequency")
+
+    # ngspice steps a decade sweep in floating point, so its ends may sit a few ulp inside the range.
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise MeasureError(f"sweep runs from {frequency[0]:.6g} to {frequency[-1]:.6g} Hz, not {low:g} to {high:g} Hz")
+    if not dc >= LEAST_DC:
+        raise MeasureError(f"DC current {dc:.6g} A is not a running output")
+
+    percent = 100 * step * np.abs(change) / dc
+    index = int(np.argmax(percent))
+    return float(percent[index]), float(frequency[index])
+
+
+def main():
+    folder = data_folder()
+    dc = read_row(folder / "psrr_dc.txt", [f"{name}_dc" for name in OUTPUTS])
+    columns = [f"{name}_{part}" for name in OUTPUTS for part in ("real", "imag")]
+    table = read_table(folder / "psrr.txt", ["frequency_hz"] + columns)
+    lines = []
+    for name in OUTPUTS:
+        change = table[f"{name}_real"] + 1j * table[f"{name}_imag"]
+        percent, frequency = peak_change(table["frequency_hz"], change, dc[f"{name}_dc"])
+        lines += [name, f"psrr_pct = {percent:.6g}", f"psrr_hz = {frequency:.6g}"]
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    run_post(main, "psrr_post")
