@@ -19,15 +19,23 @@ XMfeedcas pgate vcn feed_mid vss sg13_hv_nmos w=48u l=2u ng=8 $ same as a sink c
 * pMOS mirror
 XMpdiode pdiode_mid pgate vdd vdd sg13_hv_pmos w=28u l=5u ng=4 $ same as a source, Vov 0.3 V
 XMpdiodecas pgate vcp pdiode_mid vdd sg13_hv_pmos w=16u l=1u ng=4 $ same as a source cascode
-XMsrc0 src0_mid pgate vdd vdd sg13_hv_pmos w=28u l=5u ng=4 $ 1:1 with the diode, 10 uA
-XMsrc1 src1_mid pgate vdd vdd sg13_hv_pmos w=28u l=5u ng=4 $ 1:1 with the diode, 10 uA
+XMsrc0 src0_mid sgate vdd vdd sg13_hv_pmos w=28u l=5u ng=4 $ 1:1 with the diode, 10 uA
+XMsrc1 src1_mid sgate vdd vdd sg13_hv_pmos w=28u l=5u ng=4 $ 1:1 with the diode, 10 uA
 XMsrccas0 isrc0 vcp src0_mid vdd sg13_hv_pmos w=16u l=1u ng=4 $ same as the diode cascode
 XMsrccas1 isrc1 vcp src1_mid vdd sg13_hv_pmos w=16u l=1u ng=4 $ same as the diode cascode
+
+* source gate filter
+* The feed cascode's drain and overlap put about 20 fF to ground on pgate, so pgate lags vdd and the
+* sources copy that current error. The sources' gates take pgate through a low-pass held to vdd, so
+* above about 0.5 MHz they follow vdd instead. No DC current flows in the resistor.
+XRfilt pgate sgate vss rhigh w=0.5u l=68u $ about 200 kOhm, corner near 0.5 MHz with the capacitor and the source gates
+XCfilt sgate vdd cap_cmim w=30u l=30u $ 1.35 pF, bottom plate on vdd so that it shields sgate from the substrate
 
 * pMOS cascode bias
 XMbias bias_mid vgs vss vss sg13_hv_nmos w=4.2u l=4u ng=7 $ 7 units, 1 uA
 XMbiascas vcp vcn bias_mid vss sg13_hv_nmos w=4.8u l=2u ng=1 $ tenth of sink cascode
 XMbiasload vcp vcp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 $ weak diode, 0.12 V Vsd margin on pMOS mirror
+XCvcp vcp vdd cap_cmim w=15u l=15u $ 0.34 pF, holds vcp to vdd above the weak diode's pole near 10 MHz
 
 * power-down
 * The sinks and the bias branch have no switch of their own. They turn off because
@@ -44,7 +52,8 @@ Cpdiode_mid pdiode_mid vss 2f
 Csrc0_mid src0_mid vss 2f
 Csrc1_mid src1_mid vss 2f
 Cbias_mid bias_mid vss 2f
-Cpgate pgate vss 10f
+Cpgate pgate vss 5f
+Csgate sgate vss 10f
 Cvcp vcp vss 10f
 
 .ends out_mirror
