@@ -27,15 +27,17 @@ XMsrccas1 isrc1 vcp src1_mid vdd sg13_hv_pmos w=16u l=1u ng=4 $ same as the diod
 * source gate filter
 * The feed cascode's drain and overlap put about 20 fF to ground on pgate, so pgate lags vdd and the
 * sources copy that current error. The sources' gates take pgate through a low-pass held to vdd, so
-* above about 0.5 MHz they follow vdd instead. No DC current flows in the resistor.
-XRfilt pgate sgate vss rhigh w=0.5u l=68u $ about 200 kOhm, corner near 0.5 MHz with the capacitor and the source gates
-XCfilt sgate vdd cap_cmim w=30u l=30u $ 1.35 pF, bottom plate on vdd so that it shields sgate from the substrate
+* above about 0.6 MHz they follow vdd instead. No DC current flows in the resistor. Below the corner a
+* capacitance from sgate to ground counts gm R (about 7) times as much as on pgate, so sgate is a short
+* strap and R stays near 100 kOhm.
+XRfilt pgate sgate vss rhigh w=0.5u l=34u $ about 100 kOhm, gm R near 7
+XCfilt sgate vdd cap_cmim w=40u l=40u $ 2.4 pF for a corner near 0.6 MHz, bottom plate on vdd to shield sgate from the substrate
 
 * pMOS cascode bias
 XMbias bias_mid vgs vss vss sg13_hv_nmos w=4.2u l=4u ng=7 $ 7 units, 1 uA
 XMbiascas vcp vcn bias_mid vss sg13_hv_nmos w=4.8u l=2u ng=1 $ tenth of sink cascode
 XMbiasload vcp vcp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 $ weak diode, 0.12 V Vsd margin on pMOS mirror
-XCvcp vcp vdd cap_cmim w=15u l=15u $ 0.34 pF, holds vcp to vdd above the weak diode's pole near 10 MHz
+XCvcp vcp vdd cap_cmim w=15u l=15u $ 0.34 pF, holds vcp to vdd above the weak diode's pole
 
 * power-down
 * The sinks and the bias branch have no switch of their own. They turn off because
@@ -52,8 +54,8 @@ Cpdiode_mid pdiode_mid vss 2f
 Csrc0_mid src0_mid vss 2f
 Csrc1_mid src1_mid vss 2f
 Cbias_mid bias_mid vss 2f
-Cpgate pgate vss 5f
-Csgate sgate vss 10f
+Cpgate pgate vss 10f
+Csgate sgate vss 3f $ a short strap from the filter to the two source gates
 Cvcp vcp vss 10f
 
 .ends out_mirror
