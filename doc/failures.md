@@ -69,3 +69,57 @@ The schematic carried 5 to 10 fF of wire load on each gate line. Extraction give
 ## Model mobility as a quadratic
 
 The first model wrote the PTAT loop's mobility as a quadratic in T - 300.15 K. At typical it left 0.27 % at the fit points themselves and 0.32 % against the whole circuit (`signoff sim signoff/dorbias.toml model --corner tt`), because the mobility goes as a power of T and a quadratic cannot follow it over 165 K. A cubic brought the fit residual to 0.04 % and the model error to 0.19 %. The CTAT voltage took a cubic term too, for 0.005 % instead of 0.04 %.
+
+## Supply rejection above 10 kHz
+
+The psrr testbench (`signoff sim signoff/dorbias.toml psrr`, extracted core) showed every output moving by 1.7 to 2.8 % per 100 mV on the supply, peaking between 1.4 and 3.5 MHz at every corner, against 0.5 % for row psrr_band. We looked for the path before changing anything. Scratch copies of the testbench's own deck, with the whole circuit, had one coupling capacitor of the extracted core removed or one capacitor added at a time, and the same was done on out_mirror's pgate and vcp. Each entry below is the worst sink and the worst source, peak in % per 100 mV and its frequency, at tt and at sf_cold (the worst corner).
+
+| change | tt sinks | tt sources | sf_cold sinks | sf_cold sources |
+|---|---|---|---|---|
+| none | 2.30 at 2.8 MHz | 2.29 at 2.2 MHz | 2.76 at 3.2 MHz | 2.76 at 2.5 MHz |
+| vgs held by 1 uF to vss | 0.07 at 100 MHz | 1.04 at 10 MHz | 0.08 at 100 MHz | 1.23 at 11 MHz |
+| vgs and vcn held by 1 uF to vss | 0.02 | 1.03 at 10 MHz | 0.03 | 1.23 at 11 MHz |
+| core, vgp_p to vss removed (16.8 fF) | 2.08 at 2.8 MHz | 2.11 at 2.2 MHz | 2.54 at 3.2 MHz | 2.57 at 2.5 MHz |
+| core, vgp_p to vgn_p removed (13.6 fF) | 2.10 at 3.2 MHz | 2.12 at 2.2 MHz | 2.57 at 3.5 MHz | 2.59 at 2.5 MHz |
+| core, vgp_p to xc removed (9.2 fF) | 2.17 | 2.19 | 2.63 | 2.65 |
+| core, vgp_c to vss removed (10.0 fF) | 2.14 | 2.15 | 2.57 | 2.58 |
+| core, vgp_c to vgn_c removed (4.8 fF) | 2.22 | 2.22 | 2.66 | 2.67 |
+| core, vgp_c to xp, xc or rc removed (3.6, 3.0, 16.7 fF) | 2.23 to 2.28 | 2.24 to 2.28 | 2.69 to 2.74 | 2.69 to 2.74 |
+| core, one ground-side coupling of vcp_p or vcp_c removed | 2.28 to 2.29 | 2.28 to 2.29 | 2.75 to 2.76 | 2.74 to 2.75 |
+| core, vcp_c to dp2 removed (4.5 fF) | 2.33 | 2.32 | 2.80 | 2.79 |
+| core, every ground-side coupling of vgp_p, vgp_c, vcp_p, vcp_c removed | 1.49 at 6.3 MHz | 1.60 at 4.0 MHz | 1.78 at 5.6 MHz | 1.93 at 4.0 MHz |
+| core, vgs to the pMOS-side nets ap4, ap5, ac6, an1 and vdd removed (80 fF) | 2.07 at 2.2 MHz | 2.06 at 1.8 MHz | 2.45 at 2.5 MHz | 2.42 at 2.0 MHz |
+| both of the last two | 0.93 at 2.5 MHz | 1.04 at 2.0 MHz | | |
+| core, 2 pF from each of vgp_p, vgp_c, vcp_p, vcp_c to vdd | 1.40 at 7.9 MHz | 1.48 at 5.0 MHz | | |
+| core, 10 pF from vgs to vss | 1.48 at 1.1 MHz | 1.51 at 1.0 MHz | | |
+| out_mirror, pgate's 10 fF wire estimate removed | 2.30 | 2.24 at 2.2 MHz | 2.76 | 2.69 at 2.5 MHz |
+| out_mirror, vcp's 10 fF wire estimate removed | 2.30 | 2.30 | 2.76 | 2.77 |
+| vgs, vcn quiet, and 1 pF from pgate to vdd | | 0.66 at 7.9 MHz | | |
+| vgs, vcn quiet, and pgate held to vdd by 1 uF | | 0.42 at 100 MHz | | |
+| vgs, vcn quiet, and pgate and vcp held to vdd by 1 uF | | 0.31 at 100 MHz | | |
+
+There are two paths. The first is vgs, which carries every output. It moves because the core's pMOS gate lines lag the supply through their ground-side couplings, so the copies into the summing diode change their current, and because vgs itself is coupled by 80 fF of wiring to cascode nodes that follow vdd. No single coupling dominates, and the sum of them does. The second is out_mirror's pgate, which only the sources see. The feed cascode's drain junction and its gate overlap to vcn put about 18 fF from pgate to ground, beside the 10 fF wire estimate. The pMOS diode supplies the current of that capacitance, and the sources copy it, about 1 % near 10 MHz. Cutting pgate's wire estimate gained only 0.05 %, and the feed cascode must match the sink cascodes, so the ground-side capacitance could not be cut further. A capacitor from pgate to vdd is a weak lever because below pgate's pole the error goes as omega times the ground-side capacitance over the output current and does not depend on the capacitance to vdd.
+
+Fix in out_mirror: the two sources now take their gates (sgate) from pgate through a 100 kOhm rhigh and a 2.4 pF cap_cmim to vdd, with its bottom plate on vdd. Above about 0.6 MHz the source gates follow vdd, whatever pgate does, and no DC current flows in the resistor. A 0.34 pF cap_cmim from vcp to vdd takes the sources' peak near 100 MHz at ff_hot from 0.48 to 0.39 % (with the rerouted core below). Note that any capacitance from sgate to ground counts gm R (about 7) times as much as on pgate below the corner. With 200 kOhm and the same 10 fF wire estimate on sgate as on pgate, the 100 kHz figure of the sources at ff_hot rose from 0.41 to 0.48 %. With 100 kOhm and a 3 fF estimate for the short sgate strap it is 0.41 %, as before. The figures below are from `signoff sim signoff/dorbias.toml psrr` on the extracted core.
+
+| corner | sinks before and after | sources before | sources after |
+|---|---|---|---|
+| tt | 2.30 at 2.8 MHz | 2.29 at 2.2 MHz | 0.82 at 0.56 MHz |
+| ss_cold | 2.45 at 3.5 MHz | 2.45 at 2.8 MHz | 0.77 at 0.63 MHz |
+| ff_hot | 2.00 at 2.0 MHz | 2.03 at 1.4 MHz | 0.96 at 0.45 MHz |
+| sf_cold | 2.76 at 3.2 MHz | 2.76 at 2.5 MHz | 0.70 at 0.45 MHz |
+| fs_hot | 1.74 at 2.2 MHz | 1.76 at 1.8 MHz | 0.95 at 0.63 MHz |
+
+What is left on the sources is vgs, through the feed branch, below the filter's corner. The filter slows the sources' gates by about 0.3 us, which also takes the sources' start-up overshoot away (at ss_cold the sources peak at 1.00 to 1.04 times their final value on every event, where the sinks reach 1.6 to 3.9). The resistor adds noise below the corner, and the filter removes the core's noise above it: at tt isrc0 has 4.76 pA/rtHz at 100 kHz (4.38 before) and 4.47 nA rms from 10 Hz to 10 MHz (6.88 before).
+
+The sinks need the core. In scratch copies of the extracted core with out_mirror as fixed, we modelled the rerouted core by removing every ground-side coupling of vgp_p, vgp_c, vcp_p and vcp_c and the couplings of vgs to the pMOS-side nets, then added kit-sized capacitors as ideal ones. Each entry is the worst output at that corner, in % per 100 mV.
+
+| core as modelled | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| rerouted | 0.93 | 1.06 | 0.74 | 1.18 | 0.66 |
+| rerouted, 1 pF from vgp_p and vgp_c to vdd, 5 pF from vgs to vss | 0.50 | 0.57 | 0.40 | 0.63 | 0.36 |
+| rerouted, 2 pF from vgp_p and vgp_c to vdd | 0.43 | 0.49 | 0.39 | 0.56 | 0.34 |
+| rerouted, 2 pF from vgp_p and vgp_c to vdd, 10 pF from vgs to vss | 0.34 | 0.38 | 0.39 | 0.43 | 0.29 |
+| the same with 2 pF from vcp_p and vcp_c to vdd as well | 0.33 | 0.37 | 0.39 | 0.42 | 0.29 |
+
+The last but one meets psrr_band at every corner, so the core needs the reroute, a 2 pF cap_cmim from each of vgp_p and vgp_c to vdd (about 1330 um2 each) and 10 pF from vgs to vss (about 6700 um2 of cap_cmim, which can sit above the devices). The capacitors on vcp_p and vcp_c add nothing worth their area. With these capacitors the startup bench's decks at ss_cold still settle within 0.0001 % at 20 us, and the sinks' start-up peak falls from 3.9 to 1.4 times the final value after a pd release at -40 C and from 2.5 to 1.1 on the 10 us ramp. The return ratio at fs_hot is unchanged (0.62 and 0.19, peaking at 1 Hz). Until the core is redrawn psrr_band stays in the pending list with its best figure, 2.76 % at sf_cold.
