@@ -2,7 +2,7 @@
 
 CONFIG := signoff/dorbias.toml
 CORNER ?= tt
-BENCHES := function tempco line trim compliance mismatch startup supply stability ripple model
+BENCHES := function tempco line trim compliance mismatch startup supply stability ripple psrr model
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

@@ -11,9 +11,9 @@ STEP = 0.1
 LEAST_DC = 1e-6
 
 
-def peak_change(frequency, change, dc, low=LOW, high=HIGH, step=STEP):
-    """Largest |change| of an output for a supply step of step volts, in % of its DC current, over a sweep of
-    1 V of supply signal that spans low to high, and the frequency where it is reached."""
+def percent_change(frequency, change, dc, low=LOW, high=HIGH, step=STEP):
+    """|change| of an output for a supply step of step volts, in % of its DC current, at each frequency of a
+    sweep of 1 V of supply signal that spans low to high."""
     frequency, change = _waveform(frequency, np.asarray(change, dtype=complex), "sweep", "frequency")
 
     # ngspice steps a decade sweep in floating point, so its ends may sit a few ulp inside the range.
@@ -21,22 +21,38 @@ def peak_change(frequency, change, dc, low=LOW, high=HIGH, step=STEP):
         raise MeasureError(f"sweep runs from {frequency[0]:.6g} to {frequency[-1]:.6g} Hz, not {low:g} to {high:g} Hz")
     if not dc >= LEAST_DC:
         raise MeasureError(f"DC current {dc:.6g} A is not a running output")
+    return frequency, 100 * step * np.abs(change) / dc
 
-    percent = 100 * step * np.abs(change) / dc
+
+def peak(frequency, percent):
+    """The largest value of a curve and the frequency where it is reached."""
     index = int(np.argmax(percent))
     return float(percent[index]), float(frequency[index])
 
 
-def main():
-    folder = data_folder()
+def peak_change(frequency, change, dc, low=LOW, high=HIGH, step=STEP):
+    """Largest percent_change and the frequency where it is reached."""
+    return peak(*percent_change(frequency, change, dc, low, high, step))
+
+
+def read_sweep(folder):
+    """Each output's change per 100 mV over the sweep in a run folder of the psrr bench, as (frequency, {output: %})."""
     dc = read_row(folder / "psrr_dc.txt", [f"{name}_dc" for name in OUTPUTS])
     columns = [f"{name}_{part}" for name in OUTPUTS for part in ("real", "imag")]
     table = read_table(folder / "psrr.txt", ["frequency_hz"] + columns)
-    lines = []
+    curves = {}
     for name in OUTPUTS:
         change = table[f"{name}_real"] + 1j * table[f"{name}_imag"]
-        percent, frequency = peak_change(table["frequency_hz"], change, dc[f"{name}_dc"])
-        lines += [name, f"psrr_pct = {percent:.6g}", f"psrr_hz = {frequency:.6g}"]
+        frequency, curves[name] = percent_change(table["frequency_hz"], change, dc[f"{name}_dc"])
+    return frequency, curves
+
+
+def main():
+    frequency, curves = read_sweep(data_folder())
+    lines = []
+    for name, percent in curves.items():
+        percent, at = peak(frequency, percent)
+        lines += [name, f"psrr_pct = {percent:.6g}", f"psrr_hz = {at:.6g}"]
     print("\n".join(lines))
 
 

@@ -17,13 +17,16 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import CODES, OUTPUT_VECTORS, OUTPUTS, MeasureError, read_table, run_ngspice  # noqa: E402
+from model import MID_CODE, check_points  # noqa: E402
+from psrr_post import peak, read_sweep  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 OSDI = ROOT / "build" / "model" / "dorbias.osdi"
 
-# rows of the model bench: mid-code at 3.1, 3.3 and 3.5 V, then codes 0, 5, 11, 22 and 31 at 3.3 V
-MODEL_SUPPLIES = {0: 3.1, 1: 3.3, 2: 3.5}
-MID_CODE = 16
+# the model bench's check sweeps by their index: mid-code at each check supply, and the other codes at 3.3 V
+MODEL_SUPPLIES = {k: supply for k, (code, supply) in enumerate(check_points()) if code == MID_CODE}
+MODEL_CODES = {k: code for k, (code, supply) in enumerate(check_points()) if code != MID_CODE and supply == 3.3}
+MODEL_TYPICAL = check_points().index((MID_CODE, 3.3))
 TEMPS = np.arange(-40, 126)
 
 # the model run here must repeat the model bench's own numbers this closely, or its deck differs
@@ -213,7 +216,7 @@ def temperature_data(run):
         folder = point_folder(run, "model", corner)
         sides = []
         for kind in ("transistor", "model"):
-            path = folder / f"{kind}_1.txt"
+            path = folder / f"{kind}_{MODEL_TYPICAL}.txt"
             table = read_table(path, ["temp-sweep", "i_isnk0"])
             if not np.allclose(column(table, "temp-sweep", path, len(TEMPS)), TEMPS):
                 raise MeasureError(f"{path}: does not run from -40 to 125 C in 1 C steps")
@@ -239,7 +242,7 @@ def code_data(run, corner="tt"):
 
     # the model bench's own runs at the same codes, 27 C and 3.3 V
     folder = point_folder(run, "model", corner)
-    for k, code in zip(range(3, 8), (0, 5, 11, 22, 31)):
+    for k, code in MODEL_CODES.items():
         path = folder / f"model_{k}.txt"
         check = read_table(path, ["temp-sweep", "i_isnk0"])
         check_agreement(model["isnk0"][[code]], check["i_isnk0"][column(check, "temp-sweep", path, len(TEMPS)) == 27],
@@ -249,7 +252,7 @@ def code_data(run, corner="tt"):
 
 def supply_data(run, corner="tt", temps=(-40, 27, 125)):
     """isnk0 and isrc0 over the supply at three temperatures: transistor points from the model bench
-    at 3.1, 3.3 and 3.5 V, and the model swept from 2.97 to 3.63 V."""
+    at its check supplies, and the model swept from 2.97 to 3.63 V."""
     folder = point_folder(run, "model", corner)
     card = model_card(run, corner)
     supplies = np.array([MODEL_SUPPLIES[k] for k in sorted(MODEL_SUPPLIES)])
@@ -347,6 +350,18 @@ def startup_data(run, corner="tt"):
     return data
 
 
+def psrr_data(run):
+    """Each output's change per 100 mV on the supply at tt and at the corner with the highest peak."""
+    sweeps = {corner: read_sweep(point_folder(run, "psrr", corner)) for corner in CORNERS}
+
+    def worst(corner):
+        frequency, curves = sweeps[corner]
+        return max(peak(frequency, percent)[0] for percent in curves.values())
+
+    chosen = ["tt"] + [max((corner for corner in CORNERS if corner != "tt"), key=worst)]
+    return {corner: sweeps[corner] for corner in chosen}
+
+
 def noise_data(run, corner="tt"):
     """Output noise current density of isnk0 and isrc0, with its figures."""
     folder = point_folder(run, "noise", corner)
@@ -423,7 +438,8 @@ def draw(data, label, noise_label, folder):
     axes.set_ylabel("output current (uA)")
     axes.legend(fontsize=7, ncol=3)
     written.append(save(fig, "supply.png",
-                        f"{label}, bench model. Points: {EXTRACTED} at 3.1, 3.3, 3.5 V; lines: {MODEL}.", folder))
+                        f"{label}, bench model. Points: {EXTRACTED} at "
+                        f"{', '.join(f'{supply:g}' for supply in MODEL_SUPPLIES.values())} V; lines: {MODEL}.", folder))
 
     # compliance: the knee of out_mirror on the left, the specification's window on the right
     fig, (knee_axes, axes) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
@@ -474,6 +490,20 @@ def draw(data, label, noise_label, folder):
                         f"{label}, bench startup. {EXTRACTED.capitalize()}. Dotted: 20 us after the supply passes 2.97 V.",
                         folder))
 
+    # supply rejection
+    fig, axes = figure("Output change per 100 mV on the supply, mid-code")
+    for k, (corner, (frequency, curves)) in enumerate(data["psrr"].items()):
+        for out, style in (("isnk0", "-"), ("isrc0", "--")):
+            percent, at = peak(frequency, curves[out])
+            axes.loglog(frequency, curves[out], style, lw=1.2, color=f"C{k}",
+                        label=f"{out}, {corner}: peak {percent:.2f} % at {at / 1e6:.2g} MHz")
+    axes.axhline(0.5, color="0.5", lw=0.8, ls=":")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("output change (% per 100 mV)")
+    axes.legend(fontsize=7, loc="lower right")
+    written.append(save(fig, "psrr.png", f"{label}, bench psrr. {EXTRACTED.capitalize()}. Dotted: own row psrr_band.",
+                        folder))
+
     # noise
     fig, axes = figure("Output noise current density, tt, mid-code")
     for out, (frequency, density, figures) in data["noise"].items():
@@ -506,7 +536,7 @@ def main(argv=None):
 
         # every table is read and checked before any plot is drawn
         data = {"temperature": temperature_data(run), "code": code_data(run), "supply": supply_data(run),
-                "compliance": compliance_data(run), "knee": knee_data(run), "startup": startup_data(run), "noise": noise_data(noise_run)}
+                "compliance": compliance_data(run), "knee": knee_data(run), "startup": startup_data(run), "psrr": psrr_data(run), "noise": noise_data(noise_run)}
     except (MeasureError, subprocess.TimeoutExpired, OSError) as error:
         sys.exit(f"plots: {error}")
 

@@ -183,7 +183,7 @@ def test_garbled_noise_table_fails(tmp_path):
 def model_tables(folder, current=lambda temp: 1e-5 + 1e-9 * temp, rows=166):
     temps = np.arange(-40, -40 + rows)
     for kind in ("transistor", "model"):
-        for k in range(8):
+        for k in range(len(plots.check_points())):
             write_table(folder / f"{kind}_{k}.txt", ["temp-sweep"] + [f"i_{out}" for out in OUTPUTS],
                         [[temp] + [current(temp)] * len(OUTPUTS) for temp in temps])
 
@@ -280,3 +280,38 @@ def test_change_of_a_compliance_curve():
 def test_change_of_a_garbled_curve_fails(current):
     with pytest.raises(MeasureError):
         plots.change_pct(current)
+
+
+PSRR_CASE = ROOT / "tests" / "cases" / "psrr_good"
+
+
+def psrr_run(tmp_path, scales):
+    """A run whose psrr sweep at each corner is the good case with its DC currents divided by a scale, so the
+    corner's change in % grows by that scale."""
+    for corner, scale in scales.items():
+        folder = tmp_path / "spec" / "psrr" / corner
+        folder.mkdir(parents=True)
+        (folder / "psrr.txt").write_text((PSRR_CASE / "psrr.txt").read_text())
+        names, values = (PSRR_CASE / "psrr_dc.txt").read_text().splitlines()[:2]
+        write_table(folder / "psrr_dc.txt", names.split(), [[float(value) / scale for value in values.split()]])
+    return tmp_path
+
+
+@pytest.mark.parametrize("order", [(1.0, 3.0, 1.5), (1.5, 1.0, 3.0)], ids=["ff_hot_worst", "sf_cold_worst"])
+def test_psrr_curves_at_tt_and_the_worst_corner(tmp_path, order):
+    scales = dict(zip(plots.CORNERS, (1.0, 1.2) + order))
+    worst = max(plots.CORNERS, key=scales.get)
+    data = plots.psrr_data(psrr_run(tmp_path, scales))
+    assert list(data) == ["tt", worst]
+
+    # the case's isnk0 peaks at 2 % per 100 mV near 1 MHz on 10 uA
+    frequency, curves = data[worst]
+    percent, at = plots.peak(frequency, curves["isnk0"])
+    assert percent == pytest.approx(2.0 * scales[worst], rel=0.01)
+    assert at == pytest.approx(1e6, rel=0.13)
+
+
+def test_psrr_data_of_a_missing_corner_fails(tmp_path):
+    run = psrr_run(tmp_path, {corner: 1.0 for corner in plots.CORNERS[:-1]})
+    with pytest.raises(MeasureError, match="fs_hot"):
+        plots.psrr_data(run)
