@@ -33,6 +33,12 @@ def run_post(folder):
                           text=True, env=os.environ | {"SIGNOFF_DIR": str(folder)})
 
 
+def post_fails(folder, text):
+    done = run_post(folder)
+    assert done.returncode != 0
+    assert text in done.stderr
+
+
 def figures(text):
     found = {}
     for line in text.splitlines():
@@ -123,9 +129,7 @@ def test_post_outputs_swapped(tmp_path):
 def test_post_missing(tmp_path, name):
     folder = copy_case(tmp_path)
     (folder / name).unlink()
-    done = run_post(folder)
-    assert done.returncode != 0
-    assert name in done.stderr
+    post_fails(folder, name)
 
 
 def test_post_garbled(tmp_path):
@@ -134,9 +138,7 @@ def test_post_garbled(tmp_path):
     lines = path.read_text().splitlines()
     lines[60] = lines[60].replace("e-", "e_", 1)
     path.write_text("\n".join(lines) + "\n")
-    done = run_post(folder)
-    assert done.returncode != 0
-    assert "not a number" in done.stderr
+    post_fails(folder, "not a number")
 
 
 def test_post_missing_column(tmp_path):
@@ -146,15 +148,11 @@ def test_post_missing_column(tmp_path):
     names = [name for name in table if name != "isrc1_imag"]
     rows = np.column_stack([table[name] for name in names])
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows))
-    done = run_post(folder)
-    assert done.returncode != 0
-    assert "isrc1_imag" in done.stderr
+    post_fails(folder, "isrc1_imag")
 
 
 def test_post_dead_output(tmp_path):
     folder = copy_case(tmp_path)
     dc = folder / "psrr_dc.txt"
     dc.write_text(dc.read_text().replace("9.8000000000e-06", "0.0000000000e+00"))
-    done = run_post(folder)
-    assert done.returncode != 0
-    assert "not a running output" in done.stderr
+    post_fails(folder, "not a running output")
