@@ -259,6 +259,41 @@ def check_final(i_late, i_dc, tol_pct=1.0, name="output"):
     return off
 
 
+def peak_ratio(t, i, t_start, i_final):
+    """Largest value of i from t_start on, over i_final."""
+    t, i = _waveform(t, np.asarray(i, dtype=float), "waveform", "time")
+    t_start, i_final = _finite("peak_ratio", t_start, i_final)
+    if not i_final > 0:
+        raise MeasureError(f"final current is {i_final:g} A, not above zero")
+    after = t >= t_start
+    if not t[0] <= t_start < t[-1] or after.sum() < 2:
+        raise MeasureError(f"{t_start:.6g} s leaves too little of the waveform, which runs from {t[0]:.6g} to {t[-1]:.6g} s")
+    return float(i[after].max() / i_final)
+
+
+def release_time(t, i, t_start, fraction=0.1):
+    """Time from t_start to the last fall of i through fraction of its peak after t_start."""
+    t, i = _waveform(t, np.asarray(i, dtype=float), "injector current", "time")
+    t_start, fraction = _finite("release_time", t_start, fraction)
+    if not 0 < fraction < 1:
+        raise MeasureError(f"fraction {fraction:g} is not between 0 and 1")
+    if not t[0] <= t_start < t[-1]:
+        raise MeasureError(f"{t_start:.6g} s lies outside the waveform, which runs from {t[0]:.6g} to {t[-1]:.6g} s")
+    after = np.flatnonzero(t >= t_start)
+    t, i = t[after], i[after]
+    peak = i.max()
+    if not peak > 0:
+        raise MeasureError("the injector never carries current")
+    level = fraction * peak
+    above = np.flatnonzero(i >= level)
+    last = above[-1]
+    if last == len(i) - 1:
+        raise MeasureError(f"the injector still carries {i[-1]:.3g} A at the end, {100 * fraction:g} % of its peak or more")
+    # linear between the last point above the level and the next one
+    share = (i[last] - level) / (i[last] - i[last + 1])
+    return float(t[last] + share * (t[last + 1] - t[last]) - t_start)
+
+
 # Trim
 
 def _trim_table(currents):

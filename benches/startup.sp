@@ -1,6 +1,7 @@
-* startup: settling after supply ramps and a pd release, power-down leakage and release margin
+* startup: settling and peak after supply ramps and a pd release, start-up draw, power-down leakage and release margin
 
-.include cells/dorbias.spice
+* The leaves are wired here rather than through dorbias, so that each start-up sits on its own supply and
+* ground sources. Their currents give the start-up's draw and injector current without naming a device.
 
 .param rf=1 pdhi=0 tramp=10u t0=1u
 
@@ -56,15 +57,34 @@ vl_isrc1 lsrc1 lsrc1x 0
 rl_isrc1 isrc1 lsrc1 10k
 cl_isrc1 isrc1 0 1p
 
-.include benches/sense.spice
+* the leaves of dorbias, as the top cell wires them
+xdrv vdd vss pd trim4 trim3 trim2 trim1 trim0 pdi pdb t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b pd_driver
+xcore vdd vss pdi pdb t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b vgs vcn vgp_p vcp_p vgn_p xp vgp_c vcp_c vgn_c xc
++ dorbias_core
+xsup vdd_sup vss_sup pdi pdb vgp_p vcp_p xp startup
+xsuc vdd_suc vss_suc pdi pdb vgp_c vcp_c xc startup
+xout vdd vss pdb vgs vcn isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 out_mirror
 
-xdut vdd vss pd trim4 trim3 trim2 trim1 trim0 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 dorbias
+* each start-up's own supply and ground
+vdd_sup vdd vdd_sup 0
+vss_sup vss_sup vss 0
+vdd_suc vdd vdd_suc 0
+vss_suc vss_suc vss 0
+
+* loop sense: one 2u/8u mirror unit under its cascode carries a fifth of its loop current. The drains sit
+* at ground, so they stay reverse-biased while the supply ramps from 0 V.
+xmsense_p sense_p_mid vgp_p vdd vdd sg13_hv_pmos w=2u l=8u
+xmsensecas_p sense_p vcp_p sense_p_mid vdd sg13_hv_pmos w=2u l=1u
+vsense_p sense_p 0 0
+xmsense_c sense_c_mid vgp_c vdd vdd sg13_hv_pmos w=2u l=8u
+xmsensecas_c sense_c vcp_c sense_c_mid vdd sg13_hv_pmos w=2u l=1u
+vsense_c sense_c 0 0
 
 * release-margin probes on each start-up's sense node, open until altered
 vfns_p fns_p 0 0
-rfns_p xdut.xsup.ns fns_p 1e12
+rfns_p xsup.ns fns_p 1e12
 vfns_c fns_c 0 0
-rfns_c xdut.xsuc.ns fns_c 1e12
+rfns_c xsuc.ns fns_c 1e12
 
 .control
 set num_threads=1
@@ -85,33 +105,29 @@ let i_isrc0 = i(vl_isrc0)
 let i_isrc1 = i(vl_isrc1)
 wrdata startup_dc.txt i_isnk0 i_isnk1 i_isnk2 i_isnk3 i_isrc0 i_isrc1 i_ptat i_ctat
 
-* start-up draw once settled: the threshold source and the injector of each start-up
-let threshold = abs(@n.xdut.xsup.xml1.nsg13_hv_pmos[ids])
-set threshold_p = "$&threshold"
-let injector_na_ptat = 1e9 * (abs(@n.xdut.xsup.xmj1.nsg13_hv_nmos[ids]) + abs(@n.xdut.xsup.xmj3.nsg13_hv_nmos[ids]))
-let idd_startup_ua = 1e6 * threshold + 1e-3 * injector_na_ptat
-let threshold = abs(@n.xdut.xsuc.xml1.nsg13_hv_pmos[ids])
-set threshold_c = "$&threshold"
-let injector_na_ctat = 1e9 * (abs(@n.xdut.xsuc.xmj1.nsg13_hv_nmos[ids]) + abs(@n.xdut.xsuc.xmj3.nsg13_hv_nmos[ids]))
-let idd_startup_ua = idd_startup_ua + 1e6 * threshold + 1e-3 * injector_na_ctat
+* start-up draw once settled, at the start-ups' own ground; the injector's share is what enters from the
+* loop's lines, the ground current less the supply current
+let idd_startup_ua = 1e6 * (i(vss_sup) + i(vss_suc))
+let injector_na_ptat = 1e9 * (i(vss_sup) - i(vdd_sup))
+let injector_na_ctat = 1e9 * (i(vss_suc) - i(vdd_suc))
 print idd_startup_ua injector_na_ptat injector_na_ctat
 
-* release margin: sense capability over the threshold source, with the sense node held at 0.4 V
-* where the injector is still off. Values are carried between the ops as variables.
-alter vfns_p dc = 0.4
+* release margin: what the sense node sinks over the threshold current, with the sense node held at
+* 0.25 V, where the sense copy is saturated and the injector's diode is still off
+alter vfns_p dc = 0.25
 alter rfns_p = 1
 op
-let threshold = $threshold_p
+let threshold = i(vdd_sup)
 let sense = threshold - i(vfns_p)
 let release_margin = sense / threshold
 echo release margin of the PTAT loop
 print sense threshold release_margin
 alter rfns_p = 1e12
 
-alter vfns_c dc = 0.4
+alter vfns_c dc = 0.25
 alter rfns_c = 1
 op
-let threshold = $threshold_c
+let threshold = i(vdd_suc)
 let sense = threshold - i(vfns_c)
 let release_margin = sense / threshold
 echo release margin of the CTAT loop
@@ -133,16 +149,18 @@ let i_isrc1 = i(vl_isrc1)
 * the sense units draw from the same supply
 let idd = -i(vsup) - i(vsense_p) - i(vsense_c)
 wrdata startup_pd.txt i_isnk0 i_isnk1 i_isnk2 i_isnk3 i_isrc0 i_isrc1 i_ptat i_ctat idd
-let vcp_p_pd = v(xdut.vcp_p)
-let vcp_c_pd = v(xdut.vcp_c)
-let vcn_pd = v(xdut.vcn)
-print vcp_p_pd vcp_c_pd vcn_pd
+let vcp_p_pd = v(vcp_p)
+let vcp_c_pd = v(vcp_c)
+let vcn_pd = v(vcn)
+let ns_p_pd = v(xsup.ns)
+let ns_c_pd = v(xsuc.ns)
+print vcp_p_pd vcp_c_pd vcn_pd ns_p_pd ns_c_pd
 
 * each event followed for 100 us after its ramp or edge; the pd release starts from the pd = 1 point above
 
 alterparam t0 = 5u
 reset
-save i(vl_isnk0) i(vl_isnk1) i(vl_isnk2) i(vl_isnk3) i(vl_isrc0) i(vl_isrc1)
+save i(vl_isnk0) i(vl_isnk1) i(vl_isnk2) i(vl_isnk3) i(vl_isrc0) i(vl_isrc1) i(vdd_sup) i(vss_sup) i(vdd_suc) i(vss_suc)
 tran 20n 105u
 let i_isnk0 = -i(vl_isnk0)
 let i_isnk1 = -i(vl_isnk1)
@@ -150,7 +168,9 @@ let i_isnk2 = -i(vl_isnk2)
 let i_isnk3 = -i(vl_isnk3)
 let i_isrc0 = i(vl_isrc0)
 let i_isrc1 = i(vl_isrc1)
-wrdata startup_pdrelease.txt i_isnk0 i_isnk1 i_isnk2 i_isnk3 i_isrc0 i_isrc1
+let i_inj_p = i(vss_sup) - i(vdd_sup)
+let i_inj_c = i(vss_suc) - i(vdd_suc)
+wrdata startup_pdrelease.txt i_isnk0 i_isnk1 i_isnk2 i_isnk3 i_isrc0 i_isrc1 i_inj_p i_inj_c
 setplot new
 let t_start = 5u
 let t_ramp = 0
@@ -163,7 +183,7 @@ alterparam pdhi = 0
 alterparam t0 = 1u
 alterparam tramp = 10u
 reset
-save i(vl_isnk0) i(vl_isnk1) i(vl_isnk2) i(vl_isnk3) i(vl_isrc0) i(vl_isrc1)
+save i(vl_isnk0) i(vl_isnk1) i(vl_isnk2) i(vl_isnk3) i(vl_isrc0) i(vl_isrc1) i(vdd_sup) i(vss_sup) i(vdd_suc) i(vss_suc)
 tran 20n 111u
 let i_isnk0 = -i(vl_isnk0)
 let i_isnk1 = -i(vl_isnk1)
@@ -171,7 +191,9 @@ let i_isnk2 = -i(vl_isnk2)
 let i_isnk3 = -i(vl_isnk3)
 let i_isrc0 = i(vl_isrc0)
 let i_isrc1 = i(vl_isrc1)
-wrdata startup_ramp10u.txt i_isnk0 i_isnk1 i_isnk2 i_isnk3 i_isrc0 i_isrc1
+let i_inj_p = i(vss_sup) - i(vdd_sup)
+let i_inj_c = i(vss_suc) - i(vdd_suc)
+wrdata startup_ramp10u.txt i_isnk0 i_isnk1 i_isnk2 i_isnk3 i_isrc0 i_isrc1 i_inj_p i_inj_c
 setplot new
 let t_start = 1u
 let t_ramp = 10u
@@ -181,7 +203,7 @@ wrdata startup_ramp10u_param.txt t_start t_ramp vdd_final t_late
 
 alterparam tramp = 1m
 reset
-save i(vl_isnk0) i(vl_isnk1) i(vl_isnk2) i(vl_isnk3) i(vl_isrc0) i(vl_isrc1)
+save i(vl_isnk0) i(vl_isnk1) i(vl_isnk2) i(vl_isnk3) i(vl_isrc0) i(vl_isrc1) i(vdd_sup) i(vss_sup) i(vdd_suc) i(vss_suc)
 tran 0.2u 1.101m
 let i_isnk0 = -i(vl_isnk0)
 let i_isnk1 = -i(vl_isnk1)
@@ -189,7 +211,9 @@ let i_isnk2 = -i(vl_isnk2)
 let i_isnk3 = -i(vl_isnk3)
 let i_isrc0 = i(vl_isrc0)
 let i_isrc1 = i(vl_isrc1)
-wrdata startup_ramp1m.txt i_isnk0 i_isnk1 i_isnk2 i_isnk3 i_isrc0 i_isrc1
+let i_inj_p = i(vss_sup) - i(vdd_sup)
+let i_inj_c = i(vss_suc) - i(vdd_suc)
+wrdata startup_ramp1m.txt i_isnk0 i_isnk1 i_isnk2 i_isnk3 i_isrc0 i_isrc1 i_inj_p i_inj_c
 setplot new
 let t_start = 1u
 let t_ramp = 1m

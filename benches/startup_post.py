@@ -1,8 +1,8 @@
-"""Start-up settling and power-down leakage of dorbias from the start-up bench."""
+"""Start-up settling, peaks, release times and power-down leakage of dorbias from the start-up bench."""
 
 
-from measure import (OUTPUTS, MeasureError, check_final, crossing_time, data_folder, read_row, read_table, run_post,
-                     settle_pct, value_at)
+from measure import (OUTPUTS, MeasureError, check_final, crossing_time, data_folder, peak_ratio, read_row, read_table,
+                     release_time, run_post, settle_pct, value_at)
 
 # Limits
 SUPPLY_LEVEL = 2.97      # V, lowest operating supply
@@ -11,6 +11,7 @@ FINAL_TOL_PCT = 1.0      # late transient current against the DC point
 LOOP_MIN = 0.5e-6        # A, each loop current at the DC point
 PD_LEAK_MAX = 0.01e-6    # A, each output and loop current at pd = 1
 PD_IDD_MAX = 1e-6        # A, supply current at pd = 1
+RELEASE_FRACTION = 0.1   # of the injector's peak, where it counts as released
 
 EVENTS = ("ramp10u", "ramp1m", "pdrelease")
 LOOPS = ("ptat", "ctat")
@@ -27,10 +28,11 @@ def main():
         if not dc[name] > LOOP_MIN:
             raise MeasureError(f"startup_dc.txt: {name} is {dc[name]:.3g} A, so the DC point is not the started state")
 
-    # Settling after each event
+    # Settling, peak and release after each event, from the start of the ramp or the pd edge
+    injectors = [f"i_inj_{loop[0]}" for loop in LOOPS]
     lines = []
     for event in EVENTS:
-        wave = read_table(folder / f"startup_{event}.txt", ["time"] + outputs)
+        wave = read_table(folder / f"startup_{event}.txt", ["time"] + outputs + injectors)
         param = read_row(folder / f"startup_{event}_param.txt", ["t_start", "t_ramp", "vdd_final", "t_late"])
         t_cross = crossing_time(param["t_start"], param["t_ramp"], param["vdd_final"], SUPPLY_LEVEL)
         lines.append(f"{event}: supply passes {SUPPLY_LEVEL} V at {t_cross:.6g} s, outputs {' '.join(OUTPUTS)}")
@@ -38,6 +40,12 @@ def main():
             check_final(value_at(wave["time"], wave[name], param["t_late"]), dc[name], FINAL_TOL_PCT, f"{event} {output}")
             settle = settle_pct(wave["time"], wave[name], t_cross, dc[name], SETTLE_DELAY)
             lines.append(f"settle_pct = {settle:.4g}")
+        for output, name in zip(OUTPUTS, outputs):
+            peak = peak_ratio(wave["time"], wave[name], param["t_start"], dc[name])
+            lines.append(f"startup_peak = {peak:.4g}")
+        for loop, name in zip(LOOPS, injectors):
+            release = release_time(wave["time"], wave[name], param["t_start"], RELEASE_FRACTION)
+            lines.append(f"release_us = {release * 1e6:.4g}")
 
     # Power-down leakage
     pd = read_row(folder / "startup_pd.txt", outputs + loops + ["idd"])

@@ -13,8 +13,8 @@ import pytest
 
 import measure
 from measure import (MeasureError, check_final, check_trim_steps, closed_loop_ratio, closed_to_return_ratio,
-                     crossing_time, peak_return_ratio, pick_trim_code, read_row, read_table, return_ratio, settle_pct,
-                     value_at)
+                     crossing_time, peak_ratio, peak_return_ratio, pick_trim_code, read_row, read_table, release_time,
+                     return_ratio, settle_pct, value_at)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -284,6 +284,82 @@ def test_check_final():
             check_final(late, dc)
 
 
+
+# Start-up peak and release
+
+def test_peak_ratio_overshoot():
+    # a second-order step to 10 uA with 30 % overshoot
+    t = np.linspace(0, 50e-6, 5001)
+    zeta = 0.358
+    wn = 2 * math.pi * 200e3
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    i = 10e-6 * (1 - np.exp(-zeta * wn * t) * (np.cos(wd * t) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * t)))
+    overshoot = math.exp(-zeta * math.pi / math.sqrt(1 - zeta ** 2))
+    assert peak_ratio(t, i, 0, 10e-6) == pytest.approx(1 + overshoot, rel=1e-4)
+    assert peak_ratio(t, i, 0, 5e-6) == pytest.approx(2 * (1 + overshoot), rel=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(25e-6, 14e-6), (14e-6, 25e-6)])
+def test_peak_ratio_larger_bump(first, second):
+    t = np.linspace(0, 40e-6, 401)
+    i = np.full_like(t, 10e-6)
+    i[100], i[250] = first, second
+    assert peak_ratio(t, i, 0, 10e-6) == pytest.approx(2.5)
+
+
+def test_peak_ratio_from_start():
+    # what happens before the event does not count
+    t = np.linspace(0, 40e-6, 401)
+    i = np.full_like(t, 10e-6)
+    i[50] = 30e-6
+    assert peak_ratio(t, i, 10e-6, 10e-6) == pytest.approx(1.0)
+    assert peak_ratio(t, i, 0, 10e-6) == pytest.approx(3.0)
+
+
+def test_peak_ratio_rejects():
+    t = np.linspace(0, 40e-6, 401)
+    i = np.full_like(t, 10e-6)
+    for final in (0, -10e-6, math.nan):
+        with pytest.raises(MeasureError):
+            peak_ratio(t, i, 0, final)
+    with pytest.raises(MeasureError):
+        peak_ratio(t, i, 40e-6, 10e-6)
+    with pytest.raises(MeasureError):
+        peak_ratio(t, i[:-1], 0, 10e-6)
+    with pytest.raises(MeasureError):
+        peak_ratio(t, np.where(t > 20e-6, math.nan, i), 0, 10e-6)
+
+
+def test_release_time_linear_fall():
+    # 1 uA from the event until 5 us, then falling to zero at 15 us: 10 % of the peak at 14 us
+    t = np.linspace(0, 30e-6, 301)
+    i = np.interp(t, [0, 2e-6, 5e-6, 15e-6, 30e-6], [0, 0, 1e-6, 0, 0])
+    assert release_time(t, i, 2e-6) == pytest.approx(12e-6, rel=1e-6)
+    assert release_time(t, i, 2e-6, fraction=0.5) == pytest.approx(8e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(1e-6, 0.3e-6), (0.3e-6, 1e-6)])
+def test_release_time_last_fall(first, second):
+    # two pulses: the release is the fall of the later one through 10 % of the larger peak
+    t = np.linspace(0, 30e-6, 3001)
+    i = np.where((t >= 2e-6) & (t < 5e-6), first, 0) + np.where((t >= 10e-6) & (t < 20e-6), second, 0)
+    assert release_time(t, i, 0) == pytest.approx(20e-6, abs=0.02e-6)
+
+
+def test_release_time_rejects():
+    t = np.linspace(0, 30e-6, 301)
+    with pytest.raises(MeasureError):
+        release_time(t, np.zeros_like(t), 0)
+    with pytest.raises(MeasureError):
+        release_time(t, np.full_like(t, 1e-6), 0)
+    with pytest.raises(MeasureError):
+        release_time(t, np.exp(-t / 1e-6), 31e-6)
+    with pytest.raises(MeasureError):
+        release_time(t, np.exp(-t / 1e-6), 0, fraction=1.5)
+    with pytest.raises(MeasureError):
+        release_time(t[::-1], np.exp(-t / 1e-6), 0)
+
+
 # Trim
 
 def test_trim_ideal():
@@ -410,6 +486,12 @@ def test_startup_post():
     steps = {"ramp10u": 1e-8, "ramp1m": 2e-8, "pdrelease": 3e-8}
     expected = [100 * k * step / dc for step in steps.values() for k, dc in enumerate(DC, 1)]
     assert found["settle_pct"] == pytest.approx(expected, rel=1e-3)
+
+    # One output of each event overshoots; in the 1 ms ramp every output sits above its DC value at 930 us.
+    ramp1m = np.array([12.0, 10.09, 10.04, 10.10, 10.05, 10.22]) * 1e-6 / DC
+    peaks = [1, 1, 14e-6 / DC[2], 1, 1, 1] + list(ramp1m) + [1, 1, 1, 1, 30e-6 / DC[4], 1]
+    assert found["startup_peak"] == pytest.approx(peaks, rel=1e-3)
+    assert found["release_us"] == pytest.approx([25, 83.9, 916, 930, 24, 86], rel=1e-3)
     assert found["pd_leak_ua"] == pytest.approx([4.5e-6])
     assert found["pd_idd_ua"] == pytest.approx([1.5e-4])
 
@@ -430,10 +512,28 @@ def test_startup_post_garbled(tmp_path):
     assert "not a number" in done.stderr
 
 
+def test_startup_post_no_injector(tmp_path):
+    path = copy_case("startup_good", tmp_path) / "startup_pdrelease.txt"
+    table = read_table(path)
+    del table["i_inj_c"]
+    write_table(path, list(table), np.column_stack(list(table.values())))
+    done = run_post("startup_post.py", path.parent)
+    assert done.returncode != 0
+    assert "i_inj_c" in done.stderr
+
+
+def test_startup_post_garbled_injector(tmp_path):
+    path = copy_case("startup_good", tmp_path) / "startup_ramp1m.txt"
+    path.write_text(path.read_text().replace("2.00000000e-07", "2.00000000e-0.7", 1))
+    done = run_post("startup_post.py", path.parent)
+    assert done.returncode != 0
+    assert "not a number" in done.stderr
+
+
 def test_startup_post_dead_loop(tmp_path):
     path = copy_case("startup_good", tmp_path) / "startup_ramp1m.txt"
     table = read_table(path)
-    rows = np.column_stack([table["time"]] + [1e-4 * table[f"i_{output}"] for output in OUTPUTS])
+    rows = np.column_stack([table["time"]] + [1e-4 * table[f"i_{output}"] for output in OUTPUTS] + [table["i_inj_p"], table["i_inj_c"]])
     write_table(path, list(table), rows)
     done = run_post("startup_post.py", path.parent)
     assert done.returncode != 0
