@@ -24,9 +24,10 @@ typical: layout osdi
 $(BENCHES): layout osdi
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# the drawn core, build/layout/dorbias_core.gds
+# the drawn core and start-up, build/layout/dorbias_core.gds and startup.gds
 layout:
 	klayout -zz -r layout/dorbias_core.py
+	klayout -zz -r layout/startup.py
 
 # the Verilog-A model, compiled for ngspice
 osdi: build/model/dorbias.osdi
@@ -38,6 +39,7 @@ build/model/dorbias.osdi: model/dorbias.va
 # every row at every corner, as CI runs it
 signoff: layout osdi
 	signoff run signoff/dorbias_core.toml
+	signoff run signoff/startup.toml
 	signoff run $(CONFIG)
 	@cat signoff/pending
 

@@ -35,9 +35,4 @@ XMJ4 aj3 pdb vss vss sg13_hv_nmos w=0.5u l=0.5u
 * pd holds the sense copy off, so the sense node rests at the threshold level and not at vdd
 XMD1 vsn pdi vss vss sg13_hv_nmos w=0.5u l=0.5u
 
-* wire load estimate
-Cns ns vss 5f
-Cld ld vss 2f
-Caj1 aj1 vss 2f
-Caj3 aj3 vss 2f
 .ends
