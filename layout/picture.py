@@ -1,11 +1,13 @@
-# doc/dorbias_core.png from build/layout/dorbias_core.gds (run after make layout)
+# doc/dorbias_core.png from build/layout/dorbias_core.gds (run after make layout); another cell with
+# klayout -zz -rd cell=startup -rd png=doc/startup_layout.png -r layout/picture.py
 import os
 import sys
 
 import klayout.lay as lay
 
-GDS = "build/layout/dorbias_core.gds"
-PNG = "doc/dorbias_core.png"
+CELL = globals().get("cell", "dorbias_core")
+GDS = "build/layout/%s.gds" % CELL
+PNG = globals().get("png", "doc/%s.png" % CELL)
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 if not os.path.exists(GDS):

@@ -247,7 +247,8 @@ sense = [
     unit("n", 0.5, 0.5, "vss", "aj3", "pdb"),
 ]
 
-rows = [[("vss", sense)], [("vdd", stack)]]
+# the nMOS row sits under the end of the stack, next to the columns
+rows = [[("vss", line((span(stack) - span(sense), sense)))], [("vdd", stack)]]
 
 # Metal3 columns right of the rows, one a port or a net that runs through more than one track
 
