@@ -12,8 +12,8 @@ vgnd vss 0 0
 xdrv vdd vss pd trim4 trim3 trim2 trim1 trim0 pdi pdb t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b pd_driver
 xcore vdd vss pdi pdb t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b vgs vcn vgp_p vcp_p vgn_p xp vgp_c vcp_c vgn_c xc
 + dorbias_core
-xsup vdd vss pdi pdb vgp_p vcp_p xp startup
-xsuc vdd vss pdi pdb vgp_c vcp_c xc startup
+xsup vdd vss pdi pdb vgp_p vcp_p vcn xp startup
+xsuc vdd vss pdi pdb vgp_c vcp_c vcn xc startup
 
 * next stage: one output sink of out_mirror, 67 units under its cascode, into a mid-rail load
 xmcopy copy_mid vgs vss vss sg13_hv_nmos w=40.2u l=4u ng=67

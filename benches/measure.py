@@ -272,7 +272,7 @@ def peak_ratio(t, i, t_start, i_final):
 
 
 def release_time(t, i, t_start, fraction=0.1):
-    """Time from t_start to the last fall of i through fraction of its peak after t_start."""
+    """Time from t_start to the last fall of i through fraction of its rise above its final value."""
     t, i = _waveform(t, np.asarray(i, dtype=float), "injector current", "time")
     t_start, fraction = _finite("release_time", t_start, fraction)
     if not 0 < fraction < 1:
@@ -281,14 +281,15 @@ def release_time(t, i, t_start, fraction=0.1):
         raise MeasureError(f"{t_start:.6g} s lies outside the waveform, which runs from {t[0]:.6g} to {t[-1]:.6g} s")
     after = np.flatnonzero(t >= t_start)
     t, i = t[after], i[after]
+
+    # Junction leakage at 125 C leaves a fraction of a nA on the lines once settled, so the level is taken
+    # above the final value rather than above zero.
+    final = i[-1]
     peak = i.max()
-    if not peak > 0:
-        raise MeasureError("the injector never carries current")
-    level = fraction * peak
-    above = np.flatnonzero(i >= level)
-    last = above[-1]
-    if last == len(i) - 1:
-        raise MeasureError(f"the injector still carries {i[-1]:.3g} A at the end, {100 * fraction:g} % of its peak or more")
+    if not peak > final:
+        raise MeasureError(f"the injector never carries more than its final {final:.3g} A, so it never released")
+    level = final + fraction * (peak - final)
+    last = np.flatnonzero(i >= level)[-1]
     # linear between the last point above the level and the next one
     share = (i[last] - level) / (i[last] - i[last + 1])
     return float(t[last] + share * (t[last + 1] - t[last]) - t_start)

@@ -61,15 +61,17 @@ cl_isrc1 isrc1 0 1p
 xdrv vdd vss pd trim4 trim3 trim2 trim1 trim0 pdi pdb t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b pd_driver
 xcore vdd vss pdi pdb t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b vgs vcn vgp_p vcp_p vgn_p xp vgp_c vcp_c vgn_c xc
 + dorbias_core
-xsup vdd_sup vss_sup pdi pdb vgp_p vcp_p xp startup
-xsuc vdd_suc vss_suc pdi pdb vgp_c vcp_c xc startup
+xsup vdd_sup vss_sup pdi pdb vgp_p vcp_p vcn_sup xp startup
+xsuc vdd_suc vss_suc pdi pdb vgp_c vcp_c vcn_suc xc startup
 xout vdd vss pdb vgs vcn isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 out_mirror
 
-* each start-up's own supply and ground
+* each start-up's own supply, ground and vcn pin
 vdd_sup vdd vdd_sup 0
 vss_sup vss_sup vss 0
+vcn_sup vcn_sup vcn 0
 vdd_suc vdd vdd_suc 0
 vss_suc vss_suc vss 0
+vcn_suc vcn_suc vcn 0
 
 * loop sense: one 2u/8u mirror unit under its cascode carries a fifth of its loop current. The drains sit
 * at ground, so they stay reverse-biased while the supply ramps from 0 V.
@@ -105,15 +107,16 @@ let i_isrc0 = i(vl_isrc0)
 let i_isrc1 = i(vl_isrc1)
 wrdata startup_dc.txt i_isnk0 i_isnk1 i_isnk2 i_isnk3 i_isrc0 i_isrc1 i_ptat i_ctat
 
-* start-up draw once settled, at the start-ups' own ground; the injector's share is what enters from the
-* loop's lines, the ground current less the supply current
-let idd_startup_ua = 1e6 * (i(vss_sup) + i(vss_suc))
-let injector_na_ptat = 1e9 * (i(vss_sup) - i(vdd_sup))
-let injector_na_ctat = 1e9 * (i(vss_suc) - i(vdd_suc))
+* start-up draw once settled: what leaves each start-up at its ground and its vcn pin. The injectors' share
+* is what enters from the loop's lines, that less the start-up's supply current.
+let idd_startup_ua = 1e6 * (i(vss_sup) + i(vcn_sup) + i(vss_suc) + i(vcn_suc))
+let injector_na_ptat = 1e9 * (i(vss_sup) + i(vcn_sup) - i(vdd_sup))
+let injector_na_ctat = 1e9 * (i(vss_suc) + i(vcn_suc) - i(vdd_suc))
 print idd_startup_ua injector_na_ptat injector_na_ctat
 
 * release margin: what the sense node sinks over the threshold current, with the sense node held at
-* 0.25 V, where the sense copy is saturated and the injector's diode is still off
+* 0.25 V, where the sense copy is saturated and the injector's diode is still off. The start-up's supply
+* current is the threshold current, and any pull-up current on vcn that leaks there makes it larger.
 alter vfns_p dc = 0.25
 alter rfns_p = 1
 op
@@ -160,7 +163,7 @@ print vcp_p_pd vcp_c_pd vcn_pd ns_p_pd ns_c_pd
 
 alterparam t0 = 5u
 reset
-save i(vl_isnk0) i(vl_isnk1) i(vl_isnk2) i(vl_isnk3) i(vl_isrc0) i(vl_isrc1) i(vdd_sup) i(vss_sup) i(vdd_suc) i(vss_suc)
+save i(vl_isnk0) i(vl_isnk1) i(vl_isnk2) i(vl_isnk3) i(vl_isrc0) i(vl_isrc1) i(vdd_sup) i(vss_sup) i(vcn_sup) i(vdd_suc) i(vss_suc) i(vcn_suc)
 tran 20n 105u
 let i_isnk0 = -i(vl_isnk0)
 let i_isnk1 = -i(vl_isnk1)
@@ -168,8 +171,8 @@ let i_isnk2 = -i(vl_isnk2)
 let i_isnk3 = -i(vl_isnk3)
 let i_isrc0 = i(vl_isrc0)
 let i_isrc1 = i(vl_isrc1)
-let i_inj_p = i(vss_sup) - i(vdd_sup)
-let i_inj_c = i(vss_suc) - i(vdd_suc)
+let i_inj_p = i(vss_sup) + i(vcn_sup) - i(vdd_sup)
+let i_inj_c = i(vss_suc) + i(vcn_suc) - i(vdd_suc)
 wrdata startup_pdrelease.txt i_isnk0 i_isnk1 i_isnk2 i_isnk3 i_isrc0 i_isrc1 i_inj_p i_inj_c
 setplot new
 let t_start = 5u
@@ -183,7 +186,7 @@ alterparam pdhi = 0
 alterparam t0 = 1u
 alterparam tramp = 10u
 reset
-save i(vl_isnk0) i(vl_isnk1) i(vl_isnk2) i(vl_isnk3) i(vl_isrc0) i(vl_isrc1) i(vdd_sup) i(vss_sup) i(vdd_suc) i(vss_suc)
+save i(vl_isnk0) i(vl_isnk1) i(vl_isnk2) i(vl_isnk3) i(vl_isrc0) i(vl_isrc1) i(vdd_sup) i(vss_sup) i(vcn_sup) i(vdd_suc) i(vss_suc) i(vcn_suc)
 tran 20n 111u
 let i_isnk0 = -i(vl_isnk0)
 let i_isnk1 = -i(vl_isnk1)
@@ -191,8 +194,8 @@ let i_isnk2 = -i(vl_isnk2)
 let i_isnk3 = -i(vl_isnk3)
 let i_isrc0 = i(vl_isrc0)
 let i_isrc1 = i(vl_isrc1)
-let i_inj_p = i(vss_sup) - i(vdd_sup)
-let i_inj_c = i(vss_suc) - i(vdd_suc)
+let i_inj_p = i(vss_sup) + i(vcn_sup) - i(vdd_sup)
+let i_inj_c = i(vss_suc) + i(vcn_suc) - i(vdd_suc)
 wrdata startup_ramp10u.txt i_isnk0 i_isnk1 i_isnk2 i_isnk3 i_isrc0 i_isrc1 i_inj_p i_inj_c
 setplot new
 let t_start = 1u
@@ -203,7 +206,7 @@ wrdata startup_ramp10u_param.txt t_start t_ramp vdd_final t_late
 
 alterparam tramp = 1m
 reset
-save i(vl_isnk0) i(vl_isnk1) i(vl_isnk2) i(vl_isnk3) i(vl_isrc0) i(vl_isrc1) i(vdd_sup) i(vss_sup) i(vdd_suc) i(vss_suc)
+save i(vl_isnk0) i(vl_isnk1) i(vl_isnk2) i(vl_isnk3) i(vl_isrc0) i(vl_isrc1) i(vdd_sup) i(vss_sup) i(vcn_sup) i(vdd_suc) i(vss_suc) i(vcn_suc)
 tran 0.2u 1.101m
 let i_isnk0 = -i(vl_isnk0)
 let i_isnk1 = -i(vl_isnk1)
@@ -211,8 +214,8 @@ let i_isnk2 = -i(vl_isnk2)
 let i_isnk3 = -i(vl_isnk3)
 let i_isrc0 = i(vl_isrc0)
 let i_isrc1 = i(vl_isrc1)
-let i_inj_p = i(vss_sup) - i(vdd_sup)
-let i_inj_c = i(vss_suc) - i(vdd_suc)
+let i_inj_p = i(vss_sup) + i(vcn_sup) - i(vdd_sup)
+let i_inj_c = i(vss_suc) + i(vcn_suc) - i(vdd_suc)
 wrdata startup_ramp1m.txt i_isnk0 i_isnk1 i_isnk2 i_isnk3 i_isrc0 i_isrc1 i_inj_p i_inj_c
 setplot new
 let t_start = 1u

@@ -10,6 +10,7 @@ rsup vdd_src vdd 2
 vgnd vss 0 0
 vdd_su vdd vdd_su 0
 vss_su vss_su vss 0
+vcn_su vcn_su vcn 0
 
 * pd released, through the pin buffer's output resistance
 vpdi pdi_src 0 0
@@ -17,8 +18,9 @@ rpdi pdi_src pdi 1k
 epdb pdb_src 0 vdd 0 1
 rpdb pdb_src pdb 1k
 
-* loop stand-in: the loop's pMOS gate line and cascode bias, and one mirror unit under its cascode
-* into a copy of the CTAT loop's stacked diode, the weakest sense of the two loops
+* loop stand-in: the loop's pMOS gate line and cascode bias, one mirror unit under its cascode into a
+* copy of the CTAT loop's stacked diode, the weakest sense of the two loops, and the output cascode
+* bias made from two units
 iref vgp 0 {iloop}
 xmref vgp vgp vdd vdd sg13_hv_pmos w=10u l=8u ng=5
 ibias vcp 0 0.5u
@@ -26,8 +28,11 @@ xmbias vcp vcp vdd vdd sg13_hv_pmos w=0.7u l=8u
 xmout aout vgp vdd vdd sg13_hv_pmos w=10u l=8u ng=5
 xmoutc vsn vcp aout vdd sg13_hv_pmos w=10u l=1u ng=2
 xmdiode vsn vsn vss vss sg13_hv_nmos w=40u l=1u ng=4
+xmvcn avcn vgp vdd vdd sg13_hv_pmos w=4u l=8u ng=2
+xmvcnc vcn vcp avcn vdd sg13_hv_pmos w=4u l=1u
+xmvcnd vcn vcn 0 0 sg13_hv_nmos w=0.6u l=8u
 
-xdut vdd_su vss_su pdi pdb vgp vcp vsn startup
+xdut vdd_su vss_su pdi pdb vgp vcp vcn_su vsn startup
 
 .control
 set num_threads=1
@@ -38,7 +43,8 @@ if loop_ua < 1
   echo startup_cell: the loop stand-in carries no current
   quit 1
 end
-let draw_ua = 1e6 * i(vss_su)
+* what leaves the start-up at its ground and its vcn pin
+let draw_ua = 1e6 * (i(vss_su) + i(vcn_su))
 print draw_ua
 .endc
 .end

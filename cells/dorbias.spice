@@ -4,7 +4,7 @@
 xdrv vdd vss pd trim4 trim3 trim2 trim1 trim0 pdi pdb t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b pd_driver
 xcore vdd vss pdi pdb t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b vgs vcn vgp_p vcp_p vgn_p xp vgp_c vcp_c vgn_c xc
 + dorbias_core
-xsup vdd vss pdi pdb vgp_p vcp_p xp startup
-xsuc vdd vss pdi pdb vgp_c vcp_c xc startup
+xsup vdd vss pdi pdb vgp_p vcp_p vcn xp startup
+xsuc vdd vss pdi pdb vgp_c vcp_c vcn xc startup
 xout vdd vss pdb vgs vcn isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 out_mirror
 .ends

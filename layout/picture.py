@@ -1,5 +1,5 @@
 # doc/dorbias_core.png from build/layout/dorbias_core.gds (run after make layout); another cell with
-# klayout -zz -rd cell=startup -rd png=doc/startup_layout.png -r layout/picture.py
+# klayout -zz -rd cell=startup -rd png=doc/startup_layout.png -rd width=800 -r layout/picture.py
 import os
 import sys
 
@@ -8,6 +8,7 @@ import klayout.lay as lay
 CELL = globals().get("cell", "dorbias_core")
 GDS = "build/layout/%s.gds" % CELL
 PNG = globals().get("png", "doc/%s.png" % CELL)
+WIDTH = int(globals().get("width", 1600))
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 if not os.path.exists(GDS):
@@ -35,5 +36,5 @@ while not layer.at_end():
 
 cell = view.active_cellview().cell.dbbox()
 view.zoom_fit()
-view.save_image(PNG, 1600, int(1600 * cell.height() / cell.width()) + 40)
+view.save_image(PNG, WIDTH, int(WIDTH * cell.height() / cell.width()) + 40)
 print("picture.py: %s, %d bytes" % (PNG, os.path.getsize(PNG)))

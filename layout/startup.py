@@ -236,6 +236,7 @@ def draw_rows(rows, x0, y, entry=None, below=None):
 stack = [unit("p", 0.3, 10, "vdd", "ld", "ld")]
 for k in range(1, 9):
     stack.append(unit("p", 0.3, 10, "ld" if k == 1 else "l%d" % (k - 1), "ns" if k == 8 else "l%d" % k, "vss"))
+pull_up = [unit("p", 2, 2, "vdd", "ak", "ak"), fingers("p", 4, 2, 2, "vdd", "vcn", "ak")]
 
 sense = [
     unit("n", 0.5, 0.5, "vss", "vsn", "pdi"),
@@ -243,16 +244,19 @@ sense = [
     unit("n", 1, 2, "vss", "ns", "ns"),
     fingers("n", 4, 2, 2, "aj1", "vgp", "ns"),
     unit("n", 0.5, 0.5, "vss", "aj1", "pdb"),
-    unit("n", 4, 2, "aj3", "vcp", "ns"),
+    fingers("n", 4, 2, 4, "aj3", "vcp", "ns"),
     unit("n", 0.5, 0.5, "vss", "aj3", "pdb"),
+    fingers("n", 4, 2, 2, "aj5", "ak", "ns"),
+    unit("n", 0.5, 0.5, "vss", "aj5", "pdb"),
 ]
 
-# the nMOS row sits under the end of the stack, next to the columns
-rows = [[("vss", line((span(stack) - span(sense), sense)))], [("vdd", stack)]]
+# three pMOS rows of three stack pieces over the nMOS row, the pull-up at the end of the last
+pmos_rows = [stack[0:3], stack[3:6], stack[6:9] + [gap(1.0)] + pull_up]
+rows = [[("vss", sense)]] + [[("vdd", items)] for items in pmos_rows]
 
 # Metal3 columns right of the rows, one a port or a net that runs through more than one track
 
-PORTS = "vdd vss pdi pdb vgp vcp vsn".split()
+PORTS = "vdd vss pdi pdb vgp vcp vcn vsn".split()
 PROBES = ["ns"]
 
 nets = track_nets(rows)

@@ -337,6 +337,9 @@ def test_release_time_linear_fall():
     assert release_time(t, i, 2e-6) == pytest.approx(12e-6, rel=1e-6)
     assert release_time(t, i, 2e-6, fraction=0.5) == pytest.approx(8e-6, rel=1e-6)
 
+    # a leakage floor that stays once settled moves nothing
+    assert release_time(t, i + 0.2e-9, 2e-6) == pytest.approx(12e-6, rel=1e-6)
+
 
 @pytest.mark.parametrize("first, second", [(1e-6, 0.3e-6), (0.3e-6, 1e-6)])
 def test_release_time_last_fall(first, second):
@@ -352,6 +355,8 @@ def test_release_time_rejects():
         release_time(t, np.zeros_like(t), 0)
     with pytest.raises(MeasureError):
         release_time(t, np.full_like(t, 1e-6), 0)
+    with pytest.raises(MeasureError):
+        release_time(t, np.minimum(t * 1e-1, 1e-6), 0)
     with pytest.raises(MeasureError):
         release_time(t, np.exp(-t / 1e-6), 31e-6)
     with pytest.raises(MeasureError):
