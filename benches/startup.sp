@@ -114,13 +114,19 @@ let injector_na_ptat = 1e9 * (i(vss_sup) + i(vcn_sup) - i(vdd_sup))
 let injector_na_ctat = 1e9 * (i(vss_suc) + i(vcn_suc) - i(vdd_suc))
 print idd_startup_ua injector_na_ptat injector_na_ctat
 
+* each start-up's supply current once settled is its threshold current, the injectors and the pull-up off
+let threshold = i(vdd_sup)
+set threshold_p = "$&threshold"
+let threshold = i(vdd_suc)
+set threshold_c = "$&threshold"
+
 * release margin: what the sense node sinks over the threshold current, with the sense node held at
-* 0.25 V, where the sense copy is saturated and the injector's diode is still off. The start-up's supply
-* current is the threshold current, and any pull-up current on vcn that leaks there makes it larger.
+* 0.25 V, where the sense copy is saturated and the injector's diode is still off. Values are carried
+* between the ops as variables.
 alter vfns_p dc = 0.25
 alter rfns_p = 1
 op
-let threshold = i(vdd_sup)
+let threshold = $threshold_p
 let sense = threshold - i(vfns_p)
 let release_margin = sense / threshold
 echo release margin of the PTAT loop
@@ -130,7 +136,7 @@ alter rfns_p = 1e12
 alter vfns_c dc = 0.25
 alter rfns_c = 1
 op
-let threshold = i(vdd_suc)
+let threshold = $threshold_c
 let sense = threshold - i(vfns_c)
 let release_margin = sense / threshold
 echo release margin of the CTAT loop
