@@ -7,17 +7,17 @@ XMsink0 sink0_mid vgs vss vss sg13_hv_nmos w=40.2u l=4u ng=67 $ 67 units, as the
 XMsink1 sink1_mid vgs vss vss sg13_hv_nmos w=40.2u l=4u ng=67 $ 67 units, as the summing diode at mid-code
 XMsink2 sink2_mid vgs vss vss sg13_hv_nmos w=40.2u l=4u ng=67 $ 67 units, as the summing diode at mid-code
 XMsink3 sink3_mid vgs vss vss sg13_hv_nmos w=40.2u l=4u ng=67 $ 67 units, as the summing diode at mid-code
-XMsinkcas0 isnk0 vcn sink0_mid vss sg13_hv_nmos w=48u l=2u ng=8 $ wide for 0.1 V Vds margin, long for Rout
-XMsinkcas1 isnk1 vcn sink1_mid vss sg13_hv_nmos w=48u l=2u ng=8 $ wide for 0.1 V Vds margin, long for Rout
-XMsinkcas2 isnk2 vcn sink2_mid vss sg13_hv_nmos w=48u l=2u ng=8 $ wide for 0.1 V Vds margin, long for Rout
-XMsinkcas3 isnk3 vcn sink3_mid vss sg13_hv_nmos w=48u l=2u ng=8 $ wide for 0.1 V Vds margin, long for Rout
+XMsinkcas0 isnk0 vcn sink0_mid vss sg13_hv_nmos w=48u l=2u ng=8 $ wide, so the sink keeps 0.2 V over VDSsat at typical; long for Rout
+XMsinkcas1 isnk1 vcn sink1_mid vss sg13_hv_nmos w=48u l=2u ng=8 $ wide, so the sink keeps 0.2 V over VDSsat at typical; long for Rout
+XMsinkcas2 isnk2 vcn sink2_mid vss sg13_hv_nmos w=48u l=2u ng=8 $ wide, so the sink keeps 0.2 V over VDSsat at typical; long for Rout
+XMsinkcas3 isnk3 vcn sink3_mid vss sg13_hv_nmos w=48u l=2u ng=8 $ wide, so the sink keeps 0.2 V over VDSsat at typical; long for Rout
 
 * feed branch
 XMfeed feed_mid vgs vss vss sg13_hv_nmos w=40.2u l=4u ng=67 $ same as a sink, so the sources follow it 1:1
 XMfeedcas pgate vcn feed_mid vss sg13_hv_nmos w=48u l=2u ng=8 $ same as a sink cascode
 
 * pMOS mirror
-XMpdiode pdiode_mid pgate vdd vdd sg13_hv_pmos w=28u l=5u ng=4 $ same as a source, Vov 0.3 V
+XMpdiode pdiode_mid pgate vdd vdd sg13_hv_pmos w=28u l=5u ng=4 $ same as a source, VGT 0.32 V at typical
 XMpdiodecas pgate vcp pdiode_mid vdd sg13_hv_pmos w=16u l=1u ng=4 $ same as a source cascode
 XMsrc0 src0_mid sgate vdd vdd sg13_hv_pmos w=28u l=5u ng=4 $ 1:1 with the diode, 10 uA
 XMsrc1 src1_mid sgate vdd vdd sg13_hv_pmos w=28u l=5u ng=4 $ 1:1 with the diode, 10 uA
@@ -36,7 +36,7 @@ XCfilt sgate vdd cap_cmim w=40u l=40u $ 2.4 pF for a corner near 0.6 MHz, bottom
 * pMOS cascode bias
 XMbias bias_mid vgs vss vss sg13_hv_nmos w=4.2u l=4u ng=7 $ 7 units, 1 uA
 XMbiascas vcp vcn bias_mid vss sg13_hv_nmos w=4.8u l=2u ng=1 $ tenth of sink cascode
-XMbiasload vcp vcp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 $ weak diode, 0.12 V Vsd margin on pMOS mirror
+XMbiasload vcp vcp vdd vdd sg13_hv_pmos w=1u l=8u ng=1 $ long diode, VGT 0.73 V at 1 uA, leaves the pMOS mirror 0.15 V over VDSsat at typical
 XCvcp vcp vdd cap_cmim w=15u l=15u $ 0.34 pF, holds vcp to vdd above the weak diode's pole
 
 * power-down
