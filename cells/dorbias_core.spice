@@ -33,6 +33,15 @@ XMP4C vgn_p vcp_p ap4 vdd sg13_hv_pmos w=10u l=1u ng=2
 XMP5 ap5 vgp_p vdd vdd sg13_hv_pmos w=18u l=8u ng=9 $ sets the PTAT share near 0.45
 XMP5C vgs vcp_p ap5 vdd sg13_hv_pmos w=18u l=1u ng=3 $ width follows current, same VSD as the mirror
 
+* gate-line capacitors to the supply rail of their devices
+* Each pMOS gate line carries about 25 to 40 fF to ground-side nets (drains of the nMOS pair, tracks), so
+* above the loop's bandwidth it lags the supply and the copies' VSG moves by dvdd C_gnd / (C_vdd + C_gnd).
+* The capacitor to vdd sets that share; the summing node's capacitor holds vgs to vss. Sizes from the
+* supply-rejection search (doc/failures.md), in the empty parts of the rows.
+XCGP vdd vgp_p vdd vdd sg13_hv_pmos w=96u l=10u ng=16 $ 4 pF to vdd at VGT 0.34 V, in the PTAT cascode row
+XCGC vdd vgp_c vdd vdd sg13_hv_pmos w=144u l=10u ng=18 $ 6 pF to vdd against XMC2's drain, in the CTAT cascode row
+XCGS vss vgs vss vss sg13_hv_nmos w=270u l=10u ng=15 $ 10 pF to vss at VGS 0.72 V, beside the resistors
+
 * PTAT cascode bias
 XMPB1 sbp pdi vdd vdd sg13_hv_pmos w=1u l=1u $ opens the bias branch at pd
 XMPB2 vcp_p vcp_p sbp vdd sg13_hv_pmos w=0.7u l=8u $ weak diode, 0.12 V over VDSsat at ss_cold

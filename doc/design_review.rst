@@ -6,7 +6,8 @@ round. Both rounds worked concrete cases through the plan by reading and hand ca
 kit's model cards and DRC deck, with no simulation. Each finding below was then checked against the
 circuit as built. The last column names the testbench, row or test that now covers it. Figures
 quoted here come from the schematic runs of ``signoff run signoff/dorbias.toml`` unless a row says
-otherwise.
+otherwise. A third round, on supply rejection, the start-up transient and the whole macro, ran short
+ngspice decks on the extracted core; its findings are in the last table.
 
 .. list-table::
    :header-rows: 1
@@ -141,3 +142,63 @@ otherwise.
      - ``tests/faults/sources_pd_polarity.patch`` wires out_mirror's pd input to pdi instead of pdb,
        which holds both sources off in normal operation.
      - its ``[[fault]]`` in ``signoff/dorbias.toml`` fails row iout_corners
+
+Third round
+-----------
+
+Figures in this table are from ``signoff sim signoff/dorbias.toml`` runs of the named bench on the
+extracted core, as recorded in ``doc/failures.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - M1
+     - With vgs held quiet the sources still peaked at 1.03 % per 100 mV near 10 MHz through
+       out_mirror's pgate and vcp, which a core-only search would miss. Capacitors on the loop lines
+       alone took the tt peak only from 2.28 to 1.13 %.
+     - high
+     - The path search ran on the whole circuit, on the extracted core and on pgate and vcp. The
+       sources take their gates from pgate through a 100 kOhm rhigh and 2.4 pF to vdd; the core's
+       pMOS lines were rerouted over the nWell; then 4 pF and 6 pF MOS capacitors from vgp_p and
+       vgp_c to vdd and 10 pF from vgs to vss, sized by the search. The worst corner is now 0.422 %
+       at sf_cold.
+     - psrr bench at all five corners with own row psrr_band (at most 0.5 %); the planted fault
+       ``tests/faults/source_filter_to_vss.patch`` returns the source-gate capacitor to vss and
+       fails psrr_band
+   * - M2
+     - Reading the start-up's devices by name would fail once the start-up is extracted.
+     - high
+     - The startup bench takes the start-ups' draw at their own ground source, and ran on the
+       ``signoff extract`` output of the start-up before its layout key was set. out_mirror is not
+       drawn yet, so function still reads its devices by name; that moves to labelled nets with the
+       fifth step.
+     - startup bench with the start-up extracted in ``signoff run signoff/dorbias.toml``;
+       ``signoff/startup.toml`` judges the drawn start-up alone (DRC, LVS, startup_cell_draw)
+   * - M3
+     - Moving the summing diode out of the core breaks core_sum and the core's LVS.
+     - medium
+     - Not built yet: the diode, its segments and its cascode stay in the core, as now. The fifth
+       step folds them at the edge that faces the sinks.
+     - core_sum and the core's LVS, which pass with the diode in the core
+   * - M4
+     - A size-limited injector could not serve both the pd release (62 to 66 uA) and the ss_cold
+       10 us ramp (7.4 uA).
+     - high
+     - The injector's current comes from a copy of the threshold branch, and pd holds the sense node
+       at the threshold stack's level, so every event injects about the same current. The peak over
+       the final value is 1.0 at ss_cold on every event.
+     - startup bench at every corner and both temperature ends, printing each event's peak and
+       release time; own row startup_peak (at most 1.5) beside startup_settle
+   * - M5
+     - Both CTAT drain fixes collide with other rows.
+     - medium
+     - A cascode on XMC2 left XMC4C 139 mV below V_DSsat at ss_cold, 2.97 V, -40 C, and a longer L
+       would add about 330 fF to vgp_c, so neither was used; the 0.42 % line term stays inside row 2.
+     - line bench printing ctat_change_pct at every corner; the note in ``doc/failures.md``
+

@@ -464,12 +464,22 @@ left_rows = [
      ("vss", line((0.0, pair_edge), (x_bias, ctat_bias)))],
 ]
 
+# Gate-line capacitors in the empty ends of the rows: pMOS from each loop's gate line to vdd in its cascode
+# row (4 pF on vgp_p, 6 pF on vgp_c), and 10 pF of nMOS from vgs to vss beside the resistors, outside their
+# ring.
+ptat_line_cap = [mos_capacitor("p", "vgp_p", 6, 10, 16)]
+ctat_line_cap = [mos_capacitor("p", "vgp_c", 8, 10, 18)]
+sum_cap = [mos_capacitor("n", "vgs", 18, 10, 15)]
+x_ptat_cap = span(ptat_bias_p) + 1.0 + span(ptat_cascode) + 4.0
+x_ctat_cap = span(ctat_bias_p) + 1.0 + span(ctat_cascode) + 4.0
+x_sum_cap = span(resistors) + 4.0
+
 right_rows = [
-    [("vss", resistors)],
+    [("vss", line((0.0, resistors), (x_sum_cap, sum_cap)))],
     [("vdd", ptat_mirror)],
-    [("vdd", line((0.0, ptat_bias_p), (span(ptat_bias_p) + 1.0, ptat_cascode)))],
+    [("vdd", line((0.0, ptat_bias_p), (span(ptat_bias_p) + 1.0, ptat_cascode), (x_ptat_cap, ptat_line_cap)))],
     [("vdd", ctat_mirror)],
-    [("vdd", line((0.0, ctat_bias_p), (span(ctat_bias_p) + 1.0, ctat_cascode)))],
+    [("vdd", line((0.0, ctat_bias_p), (span(ctat_bias_p) + 1.0, ctat_cascode), (x_ctat_cap, ctat_line_cap)))],
 ]
 
 # Metal3 columns between the two stacks, one for each port and each net that joins zones outside the
@@ -513,6 +523,7 @@ box("NWell", column["vdd"] - 0.5, wells[0][0], max(w[2] for w in wells), wells[-
 # them, and a strip along the channel
 sum_tie = ties[0]
 tie_column(x_right - 1.78, sum_tie[1], resistor_tie[3])
+tie_column(x_right + span(resistors) + 1.0, sum_tie[1], resistor_tie[3])
 tie_column(resistor_tie[2] + 1.0, sum_tie[1], resistor_tie[3])
 tie_column(-1.78, sum_tie[1], y_left)
 tie_column(span(pair_middle) + 1.11, sum_tie[1], y_left)

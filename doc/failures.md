@@ -140,4 +140,27 @@ The sinks need the core. In scratch copies of the extracted core with out_mirror
 | rerouted, 2 pF from vgp_p and vgp_c to vdd, 10 pF from vgs to vss | 0.34 | 0.38 | 0.39 | 0.43 | 0.29 |
 | the same with 2 pF from vcp_p and vcp_c to vdd as well | 0.33 | 0.37 | 0.39 | 0.42 | 0.29 |
 
-The last but one meets psrr_band at every corner, so the core needs the reroute, a 2 pF cap_cmim from each of vgp_p and vgp_c to vdd (about 1330 um2 each) and 10 pF from vgs to vss (about 6700 um2 of cap_cmim, which can sit above the devices). The capacitors on vcp_p and vcp_c add nothing worth their area. With these capacitors the startup bench's decks at ss_cold still settle within 0.0001 % at 20 us, and the sinks' start-up peak falls from 3.9 to 1.4 times the final value after a pd release at -40 C and from 2.5 to 1.1 on the 10 us ramp. The return ratio at fs_hot is unchanged (0.62 and 0.19, peaking at 1 Hz). Until the core is redrawn psrr_band stays in the pending list with its best figure, 2.76 % at sf_cold.
+The last but one meets psrr_band at every corner, so the core needs the reroute, a 2 pF cap_cmim from each of vgp_p and vgp_c to vdd (about 1330 um2 each) and 10 pF from vgs to vss (about 6700 um2 of cap_cmim, which can sit above the devices). The capacitors on vcp_p and vcp_c add nothing worth their area. With these capacitors the startup bench's decks at ss_cold still settle within 0.0001 % at 20 us, and the sinks' start-up peak falls from 3.9 to 1.4 times the final value after a pd release at -40 C and from 2.5 to 1.1 on the 10 us ramp. The return ratio at fs_hot is unchanged (0.62 and 0.19, peaking at 1 Hz). The core was then redrawn and given its capacitors; the next note has the figures.
+
+## Gate-line capacitors on the rerouted core
+
+The redrawn core (pMOS gate lines and cascode biases over the nWell, vdd beside them, local straps, substrate rings round the resistors and the PTAT pair) still missed psrr_band without capacitors: `signoff sim signoff/dorbias.toml psrr --corner sf_cold` on the extracted core gave 2.01 % on the sinks at 3.2 MHz and 0.51 % on the sources at 0.50 MHz. The 2 pF and 10 pF found above on the modelled core were not enough on the drawn one. Three attempts, each a scratch copy of the psrr deck at sf_cold with ideal capacitors added to the extracted core (worst sink, worst source, in % per 100 mV):
+
+| attempt | sinks | sources |
+|---|---|---|
+| 1: 2 pF from vgp_p and vgp_c to vdd, 10 pF from vgs to vss | 0.711 at 0.89 MHz | 0.394 at 0.32 MHz |
+| 1 with 10 pF more on vgs | 0.582 | |
+| 1 with 2 pF from vcp_p and vcp_c to vdd | 0.693 | |
+| 1 with 10 pF from vcn to vss | 0.706 | |
+| 2: 1 with 2 pF more on each of vgp_p and vgp_c | 0.509 | |
+| vgp_p and vgp_c held to vdd by 1 uF | 0.376 at 5 MHz | |
+| vgp_c alone held | 0.365 | |
+| vgp_p alone held | 0.583 | |
+| 1 with 2, 4 or 6 pF more on vgp_c | 0.564, 0.482, 0.430 | |
+| 3: 1 with 4 pF more on vgp_c and 2 pF more on vgp_p | 0.426 | |
+| vgs held to vss by 1 uF | 0.047 | 0.333 at 100 MHz |
+
+vgp_c is the dominant line. It carries XMC2's 80 um drain junction and its overlap to vgn_c, both to the ground side, more than any other pMOS line, and the drawn core could not cut them: the pair must match and the cascode on it does not fit (above). So the capacitors went where the search shows they help: 4 pF from vgp_p and 6 pF from vgp_c to vdd, and 10 pF from vgs to vss. They are MOS capacitors in the empty ends of the cascode rows and beside the resistors (`cells/dorbias_core.spice`, XCGP, XCGC and XCGS). A MOS capacitor gives 3.1 to 4.2 fF/um2 here at the lines' bias against 1.5 fF/um2 for cap_cmim, so the three fit in the rows and the core grew to 417.6 by 96.2 um. The pMOS capacitors have source, drain and well on vdd and the nMOS one on vss, so each one sits on its own rail's side.
+
+With the drawn capacitors, `signoff sim signoff/dorbias.toml psrr` on the extracted core gives 0.422 % at sf_cold (sinks at 0.71 MHz, sources 0.333 % at 100 MHz), 0.346 % at tt, 0.380 % at ss_cold, 0.393 % at ff_hot and 0.288 % at fs_hot, every corner under row psrr_band (0.5 %). The capacitors slow the lines that the start-up charges. The startup bench at ss_cold still gives startup_peak 1.0, settles within 0.023 %, keeps release_margin at 15.6 or more, and draws 0.09 uA after start-up. The stability bench at fs_hot gives a return-ratio peak of 0.62, at 1 Hz, the lowest frequency of the sweep.
+
