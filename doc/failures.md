@@ -164,3 +164,7 @@ vgp_c is the dominant line. It carries XMC2's 80 um drain junction and its overl
 
 With the drawn capacitors, `signoff sim signoff/dorbias.toml psrr` on the extracted core gives 0.422 % at sf_cold (sinks at 0.71 MHz, sources 0.333 % at 100 MHz), 0.346 % at tt, 0.380 % at ss_cold, 0.393 % at ff_hot and 0.288 % at fs_hot, every corner under row psrr_band (0.5 %). The capacitors slow the lines that the start-up charges. The startup bench at ss_cold still gives startup_peak 1.0, settles within 0.023 %, keeps release_margin at 15.6 or more, and draws 0.09 uA after start-up. The stability bench at fs_hot gives a return-ratio peak of 0.62, at 1 Hz, the lowest frequency of the sweep.
 
+
+## One step of a temperature sweep 1 % off
+
+After the gate-line capacitors went in, row model_agreement failed at tt (1.78 %) and sf_cold (2.58 %) in `signoff run signoff/dorbias.toml`. The model was not at fault: in the model bench's transistor sweep at code 11, 3.3 V, the outputs were 1 % low at -32 C alone, and smooth at -33 and -31 C. In a scratch copy of that deck, a sweep that started at -32 C gave the smooth value, and so did an operating point started from the low one by nodesets. So the low point was no solution of the circuit. Stepping from -33 C, Newton's method did not converge (itl2 = 200 did not help), and ngspice's gmin stepping ended on that point. The extracted core holds 41 nets that touch no device, the bodies of the rppd segments, which signoff ties to ground by 1 POhm, and the start-ups' pull-up diodes carry only leakage. A 10 TOhm shunt from every node (`rshunt=1e13` in the configuration's ngspice options) makes the sweep smooth at every step, and it moves the outputs by 0.001 %.
