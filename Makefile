@@ -46,7 +46,7 @@ signoff: layout osdi
 # the range crossings, once and outside CI; the run covers the five locked corners too, so that rows
 # of typical alone are judged only there
 CROSSINGS := crossings/dorbias_crossings.toml
-CROSSING_BENCHES := function tempco line compliance startup trim stability
+CROSSING_BENCHES := function tempco line compliance startup trim stability psrr
 crossings: layout osdi
 	mkdir -p build
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --samples 0 -j 2 > build/crossings.log 2>&1; \

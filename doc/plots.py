@@ -5,6 +5,7 @@ import re
 import subprocess
 import sys
 import tempfile
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -34,6 +35,7 @@ MODEL_AGREEMENT = 1e-5
 
 SIZE = (6, 4)
 DPI = 100
+CAPTION_CHARS = 110  # characters of 7 pt text across a 6 inch figure
 EXTRACTED = "extracted core"
 MODEL = "model"
 
@@ -389,8 +391,10 @@ def figure(title):
 
 
 def save(fig, name, caption, folder):
-    fig.text(0.01, 0.01, caption, fontsize=7, color="0.3")
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    # the caption names the run, so it is wrapped to the figure's width and never cut off
+    lines = textwrap.wrap(caption, width=CAPTION_CHARS)
+    fig.text(0.01, 0.01, "\n".join(lines), fontsize=7, color="0.3", va="bottom")
+    fig.tight_layout(rect=(0, 0.035 * len(lines) + 0.01, 1, 1))
     path = folder / name
     fig.savefig(path, dpi=DPI)
     plt.close(fig)

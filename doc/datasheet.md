@@ -1,12 +1,12 @@
 # dorbias datasheet
 
-dorbias is the bias-current generator of the optical-link receiver in IHP SG13G2. It gives four cascoded 10 uA sinks and two cascoded 10 uA sources, meant for the TIA, the limiting amplifier and the CDR charge pump, so those blocks no longer need a resistor, a diode and a drift margin of their own. The current is the sum of a mobility-based PTAT loop and a CTAT loop with a stacked diode. pMOS copies of 9 and 12 units add the two loop currents in an nMOS summing diode, a 5-bit static trim switches binary-weighted segments of that diode, and cascoded mirrors copy the sum 1:1 to the six outputs. Every device is an sg13_hv MOS or a kit rppd resistor.
+dorbias is the bias-current generator of the optical-link receiver in IHP SG13G2. It gives four cascoded 10 uA sinks and two cascoded 10 uA sources, meant for the TIA, the limiting amplifier and the CDR charge pump, so those blocks no longer need a resistor, a diode and a drift margin of their own. The current is the sum of a mobility-based PTAT loop and a CTAT loop with a stacked diode. pMOS copies of 9 and 12 units add the two loop currents in an nMOS summing diode, a 5-bit static trim switches binary-weighted segments of that diode, and cascoded mirrors copy the sum 1:1 to the six outputs. Every transistor is an sg13_hv MOS, and the resistors and capacitors are the kit's (rppd in the loops, rhigh and cap_cmim in the source gate filter, sg13_hv MOS capacitors on the gate lines).
 
 There is no logic in dorbias. The trim and pd pins are static and are buffered by transistor inverters, so no RTL testbench, OpenROAD flow or logic fault applies.
 
 ## Where the figures come from
 
-Unless a line says otherwise, every figure is from the sign-off run `signoff run signoff/dorbias.toml` made by `.ci/run` at commit 65b0063. That run simulates the core (dorbias_core) from the netlist that Magic extracts from its layout, with capacitance, and the start-ups, out_mirror and pd_driver from their schematics. We call these figures "extracted core". signoff's own table labels them "schematic", but the decks that it ran hold the extracted core. Model figures come from `model/dorbias.va` with the card that the model bench fitted at the same corner.
+Unless a line says otherwise, every figure is from the sign-off run `signoff run signoff/dorbias.toml` made by `make signoff` at commit 4204768. That run simulates the core (dorbias_core) and both start-ups from the netlists that Magic extracts from their layouts, with capacitance, and out_mirror and pd_driver from their schematics. We call these figures "extracted core". signoff's own table labels them "schematic", but the decks that it ran hold the extracted core. Model figures come from `model/dorbias.va` with the card that the model bench fitted at the same corner.
 
 The five corners are:
 
@@ -53,26 +53,28 @@ Min and max are over the five corners and the conditions named, and typical is t
 | untrimmed deviation from 10 uA | mid-code, 27 C, 3.3 V | -17.6 (ff_hot) | -0.5 | +21.0 (ss_cold) | % | extracted core |
 | trimmed error from 10 uA | nearest code, 27 C, 3.3 V | | 0.51 | 0.62 (sf_cold) | % | extracted core |
 | trim step | from code n to n + 1 | 1.2 (n = 0) | | 1.9 (n = 30) | % | code law |
-| drift against 27 C, 3.3 V | mid-code, -40 to 125 C at the corner's supply | | 0.69 | 1.96 (ff_hot) | % | extracted core |
-| drift, every code and supply | -40 to 125 C, 2.97 to 3.63 V | | 0.81 | 2.20 (ff_hot) | % | model, `make sweeps` |
+| drift against 27 C, 3.3 V | mid-code, -40 to 125 C at the corner's supply | | 0.70 | 1.95 (ff_hot) | % | extracted core |
+| drift, every code and supply | -40 to 125 C, 2.97 to 3.63 V | | 0.81 | 2.19 (ff_hot) | % | model, `make sweeps` |
 | line change | 2.97 to 3.63 V, at -40 and 125 C | | 0.24 | 0.32 (ff_hot, 125 C) | % | extracted core |
 | output change over the terminal range | 1.0 V to vdd - 1.0 V, 2.97 V, -40 and 125 C | | 0.048 | 0.051 (ff_hot) | % | extracted core |
-| mismatch between outputs, sigma | deviation from the mean of the six, 50 samples | | 0.47 to 0.70 | | % | extracted core, tt |
+| mismatch between outputs, sigma | deviation from the mean of the six, 50 samples | | 0.43 to 0.74 | | % | extracted core, tt |
 | supply current, outputs excluded | mid-code | | 32.7 | | uA | extracted core, tt |
-| supply current at pd high | -40 and 125 C | 0.002 | 0.005 | 0.009 (ff_hot) | uA | extracted core |
+| supply current at pd high | -40 and 125 C | 0.087 (ss_cold) | 0.18 | 0.31 (ff_hot) | uA | extracted core |
 | output or loop current at pd high | -40 and 125 C | | 0.0002 | 0.0003 (ff_hot) | uA | extracted core |
-| settling error 20 us after the supply passes 2.97 V or pd falls | 10 us and 1 ms ramps, pd release, -40 and 125 C | | 0.085 | 0.30 (ff_hot) | % | extracted core |
-| start-up circuit draw once settled | -40 and 125 C | 0.08 | 0.18 | 0.31 (ff_hot) | uA | extracted core |
-| output noise current density | 1 kHz, mid-code | | 12.7 (isnk0), 13.4 (isrc0) | | pA/rtHz | extracted core, tt, estimate from .noise |
-| output noise current density | 100 kHz, mid-code | | 4.2 (isnk0), 4.4 (isrc0) | | pA/rtHz | extracted core, tt, estimate from .noise |
-| output noise current | 10 Hz to 10 MHz | | 6.5 (isnk0), 6.9 (isrc0) | | nA rms | extracted core, tt, estimate from .noise |
-| output peak under supply ripple | 100 mV, 100 kHz on vdd | | 0.32 | 0.41 (ff_hot) | % | extracted core |
+| settling error 20 us after the supply passes 2.97 V or pd falls | 10 us and 1 ms ramps, pd release, -40 and 125 C | | 0.09 | 0.30 (ff_hot) | % | extracted core |
+| peak of each output over its final value | 10 us and 1 ms ramps, pd release, -40 and 125 C | | 1.00 | 1.00 | | extracted core |
+| start-up circuit draw once settled | -40 and 125 C | 0.083 (ss_cold) | 0.18 | 0.31 (ff_hot) | uA | extracted core |
+| output noise current density | 1 kHz, mid-code | | 12.7 (isnk0), 13.6 (isrc0) | | pA/rtHz | extracted core, tt, estimate from .noise |
+| output noise current density | 100 kHz, mid-code | | 3.7 (isnk0), 4.4 (isrc0) | | pA/rtHz | extracted core, tt, estimate from .noise |
+| output noise current | 10 Hz to 10 MHz | | 4.9 (isnk0), 4.2 (isrc0) | | nA rms | extracted core, tt, estimate from .noise |
+| output change per 100 mV on the supply | 1 Hz to 100 MHz, mid-code, peak over the band | | 0.35 | 0.42 (sf_cold, 0.71 MHz) | % | extracted core |
+| output peak under supply ripple | 100 mV, 100 kHz on vdd | | 0.21 | 0.25 (ff_hot) | % | extracted core |
 | loop return ratio, peak | 1 Hz to 1 GHz, each loop | | 0.61 | 0.62 (fs_hot) | | extracted core |
-| model against transistors | -40 to 125 C, mid-code at 3.1, 3.3 and 3.5 V, codes 0, 5, 11, 22 and 31 at 3.3 V | | 0.19 | 0.20 (ff_hot) | % | model against extracted core |
+| model against transistors | -40 to 125 C, mid-code at 2.97, 3.1, 3.3, 3.5 and 3.63 V, codes 0, 5, 11, 22 and 31 at 3.3 V | | 0.19 | 0.20 (ff_hot) | % | model against extracted core |
 
-The noise figures come from `signoff sim signoff/dorbias.toml noise --corner tt`, because no row of the sign-off run uses that testbench. ngspice's `.noise` is a small-signal estimate about the operating point. The kit's rppd resistors do make noise in it. In a run with the noise of every device listed, the 41 rppd pieces of the core gave 1.9 % of the isnk0 noise power at 1 kHz, 16.5 % at 100 kHz and 6.3 % of the integral, and the rest is MOS flicker and channel noise.
+The noise figures come from `signoff sim signoff/dorbias.toml noise --corner tt`, because no row of the sign-off run uses that testbench. ngspice's `.noise` is a small-signal estimate about the operating point. The kit's rppd resistors do make noise in it. In a run with the noise of every device listed, before the gate-line capacitors went in, the 41 rppd pieces of the core gave 1.9 % of the isnk0 noise power at 1 kHz, 16.5 % at 100 kHz and 6.3 % of the integral, and the rest is MOS flicker and channel noise. The capacitor on vgs filters the core's noise above about 100 kHz, which took the integral from 6.5 to 4.9 nA rms on isnk0.
 
-The specification's limits are 4 % for drift, 1 % for the line change, 1.5 % for the trimmed error, 1 % over the terminal range, 1 % sigma for mismatch, 1 % for settling with at most 1 uA of start-up draw, 45 uA of supply current and 1 % between the model and the transistors. The full table of rows and limits is in the README.
+The specification's limits are 4 % for drift, 1 % for the line change, 1.5 % for the trimmed error, 1 % over the terminal range, 1 % sigma for mismatch, 1 % for settling with at most 1 uA of start-up draw, 45 uA of supply current and 1 % between the model and the transistors. The design's own rows hold the supply rejection over the band to 0.5 % per 100 mV and the start-up peak to 1.5 times the final value. The full table of rows and limits is in the README.
 
 ## Typical curves
 
@@ -88,9 +90,11 @@ The points are the transistor circuit with the extracted core and the lines are 
 
 ![start-up](startup.png)
 
+![supply rejection](psrr.png)
+
 ![noise](noise.png)
 
-`doc/plots.py` draws these from the sign-off run and the noise run (`make plots RUN=build/signoff/dorbias`). The compliance plot's left half is out_mirror alone, on the model bench's replica of the summing diode, with the terminal swept from its rail.
+`doc/plots.py` draws these from the sign-off run and the noise run (`make plots RUN=build/signoff/dorbias`). The supply-rejection plot is the psrr testbench at tt and at the worst corner, sf_cold: the change of isnk0 and isrc0 per 100 mV of supply, driven through the benches' 2 Ohm, with each load's reference held quiet. The compliance plot's left half is out_mirror alone, on the model bench's replica of the summing diode, with the terminal swept from its rail.
 
 ## Choosing the trim code
 
@@ -108,15 +112,15 @@ The output taps and the production test that will pick the code are not part of 
 
 ## Power-down and start-up
 
-pd_driver buffers pd into pdi and pdb. With pd high, switches in the core pull the pMOS gate lines of both loops to vdd and the summing diode's gate to vss, a switch in out_mirror pulls its pMOS gate line to vdd, and the start-ups are held off. Every output then carries less than 0.001 uA and the supply draws less than 0.01 uA. Releasing pd fires both start-ups at once, because pd holds their sense nodes high.
+pd_driver buffers pd into pdi and pdb. With pd high, switches in the core pull the pMOS gate lines of both loops to vdd and the summing diode's gate to vss, a switch in out_mirror pulls its pMOS gate line to vdd, and the start-ups' injectors are switched off. Every output then carries less than 0.001 uA. The supply draws 0.09 to 0.31 uA, nearly all of it the start-ups' threshold branches, which stay on so that a loop that collapses is restarted and each sense node waits at its threshold level through pd.
 
-Each loop has a level-sensing start-up that injects current while its loop carries none and is turned off by a mirrored copy of the loop current. Once the loops run, the start-ups together draw at most 0.31 uA. The outputs settle to within 0.30 % of their final value 20 us after the supply passes 2.97 V on a 10 us or 1 ms ramp, or after pd falls.
+Each loop has a level-sensing start-up that injects current while its loop carries none and is turned off by a mirrored copy of the loop current. The injectors take their current from a copy of the threshold branch, so a pd release and a slow supply ramp inject about the same current. Once the loops run, the start-ups together draw at most 0.31 uA. The outputs settle to within 0.30 % of their final value 20 us after the supply passes 2.97 V on a 10 us or 1 ms ramp, or after pd falls.
 
-Note that the outputs overshoot while the loops start. After pd is released they peak at up to 6.4 times their final value (64 uA at fs_hot, -40 C) for about 0.4 us, and on a 10 us supply ramp they peak at up to 31 uA for about 0.3 us. A load that must not see this, such as a charge pump with a small filter, should be held in reset until 20 us after pd falls. Start-up is not part of the Verilog-A model.
+No output rises above its final value after any of these events: the peak over the final value is 1.00 at every corner, at -40 and 125 C (row startup_peak, at most 1.5). The first start-up, whose injectors took their current from the sense node alone, peaked at 3.4 to 5.4 times the final value. The start-ups let go (their injector current falls below a tenth of its peak) 0.2 to 7.7 us after pd falls, 11 to 20 us after the start of a 10 us ramp, and 400 to 750 us into a 1 ms ramp. Start-up is not part of the Verilog-A model.
 
 ## Verilog-A model
 
-`model/dorbias.va` has the ports of dorbias and compiles with OpenVAF (`make osdi`). The loop currents are written as I_P = ip0 / (mu(T) R_P(T)^2) and I_C = V_GS(T) / R_C(T), with mu and V_GS cubic and the resistors quadratic in T - 300.15 K, and each has a linear supply term. The copies add them with 9 and 12 units, the code law and the output ratio of 1 are constants of the design, and each output has a tanh compliance knee and a small output conductance. pd and the trim bits are read through smooth steps at half the supply.
+`model/dorbias.va` has the ports of dorbias and compiles with OpenVAF (`make osdi`). The loop currents are written as I_P = ip0 / (mu(T) R_P(T)^2) and I_C = V_GS(T) / R_C(T), with mu and V_GS cubic and the resistors quadratic in T - 300.15 K, and each has a linear supply term. The copies add them with 9 and 12 units, the code law and the output ratio of 1 are constants of the design, and each output has a tanh compliance knee and a small output conductance. The supply current is kq I_sum for the loops, copies and cascode biases plus 74 / 67 of the trimmed output for out_mirror's feed and bias branches, so it follows the code. It agrees with the circuit's supply current within 0.61 % at every corner. pd and the trim bits are read through smooth steps at half the supply.
 
 The model bench (`benches/model.py`) fits a card at every corner from short block simulations and writes it to `model.spice` in its run folder. A card for another corner must be fitted by the same bench. The model is meant for system simulations and sweeps too long for transistors, such as `make sweeps` (`doc/sweeps.md`), and it holds within 1 % of the transistors over -40 to 125 C at every corner.
 
@@ -124,4 +128,8 @@ The model bench (`benches/model.py`) fits a card at every corner from short bloc
 
 ![dorbias_core layout](dorbias_core.png)
 
-The drawn core is 416 x 94 um. It holds both loops, their resistors and mirrors, and the summing diode with its trim segments. It is clean in the kit's DRC and matches its schematic in LVS (`signoff run signoff/dorbias_core.toml`, SIGNOFF PASS). The 1:4 PTAT pair is a 3 x 3 common centroid, the CTAT pair is ABBA with end dummies, and the summing diode is one row of 83 fingers with its segments spread about the centre. Every port is labelled on metal in the top cell. The start-ups, out_mirror and pd_driver are not drawn yet and are simulated from their schematics. Antenna rules were not checked.
+The drawn core is 417.6 x 96.2 um. It holds both loops, their resistors and mirrors, the summing diode with its trim segments, and the gate-line capacitors (4 pF from vgp_p and 6 pF from vgp_c to vdd, 10 pF from vgs to vss, all MOS capacitors on their own rail). It is clean in the kit's DRC and matches its schematic in LVS (`signoff run signoff/dorbias_core.toml`, SIGNOFF PASS). The 1:4 PTAT pair is a 3 x 3 common centroid, the CTAT pair is ABBA with end dummies, and the summing diode is one row of 83 fingers with its segments spread about the centre. Every port is labelled on metal in the top cell.
+
+![start-up layout](startup_layout.png)
+
+The start-up is a 54.4 x 39.4 um cell, used once for each loop, clean in DRC and LVS (`signoff run signoff/startup.toml`, SIGNOFF PASS), with 0.11 uA of draw at most per start-up once its loop runs. out_mirror and pd_driver are not drawn yet and are simulated from their schematics. Antenna rules were not checked.
