@@ -2,110 +2,16 @@
 import os
 import sys
 
-import klayout.db as db
+# klayout -r runs this file as a script, so the shared helpers are found beside it
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from pcells import (  # noqa: E402
+    box, label, um, pcell, via1, via, mos, unit, fingers, gap, row_pins, span, line, zone_nets, track_nets,
+    fail, TRACK, WIRE, STUB, GAP_R, start)
 
 GDS = "build/layout/dorbias_core.gds"
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("dorbias_core")
-
-
-def fail(message):
-    # klayout -r ends with status 0 on SystemExit, so exit explicitly
-    sys.stderr.write("dorbias_core.py: %s\n" % message)
-    sys.exit(1)
-
-
-kit = db.Library.library_by_name("SG13_dev", "sg13g2")
-if kit is None:
-    fail("library SG13_dev not found, is KLAYOUT_PATH the kit's klayout folder?")
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-    "Metal2.text": (10, 25), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "Metal3.text": (30, 25),
-    "Via3": (49, 0), "Metal4": (50, 0),
-    "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
-}
-
-TRACK = 0.6     # Metal2 track pitch in the routing zones
-WIRE = 0.3      # track and column width
-STUB = 0.28     # Metal1 stub width, kept below the 0.3 um wide-line class
-GAP_N = 0.5     # Activ gap between nMOS devices in a row
-GAP_P = 0.6
-GAP_R = 0.34    # resistor gap, so that pSD and SalBlock of neighbours merge
-
-
-def layer(name):
-    return layout.layer(*LAYERS[name])
-
-
-def box(name, x0, y0, x1, y1):
-    top.shapes(layer(name)).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def label(name, text, x, y):
-    top.shapes(layer(name)).insert(db.DText(text, db.DTrans(x, y)))
-
-
-def um(value):
-    return "%gu" % round(value, 4)
-
-
-def pcell(name, x, y, **params):
-    variant = layout.add_pcell_variant(kit, kit.layout().pcell_id(name), params)
-    top.insert(db.DCellInstArray(variant, db.DTrans(x, y)))
-
-
-def via1(x, y):
-    box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box("Metal1", x - STUB / 2, y - 0.145, x + STUB / 2, y + 0.145)
-
-
-def via(name, x, y):
-    box(name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-# Devices: each place() gives its width and pins (net, x, y, side), and draws only when asked
-
-def mos(kind, wf, l, ng, cols, gates):
-    pitch = l + 0.38
-
-    def place(x, y, supply, draw):
-        pins = []
-        if draw:
-            pcell("nmosHV" if kind == "n" else "pmosHV", x, y, w=um(wf * ng), l=um(l), ng=str(ng))
-        for i, net in enumerate(cols):
-            pins.append((net, x + 0.15 + i * pitch, y + wf, "top"))
-        for i, net in enumerate(gates):
-            xg = x + 0.34 + i * pitch + l / 2
-            if draw:
-                box("GatPoly", xg - l / 2, y - 0.53, xg + l / 2, y - 0.18)
-                box("Cont", xg - 0.08, y - 0.46, xg + 0.08, y - 0.30)
-                box("Metal1", xg - 0.14, y - 0.51, xg + 0.14, y - 0.25)
-            if net == supply:
-                # dummy gate tied to its own source column
-                if cols[i] != supply:
-                    fail("a supply gate needs a supply column beside it")
-                xs = x + 0.15 + i * pitch
-                if draw:
-                    box("Metal1", xs - 0.08, y - 0.51, xs + 0.08, y + 0.1)
-                    box("Metal1", xs - 0.08, y - 0.51, xg, y - 0.25)
-            else:
-                pins.append((net, xg, y - 0.51, "bottom"))
-        return ng * pitch + 0.3, pins
-    place.kind = kind
-    place.height = wf
-    return place
-
-
-def unit(kind, wf, l, s, d, g):
-    return mos(kind, wf, l, 1, [s, d], [g])
-
-
-def fingers(kind, wf, l, ng, s, d, g):
-    return mos(kind, wf, l, ng, [s if i % 2 == 0 else d for i in range(ng + 1)], [g] * ng)
+layout, top = start("dorbias_core", "dorbias_core.py")
 
 
 def chain(w, l, count, start, first, last):
@@ -142,58 +48,6 @@ def mos_capacitor(kind, line, wf, l, ng):
     into a row as one more part, e.g. (200.0, [mos_capacitor("p", "vcp_p", 2, 10, 10)]) in the PTAT cascode row."""
     supply = "vdd" if kind == "p" else "vss"
     return mos(kind, wf, l, ng, [supply] * (ng + 1), [line] * ng)
-
-
-def gap(width):
-    def place(x, y, supply, draw):
-        return width, []
-    place.kind = "gap"
-    place.height = 0
-    return place
-
-
-# Rows
-
-def spacing(left, right):
-    if "gap" in (left, right) or left is None:
-        return 0.0
-    return max({"n": GAP_N, "p": GAP_P, "r": GAP_R}[k] for k in (left, right))
-
-
-def row_pins(items, x, y, supply, draw):
-    pins, boxes, previous = [], [], None
-    for item in items:
-        x += spacing(previous, item.kind)
-        width, item_pins = item(x, y, supply, draw)
-        pins += item_pins
-        if item.kind in "np":
-            boxes.append((item.kind, x, x + width, item.height))
-        x += width
-        previous = item.kind
-    return x, pins, boxes
-
-
-def span(items):
-    return row_pins(items, 0.0, 0.0, None, False)[0]
-
-
-def line(*parts):
-    """Joins (x, items) parts into one row, each part starting at its own x."""
-    items, x = [], 0.0
-    for start, part in parts:
-        if start < x - 1e-9:
-            fail("parts of a row overlap")
-        items += [gap(start - x)] + part
-        x = start + span(part)
-    return items
-
-
-def zone_nets(pins, side, supply):
-    nets = []
-    for net, x, y, s in pins:
-        if s == side and net != supply and net not in nets:
-            nets.append(net)
-    return nets
 
 
 # Sides of the nets. The pMOS gate lines, the cascode biases and the cascode inner nodes ride on vdd,
@@ -252,15 +106,6 @@ def zone_order(pins, side, supply, outer, entry):
 tracks = []     # dicts of net, y, x0, x1, pins, entry (the stack's own edge where it leaves on Metal4), shield
 zones = []      # lanes of each zone from the devices outwards, each a list of track indices
 ties = []       # substrate and well tie strips as (x0, y0, x1, y1)
-
-
-def track_nets(rows):
-    nets = []
-    for group in rows:
-        for supply, items in group:
-            pins = row_pins(items, 0.0, 0.0, supply, False)[1]
-            nets += zone_nets(pins, "bottom", supply) + zone_nets(pins, "top", supply)
-    return nets
 
 
 def draw_rows(rows, x0, y, entry=None, below=None):
