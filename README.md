@@ -116,7 +116,7 @@ make test         # the measurement tests
 | path | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block: `dorbias_core`, `startup`, `out_mirror`, `pd_driver`, and the top `dorbias` |
-| `layout/` | the layout scripts of the core and the start-up, their pictures, and the own measurement of LU.b and the wide-line spaces (`rules.py`) |
+| `layout/` | the layout scripts of the core and the start-up, the drawing helpers they share (`pcells.py`), the pictures (`picture.py`), and the own measurement of LU.b and the wide-line spaces (`rules.py`) |
 | `benches/` | ngspice testbenches, one for each group of rows, the sense copies and core replicas they share, and the Python that turns their data into figures (`measure.py`) |
 | `tests/` | tests of the measurement code and of `rules.py`, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the three configurations (the whole IP, the drawn core alone, the drawn start-up alone), the locked limits and the pending list |
