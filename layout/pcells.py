@@ -174,3 +174,26 @@ def track_nets(rows):
             pins = row_pins(items, 0.0, 0.0, supply, False)[1]
             nets += zone_nets(pins, "bottom", supply) + zone_nets(pins, "top", supply)
     return nets
+
+
+def supply_stubs(pins, supply, below, y, y_tie):
+    """Metal1 from each supply pin of a row to its tie strip above or to the strip of the row below."""
+    for net, x, y_pin, side in pins:
+        if net == supply:
+            if side == "bottom" and below != supply:
+                fail("no %s strip below a row" % supply)
+            target = y_tie + 0.3 if side == "top" else y - 0.3
+            box("Metal1", x - STUB / 2, y_pin + (-0.1 if side == "top" else 0.1), x + STUB / 2, target)
+
+
+def implants(boxes, y_dev):
+    """Thick gate oxide over each kind of device in a row, and pSD over the pMOS devices."""
+    for kind in "np":
+        spans = [(a, b, h) for k, a, b, h in boxes if k == kind]
+        if spans:
+            margin = 0.27 if kind == "n" else 0.62
+            left, right = min(s[0] for s in spans), max(s[1] for s in spans)
+            top_edge = y_dev + max(s[2] for s in spans)
+            box("ThickGateOx", left - margin, y_dev - 0.62, right + margin, top_edge + 0.62)
+            if kind == "p":
+                box("pSD", left - 0.18, y_dev - 0.4, right + 0.18, top_edge + 0.4)

@@ -6,8 +6,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from pcells import (  # noqa: E402
-    box, label, um, pcell, via1, via, unit, fingers, gap, row_pins, span, zone_nets, track_nets, fail, TRACK,
-    WIRE, STUB, start)
+    box, label, um, pcell, via1, via, unit, fingers, gap, row_pins, span, zone_nets, track_nets, fail, supply_stubs,
+    implants, TRACK, WIRE, STUB, start)
 
 GDS = "build/layout/startup.gds"
 
@@ -43,23 +43,8 @@ def draw_rows(rows, x0, y, entry=None, below=None):
                         via1(x, yt)
                     tracks.append((net, yt, min(x for x, _ in ends), max(x for x, _ in ends), entry))
             y_tie = max(y_top + 0.6 + TRACK * upper, y_top + 1.0)
-            for net, x, y_pin, side in pins:
-                if net == supply:
-                    if side == "bottom" and below != supply:
-                        fail("no %s strip below a row" % supply)
-                    target = y_tie + 0.3 if side == "top" else y - 0.3
-                    box("Metal1", x - STUB / 2, y_pin + (-0.1 if side == "top" else 0.1), x + STUB / 2, target)
-
-            # implants and thick oxide over the whole row
-            for kind in "np":
-                spans = [(a, b, h) for k, a, b, h in boxes if k == kind]
-                if spans:
-                    margin = 0.27 if kind == "n" else 0.62
-                    left, right = min(s[0] for s in spans), max(s[1] for s in spans)
-                    top_edge = y_dev + max(s[2] for s in spans)
-                    box("ThickGateOx", left - margin, y_dev - 0.62, right + margin, top_edge + 0.62)
-                    if kind == "p":
-                        box("pSD", left - 0.18, y_dev - 0.4, right + 0.18, top_edge + 0.4)
+            supply_stubs(pins, supply, below, y, y_tie)
+            implants(boxes, y_dev)
 
             # tie strip with its Metal2 strap
             tie_height = 1.0 if supply == "vdd" else 0.78
