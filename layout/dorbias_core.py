@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from pcells import (  # noqa: E402
     box, label, um, pcell, via1, via, mos, unit, fingers, gap, row_pins, span, line, zone_nets, track_nets,
-    fail, supply_stubs, implants, TRACK, WIRE, STUB, GAP_R, start)
+    fail, supply_stubs, implants, draw_columns, TRACK, WIRE, STUB, GAP_R, start)
 
 GDS = "build/layout/dorbias_core.gds"
 
@@ -411,14 +411,7 @@ for track in tracks:
     track["x0"], track["x1"] = x0, x1
     box("Metal2", x0 - 0.2, y - WIRE / 2, x1 + 0.2, y + WIRE / 2)
 
-for net, x in column.items():
-    if net not in ends:
-        fail("net %s has no track" % net)
-    half = 0.5 if net in ("vdd", "vss") else WIRE / 2
-    y0, y1 = min(ends[net]) - 0.3, max(ends[net]) + 0.3
-    box("Metal3", x - half, y0, x + half, y1)
-    if net in PORTS or net in PROBES:
-        label("Metal3.text", net, x, y1 - 0.2)
+draw_columns(column, ends, set(PORTS) | set(PROBES))
 
 # local straps: Metal3 from a mirror's drain track up to its cascode's source track, clear of the vias below
 

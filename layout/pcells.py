@@ -197,3 +197,16 @@ def implants(boxes, y_dev):
             box("ThickGateOx", left - margin, y_dev - 0.62, right + margin, top_edge + 0.62)
             if kind == "p":
                 box("pSD", left - 0.18, y_dev - 0.4, right + 0.18, top_edge + 0.4)
+
+
+def draw_columns(column, reach, labelled):
+    """A Metal3 column for each net at its x, over the heights of the tracks it reaches, 1 um wide for the supplies.
+    Nets in labelled get their label at the column's top."""
+    for net, x in column.items():
+        if net not in reach:
+            fail("net %s has no track" % net)
+        half = 0.5 if net in ("vdd", "vss") else WIRE / 2
+        y0, y1 = min(reach[net]) - 0.3, max(reach[net]) + 0.3
+        box("Metal3", x - half, y0, x + half, y1)
+        if net in labelled:
+            label("Metal3.text", net, x, y1 - 0.2)

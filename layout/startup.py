@@ -6,8 +6,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from pcells import (  # noqa: E402
-    box, label, um, pcell, via1, via, unit, fingers, gap, row_pins, span, zone_nets, track_nets, fail, supply_stubs,
-    implants, TRACK, WIRE, STUB, start)
+    box, label, um, pcell, via1, via, unit, fingers, gap, row_pins, span, zone_nets, track_nets, supply_stubs,
+    implants, draw_columns, TRACK, WIRE, STUB, start)
 
 GDS = "build/layout/startup.gds"
 
@@ -109,14 +109,7 @@ for net, y, x0, x1, entry in tracks:
         reach.setdefault(net, []).append(y)
     box("Metal2", x0 - 0.2, y - WIRE / 2, x1 + 0.2, y + WIRE / 2)
 
-for net, x in column.items():
-    if net not in reach:
-        fail("net %s has no track" % net)
-    half = 0.5 if net in ("vdd", "vss") else WIRE / 2
-    y0, y1 = min(reach[net]) - 0.3, max(reach[net]) + 0.3
-    box("Metal3", x - half, y0, x + half, y1)
-    if net in PORTS or net in PROBES:
-        label("Metal3.text", net, x, y1 - 0.2)
+draw_columns(column, reach, set(PORTS) | set(PROBES))
 
 for net in PROBES:
     if net not in column:
