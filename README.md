@@ -66,7 +66,7 @@ The drawn core is judged alone by `signoff run signoff/dorbias_core.toml` (kind 
 | wide_margin, own measurement of the wide-line spaces | at least 0 um | 0.26 um | 1 um (no wide line) |
 | wiring capacitance (printed) | | 2657 fF | 149 fF |
 
-The core's planted layout fault (`tests/faults/layout_rc_segment_shorted.patch`, one R_C segment shorted by a Metal1 strap) fails LVS. The range crossings, four pairings of process, resistors, supply and temperature that the locked corners leave out, were last run with `make crossings` on the extracted core before this step's capacitors and start-up layout, and every row held there (`doc/crossings.md`); they have not been run again since.
+The core's planted layout fault (`tests/faults/layout_rc_segment_shorted.patch`, one R_C segment shorted by a Metal1 strap) fails LVS. The range crossings, four pairings of process, resistors, supply and temperature that the locked corners leave out, were run once outside CI with `make crossings` at commit 4204768, on the extracted core and start-ups, and every row holds there, psrr_band and startup_peak included (`doc/crossings.md`).
 
 ## Model
 
@@ -109,7 +109,7 @@ make typical      # the whole circuit at typical, printing the output currents
 make test         # the measurement tests
 ```
 
-`make tempco CORNER=ff_hot` runs one testbench at one corner, and `make signoff` runs the three configurations whole, as CI does (`.ci/run`). Three targets are not part of CI: `make crossings` runs the range crossings (about 20 minutes on two cores), `make sweeps` the model sweeps (about 4 minutes), and `make plots RUN=build/signoff/dorbias` draws the datasheet's plots from a whole run and the noise testbench. The layout needs KLayout with the kit's PCell library (`KLAYOUT_PATH` is set by the Makefile), and DRC, LVS and extraction run inside `signoff` on KLayout, Magic and netgen.
+`make tempco CORNER=ff_hot` runs one testbench at one corner, and `make signoff` runs the three configurations whole, as CI does (`.ci/run`). Three targets are not part of CI: `make crossings` runs the range crossings (about 26 minutes on two cores), `make sweeps` the model sweeps (about 4 minutes), and `make plots RUN=build/signoff/dorbias` draws the datasheet's plots from a whole run and the noise testbench. The layout needs KLayout with the kit's PCell library (`KLAYOUT_PATH` is set by the Makefile), and DRC, LVS and extraction run inside `signoff` on KLayout, Magic and netgen.
 
 ## Files
 

@@ -40,43 +40,47 @@ make crossings
 runs
 
 ```
-signoff sim crossings/dorbias_crossings.toml function tempco line compliance startup trim stability --samples 0 -j 2
+signoff sim crossings/dorbias_crossings.toml function tempco line compliance startup trim stability psrr --samples 0 -j 2
 ```
 
-and keeps the log in `build/crossings.log`. The configuration includes the sign-off configuration, so it holds the locked limits, the testbenches and the project's own rows, and adds the four corners. The run covers all nine corners, because `--corner` would judge the rows of typical alone (iout_typ here) at the crossings as well. It took 19 minutes on two cores with the extracted core. `--samples 0` leaves out the mismatch rows, and one mismatch run at ff_hot_low is given separately below.
+and keeps the log in `build/crossings.log`. The configuration includes the sign-off configuration, so it holds the locked limits, the testbenches and the project's own rows, and adds the four corners. The run covers all nine corners, because `--corner` would judge the rows of typical alone (iout_typ here) at the crossings as well. It took 26 minutes on two cores with the extracted core and start-ups. `--samples 0` leaves out the mismatch rows, and one mismatch run at ff_hot_low is given separately below.
 
 ## Results
 
-Every figure below is from the `make crossings` run above, in which dorbias_core is simulated from its extracted layout and the other blocks from their schematics (signoff's log calls every row "met on the schematic" in this kind of configuration). An earlier run of the same target on the schematic of every block, before the layout key was set, gave the same figures to the digits printed here, except startup_settle and pd_idd, which moved by at most 0.015 % and 0.0007 uA. Each entry is the worst over the six outputs, both temperature ends and every event that the row covers. The last column is the worst of the five sign-off corners in the same run.
+Every figure below is from the `make crossings` run above at commit 4204768 (the circuit of the sign-off run that the README and the datasheet quote), in which dorbias_core and both start-ups are simulated from their extracted layouts and out_mirror and pd_driver from their schematics (signoff's log calls every row "met on the schematic" in this kind of configuration). Each entry is the worst over the six outputs, both temperature ends and every event that the row covers. The last column is the worst of the five sign-off corners in the same run.
 
 | row | limit | ss_cold_high | ff_hot_low | ff_lowres_hot | ss_highres_cold | worst sign-off corner |
 |---|---|---|---|---|---|---|
 | iout_corners, uA | 5 to 15 | 12.09 to 12.10 | 8.06 | 10.79 | 9.42 | 8.08 to 12.07 |
-| drift, % | 4 | 1.59 | 2.19 | 0.61 | 1.13 | 1.96 (ff_hot) |
+| drift, % | 4 | 1.59 | 2.18 | 0.61 | 1.13 | 1.95 (ff_hot) |
 | line, % | 1 | 0.21 | 0.32 | 0.26 | 0.22 | 0.32 (ff_hot) |
 | trim_error, % | 1.5 | 0.18 (code 2) | 0.29 (code 28) | 0.15 (code 11) | 0.65 (code 21) | 0.62 (sf_cold) |
 | untrimmed, % (printed) | | 21.0 | 17.6 | 7.3 | 6.8 | 21.0 (ss_cold) |
 | compliance, % | 1 | 0.044 | 0.051 | 0.049 | 0.047 | 0.051 (ff_hot) |
-| startup_settle, % | 1 | 0.19 | 0.00 | 0.24 | 0.20 | 0.30 (ff_hot) |
+| startup_settle, % | 1 | 0.19 | 0.01 | 0.24 | 0.21 | 0.30 (ff_hot) |
+| startup_peak | 1.5 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 (every corner) |
 | startup_draw, uA | 1 | 0.22 | 0.15 | 0.31 | 0.22 | 0.31 (ff_hot) |
 | loop_gain, PTAT | 0.8 | 0.603 | 0.611 | 0.618 | 0.601 | 0.620 (fs_hot) |
 | loop_gain, CTAT | 0.8 | 0.085 | 0.199 | 0.196 | 0.082 | 0.198 (ff_hot) |
-| sat_margin, mV | at least 50 | 123.8 (XMP3) | 73.9 (XMSC) | 67.4 (XMSC) | 102.1 (XMP3) | 73.2 (ff_hot) |
-| release_margin | at least 2 | 8.19 | 7.36 | 5.04 | 6.58 | 4.04 (ff_hot) |
+| sat_margin, mV | at least 50 | 123.8 (XMP3) | 73.5 (XMSC) | 67.1 (XMSC) | 102.1 (XMP3) | 72.8 (ff_hot) |
+| release_margin | at least 2 | 7.85 | 7.08 | 4.85 | 6.38 | 3.91 (ff_hot) |
 | pd_leak, uA | 0.01 | 0.00017 | 0.00032 | 0.00032 | 0.00017 | 0.00032 (ff_hot) |
-| pd_idd, uA | 1 | 0.0041 | 0.0074 | 0.0086 | 0.0041 | 0.0086 (ff_hot) |
+| pd_idd, uA | 1 | 0.22 | 0.15 | 0.31 | 0.22 | 0.31 (ff_hot) |
+| psrr_band, % per 100 mV | 0.5 | 0.37 | 0.41 | 0.29 | 0.41 | 0.42 (sf_cold) |
 
-Row compliance runs at 2.97 V and row trim_error at 27 C and 3.3 V at every corner, so for these two rows ss_cold_high and ff_hot_low repeat the figures of ss_cold and ff_hot. The return ratio of both loops is largest at the bottom of the 1 Hz to 1 GHz sweep at every crossing, so neither loop peaks.
+Row compliance runs at 2.97 V and row trim_error at 27 C and 3.3 V at every corner, so for these two rows ss_cold_high and ff_hot_low repeat the figures of ss_cold and ff_hot. The return ratio of both loops is largest at 1 Hz, the bottom of the 1 Hz to 1 GHz sweep, at every crossing, so neither loop peaks. pd_idd is mostly the start-ups' threshold branches, which stay on through pd. The first run of these crossings, before the gate-line capacitors, the biased injector and the drawn start-up, gave iout_corners, line, trim_error and compliance to the digits printed here, drift within 0.01 % and sat_margin within 0.4 mV. The start-up rows moved with the start-up: release_margin was then 5.04 to 8.19 at the crossings, and pd_idd 0.0041 to 0.0086 uA, because the threshold branches were off at pd.
 
 ## Findings
 
 Every row is met at every crossing, so no block was changed. Three crossings set a new worst figure:
 
-- ff_lowres_hot has the least saturation margin, 67.4 mV in the summing cascode XMSC against 73.2 mV at ff_hot. The loops carry 3.60 and 1.79 uA there, against 2.58 and 1.43 uA at ff_hot, so the sum is about a third larger and raises the VDSsat of XMSC, while vcn was set for ff_hot. The margin is still 17 mV above the row.
-- ff_hot_low has the largest drift, 2.19 % against 1.96 % at ff_hot. The reference point stays at 3.3 V while the sweep runs at 2.97 V, and at 125 C the output falls by about 0.3 % over the supply range.
+- ff_lowres_hot has the least saturation margin, 67.1 mV in the summing cascode XMSC against 72.8 mV at ff_hot. The loops carry 3.60 and 1.79 uA there, against 2.58 and 1.43 uA at ff_hot, so the sum is about a third larger and raises the VDSsat of XMSC, while vcn was set for ff_hot. The margin is still 17 mV above the row.
+- ff_hot_low has the largest drift, 2.18 % against 1.95 % at ff_hot. The reference point stays at 3.3 V while the sweep runs at 2.97 V, and at 125 C the output falls by about 0.3 % over the supply range.
 - ss_highres_cold has the largest trim error, 0.65 % at code 21, against 0.62 % at sf_cold.
 
-At ff_hot_low we also ran the 30 fixed-seed mismatch samples of the tempco testbench, on the schematic:
+The supply rejection stays under the sign-off corners' worst, at 0.41 % at ff_hot_low and ss_highres_cold against 0.42 % at sf_cold.
+
+In the first run, at ff_hot_low, we also ran the 30 fixed-seed mismatch samples of the tempco testbench, on the schematic, and have not run them again since:
 
 ```
 signoff sim crossings/dorbias_crossings.toml tempco --corner ff_hot_low -j 2
