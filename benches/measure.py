@@ -201,13 +201,17 @@ def return_ratio(z_nn, z_np, z_pn, z_pp):
     return closed_to_return_ratio(closed_loop_ratio(z_nn, z_np, z_pn, z_pp))
 
 
-def peak_return_ratio(frequency, t, low=1.0, high=1e9):
-    """Largest |T| of a sweep that spans low to high, and the lowest frequency where it is reached."""
-    frequency, t = _waveform(frequency, np.asarray(t, dtype=complex), "sweep", "frequency")
-
+def check_span(frequency, low, high):
+    """Fails unless a frequency sweep spans low to high."""
     # ngspice steps a decade sweep in floating point, so its ends may sit a few ulp inside the range.
     if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
         raise MeasureError(f"sweep runs from {frequency[0]:.6g} to {frequency[-1]:.6g} Hz, not {low:g} to {high:g} Hz")
+
+
+def peak_return_ratio(frequency, t, low=1.0, high=1e9):
+    """Largest |T| of a sweep that spans low to high, and the lowest frequency where it is reached."""
+    frequency, t = _waveform(frequency, np.asarray(t, dtype=complex), "sweep", "frequency")
+    check_span(frequency, low, high)
 
     # Below the first pole |T| is flat to the last digits of the data, so the frequency given is the lowest
     # one within TIE of the peak rather than the place of a rounding ripple.

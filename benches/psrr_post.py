@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from measure import OUTPUTS, MeasureError, _waveform, data_folder, read_row, read_table, run_post
+from measure import OUTPUTS, MeasureError, _waveform, check_span, data_folder, read_row, read_table, run_post
 
 LOW, HIGH = 1.0, 100e6
 STEP = 0.1
@@ -15,10 +15,7 @@ def percent_change(frequency, change, dc, low=LOW, high=HIGH, step=STEP):
     """|change| of an output for a supply step of step volts, in % of its DC current, at each frequency of a
     sweep of 1 V of supply signal that spans low to high."""
     frequency, change = _waveform(frequency, np.asarray(change, dtype=complex), "sweep", "frequency")
-
-    # ngspice steps a decade sweep in floating point, so its ends may sit a few ulp inside the range.
-    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
-        raise MeasureError(f"sweep runs from {frequency[0]:.6g} to {frequency[-1]:.6g} Hz, not {low:g} to {high:g} Hz")
+    check_span(frequency, low, high)
     if not dc >= LEAST_DC:
         raise MeasureError(f"DC current {dc:.6g} A is not a running output")
     return frequency, 100 * step * np.abs(change) / dc
