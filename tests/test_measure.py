@@ -509,9 +509,14 @@ def test_startup_post_missing(tmp_path):
     assert "startup_ramp1m_param.txt" in done.stderr
 
 
-def test_startup_post_garbled(tmp_path):
-    path = copy_case("startup_good", tmp_path) / "startup_ramp10u.txt"
-    path.write_text(path.read_text().replace("9.95000000e-06", "9.95000000e-O6", 1))
+# an output current and an injector current, each garbled in one place
+@pytest.mark.parametrize("name, good, bad", [("startup_ramp10u.txt", "9.95000000e-06", "9.95000000e-O6"),
+                                             ("startup_ramp1m.txt", "2.00000000e-07", "2.00000000e-0.7")])
+def test_startup_post_garbled(tmp_path, name, good, bad):
+    path = copy_case("startup_good", tmp_path) / name
+    text = path.read_text()
+    assert good in text
+    path.write_text(text.replace(good, bad, 1))
     done = run_post("startup_post.py", path.parent)
     assert done.returncode != 0
     assert "not a number" in done.stderr
@@ -525,14 +530,6 @@ def test_startup_post_no_injector(tmp_path):
     done = run_post("startup_post.py", path.parent)
     assert done.returncode != 0
     assert "i_inj_c" in done.stderr
-
-
-def test_startup_post_garbled_injector(tmp_path):
-    path = copy_case("startup_good", tmp_path) / "startup_ramp1m.txt"
-    path.write_text(path.read_text().replace("2.00000000e-07", "2.00000000e-0.7", 1))
-    done = run_post("startup_post.py", path.parent)
-    assert done.returncode != 0
-    assert "not a number" in done.stderr
 
 
 def test_startup_post_dead_loop(tmp_path):
