@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all test signoff layout osdi crossings sweeps plots $(BENCHES) typical clean
+.PHONY: all test signoff layout lef osdi crossings sweeps plots $(BENCHES) typical clean
 
 all: test signoff
 
@@ -24,10 +24,21 @@ typical: layout osdi
 $(BENCHES): layout osdi
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# the drawn core and start-up, build/layout/dorbias_core.gds and startup.gds
+# the drawn leaves and the whole macro, build/layout/*.gds
 layout:
 	klayout -zz -r layout/dorbias_core.py
 	klayout -zz -r layout/startup.py
+	klayout -zz -r layout/out_mirror.py
+	klayout -zz -r layout/pd_driver.py
+	klayout -zz -r layout/dorbias.py
+
+# the macro's LEF abstract, build/lef/dorbias.lef, written by Magic from the macro's GDS
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+lef: layout
+	rm -f build/lef/dorbias.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef.log 2>&1 </dev/null
+	@test -s build/lef/dorbias.lef || { tail -n 20 build/lef.log; echo "make lef: Magic wrote no LEF" >&2; exit 1; }
+	@grep -q "USE POWER" build/lef/dorbias.lef && grep -q "USE GROUND" build/lef/dorbias.lef
 
 # the Verilog-A model, compiled for ngspice
 osdi: build/model/dorbias.osdi
