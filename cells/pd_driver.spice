@@ -2,46 +2,48 @@
 
 .subckt pd_driver vdd vss pd trim4 trim3 trim2 trim1 trim0 pdi pdb t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b
 
+* Each pin sees a minimum inverter that drives only the next stage. With the pin at 0.3 or 0.7 of
+* the supply both of its devices conduct, and its output stays up to 0.17 V off the rail (ff_hot), so
+* no line is taken from it. Every pMOS has the nMOS length, so that a pair shares one gate column.
+
 * power-down
-XMnpdb pdb pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ static, near minimum
-XMppdb pdb pd vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ 2x nMOS width for a mid-rail trip point
-XMnpdi pdi pdb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ near minimum, gate load only
-XMppdi pdi pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ 2x nMOS width for a mid-rail trip point
+XMnpdx pdx pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum, one inverter of load
+XMppdx pdx pd vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 $ twice the nMOS width for a trip point near mid-rail
+XMnpdi pdi pdx vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ ten gates in dorbias (4 um2), 0.4 ns at ss_cold at minimum
+XMppdi pdi pdx vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 $ twice the nMOS width
+XMnpdb pdb pdi vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ nine gates in dorbias (2.5 um2), 0.6 ns at ss_cold at minimum
+XMppdb pdb pdi vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 $ twice the nMOS width
 
 * trim bits
-XMnt4b t4b trim4 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ static, near minimum
-XMpt4b t4b trim4 vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ 2x nMOS width for a mid-rail trip point
-XMnt4 t4 t4b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ near minimum, gate load only
-XMpt4 t4 t4b vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ 2x nMOS width for a mid-rail trip point
-XMnt3b t3b trim3 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ static, near minimum
-XMpt3b t3b trim3 vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ 2x nMOS width for a mid-rail trip point
-XMnt3 t3 t3b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ near minimum, gate load only
-XMpt3 t3 t3b vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ 2x nMOS width for a mid-rail trip point
-XMnt2b t2b trim2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ static, near minimum
-XMpt2b t2b trim2 vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ 2x nMOS width for a mid-rail trip point
-XMnt2 t2 t2b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ near minimum, gate load only
-XMpt2 t2 t2b vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ 2x nMOS width for a mid-rail trip point
-XMnt1b t1b trim1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ static, near minimum
-XMpt1b t1b trim1 vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ 2x nMOS width for a mid-rail trip point
-XMnt1 t1 t1b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ near minimum, gate load only
-XMpt1 t1 t1b vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ 2x nMOS width for a mid-rail trip point
-XMnt0b t0b trim0 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ static, near minimum
-XMpt0b t0b trim0 vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ 2x nMOS width for a mid-rail trip point
-XMnt0 t0 t0b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ near minimum, gate load only
-XMpt0 t0 t0b vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ 2x nMOS width for a mid-rail trip point
-
-* wire load estimate
-Cpdi pdi vss 2f
-Cpdb pdb vss 2f
-Ct4 t4 vss 2f
-Ct3 t3 vss 2f
-Ct2 t2 vss 2f
-Ct1 t1 vss 2f
-Ct0 t0 vss 2f
-Ct4b t4b vss 2f
-Ct3b t3b vss 2f
-Ct2b t2b vss 2f
-Ct1b t1b vss 2f
-Ct0b t0b vss 2f
+XMnt4x t4x trim4 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum, one inverter of load
+XMpt4x t4x trim4 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 $ twice the nMOS width for a trip point near mid-rail
+XMnt4 t4 t4x vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ one segment switch and the next stage, minimum
+XMpt4 t4 t4x vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 $ twice the nMOS width
+XMnt4b t4b t4 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ one segment switch, minimum
+XMpt4b t4b t4 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 $ twice the nMOS width
+XMnt3x t3x trim3 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ as bit 4
+XMpt3x t3x trim3 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 $ as bit 4
+XMnt3 t3 t3x vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ as bit 4
+XMpt3 t3 t3x vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 $ as bit 4
+XMnt3b t3b t3 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ as bit 4
+XMpt3b t3b t3 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 $ as bit 4
+XMnt2x t2x trim2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ as bit 4
+XMpt2x t2x trim2 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 $ as bit 4
+XMnt2 t2 t2x vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ as bit 4
+XMpt2 t2 t2x vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 $ as bit 4
+XMnt2b t2b t2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ as bit 4
+XMpt2b t2b t2 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 $ as bit 4
+XMnt1x t1x trim1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ as bit 4
+XMpt1x t1x trim1 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 $ as bit 4
+XMnt1 t1 t1x vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ as bit 4
+XMpt1 t1 t1x vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 $ as bit 4
+XMnt1b t1b t1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ as bit 4
+XMpt1b t1b t1 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 $ as bit 4
+XMnt0x t0x trim0 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ as bit 4
+XMpt0x t0x trim0 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 $ as bit 4
+XMnt0 t0 t0x vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ as bit 4
+XMpt0 t0 t0x vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 $ as bit 4
+XMnt0b t0b t0 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ as bit 4
+XMpt0b t0b t0 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 $ as bit 4
 
 .ends pd_driver

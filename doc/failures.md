@@ -168,3 +168,9 @@ With the drawn capacitors, `signoff sim signoff/dorbias.toml psrr` on the extrac
 ## One step of a temperature sweep 1 % off
 
 After the gate-line capacitors went in, row model_agreement failed at tt (1.78 %) and sf_cold (2.58 %) in `signoff run signoff/dorbias.toml`. The model was not at fault: in the model bench's transistor sweep at code 11, 3.3 V, the outputs were 1 % low at -32 C alone, and smooth at -33 and -31 C. In a scratch copy of that deck, a sweep that started at -32 C gave the smooth value, and so did an operating point started from the low one by nodesets. So the low point was no solution of the circuit. Stepping from -33 C, Newton's method did not converge (itl2 = 200 did not help), and ngspice's gmin stepping ended on that point. The extracted core holds 41 nets that touch no device, the bodies of the rppd segments, which signoff ties to ground by 1 POhm, and the start-ups' pull-up diodes carry only leakage. A 10 TOhm shunt from every node (`rshunt=1e13` in the configuration's ngspice options) makes the sweep smooth at every step, and it moves the outputs by 0.001 %.
+
+## pd_driver: lines taken from the inverter at the pin
+
+In the two-inverter pd_driver, pdb and t4b..t0b came from the inverter that sees the pin. The pd_driver_cell bench (every pin at 0.3 and at 0.7 of the supply through 1 kOhm, each line loaded by the gates it drives in dorbias), run on that schematic in a scratch copy, put these lines 91 mV below vdd at tt, 40 mV at ss_cold and 140 mV at ff_hot with the pins at 0.3 of the supply, against the 50 mV of row pd_driver_levels. At these input levels both devices of that inverter conduct.
+
+Fix: three inverters a pin. The first drives only the second, pdi and t4..t0 come from the second, and pdb and t4b..t0b from the third. The first stage's output still sits up to 0.17 V off its rail (ff_hot), which leaves the second stage's off device below threshold. `signoff run signoff/pd_driver.toml` on the extracted pd_driver gives 0.011 mV at ff_hot as the worst line.
