@@ -24,10 +24,11 @@ typical: layout osdi
 $(BENCHES): layout osdi
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# the drawn core and start-up, build/layout/dorbias_core.gds and startup.gds
+# the drawn cells, build/layout/dorbias_core.gds, startup.gds and pd_driver.gds
 layout:
 	klayout -zz -r layout/dorbias_core.py
 	klayout -zz -r layout/startup.py
+	klayout -zz -r layout/pd_driver.py
 
 # the Verilog-A model, compiled for ngspice
 osdi: build/model/dorbias.osdi
@@ -40,6 +41,7 @@ build/model/dorbias.osdi: model/dorbias.va
 signoff: layout osdi
 	signoff run signoff/dorbias_core.toml
 	signoff run signoff/startup.toml
+	signoff run signoff/pd_driver.toml
 	signoff run $(CONFIG)
 	@cat signoff/pending
 
