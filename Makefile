@@ -47,12 +47,10 @@ build/model/dorbias.osdi: model/dorbias.va
 	mkdir -p build/model
 	openvaf model/dorbias.va -o $@
 
-# every row at every corner, as CI runs it
-signoff: layout osdi
-	signoff run signoff/dorbias_core.toml
-	signoff run signoff/startup.toml
-	signoff run $(CONFIG)
-	@cat signoff/pending
+# every configuration whole, as CI runs them
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: layout lef osdi
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; cat signoff/pending; exit $$status
 
 # the range crossings, once and outside CI; the run covers the five locked corners too, so that rows
 # of typical alone are judged only there
