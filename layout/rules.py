@@ -125,6 +125,14 @@ def tie_distance(layout, top, log):
     return worst
 
 
+def tagged(lines):
+    """The merged polygons, each with its own number as a property."""
+    result = db.Region()
+    for number, polygon in enumerate(lines.merged().each()):
+        result.insert(db.PolygonWithProperties(polygon, {"line": number}))
+    return result
+
+
 def wide_margins(layout, top, log):
     """Worst space less the rule of its class, over every class (um)."""
     dbu = layout.dbu
@@ -135,14 +143,22 @@ def wide_margins(layout, top, log):
 
         # open by the width, as the kit does, so only lines wider than it are left
         half = round(width / 2 / dbu)
-        wide = lines.sized(-half).sized(half)
+        wide = tagged(lines).sized(-half).sized(half)
         label = f"{rule} {layer}: space {space:.2f} um beside a line wider than {width:g} um over a run above {run:g} um"
         if wide.is_empty():
             margin = WINDOW
             log(f"{label}: no wide line, margin taken as {margin:.3f} um (search window less the rule)")
         else:
-            pairs = metal.separation_check(wide, round((space + WINDOW) / dbu), False, db.Region.Euclidian, None,
-                                           round(run / dbu) + 1, None)
+            reach = round((space + WINDOW) / dbu)
+            projection = round(run / dbu) + 1
+            pairs = metal.separation_check(wide, reach, False, db.Region.Euclidian, None, projection, None)
+
+            # A wide line is in both inputs above, and its own copy among the wide lines shields it from every
+            # other wide line. So the wide lines are also checked against each other, one polygon against another,
+            # which leaves a notch inside one polygon out.
+            pairs += wide.space_check(reach, False, db.Region.Euclidian, None, projection, None, True,
+                                      db.Region.NoOppositeFilter, db.Region.NoRectFilter, False,
+                                      db.Region.DifferentPropertiesConstraint)
             if pairs.is_empty():
                 margin = WINDOW
                 log(f"{label}: no neighbour within {space + WINDOW:.2f} um, margin taken as {margin:.3f} um "

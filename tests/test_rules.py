@@ -178,6 +178,50 @@ def test_worst_of_two_classes(tmp_path, metal1, metal3, worst):
     assert measure(tmp_path, shapes)["wide_margin_um"] == pytest.approx(worst, abs=TOLERANCE)
 
 
+# wide line beside wide line
+
+@pytest.mark.parametrize("space, margin", [(0.5, 0.26), (0.22, -0.02)])
+def test_two_wide_lines(tmp_path, space, margin):
+    shapes = pair("Metal3", 0, 0, 1.0, space, narrow=1.0, length=5.0)
+    assert measure(tmp_path, shapes)["wide_margin_um"] == pytest.approx(margin, abs=TOLERANCE)
+
+
+@pytest.mark.parametrize("spaces", [(0.30, 0.22), (0.22, 0.30)])
+def test_worst_of_two_wide_pairs(tmp_path, spaces):
+    shapes = pair("Metal3", 0, 0, 1.0, spaces[0], narrow=1.0, length=5.0) + \
+        pair("Metal3", 0, 20, 1.0, spaces[1], narrow=1.0, length=5.0)
+    result = run(draw(tmp_path / "case.gds", shapes))
+    assert figures(result)["wide_margin_um"] == pytest.approx(-0.02, abs=TOLERANCE)
+    y = 3.5 if spaces[0] == 0.22 else 23.5
+    assert f"margin -0.020 um at (1.110, {y:.3f}) um" in result.stderr
+
+
+def test_wide_beside_wider(tmp_path):
+    # a 5 um run is under the 10 um of M3.f, so only M3.e applies
+    shapes = pair("Metal3", 0, 0, 12.0, 0.22, narrow=1.0, length=5.0)
+    assert measure(tmp_path, shapes)["wide_margin_um"] == pytest.approx(-0.02, abs=TOLERANCE)
+
+
+@pytest.mark.parametrize("layer", ["Metal1", "Metal3"])
+def test_two_very_wide_lines(tmp_path, layer):
+    shapes = pair(layer, 0, 0, 12.0, 0.40, narrow=12.0, length=15.0)
+    assert measure(tmp_path, shapes)["wide_margin_um"] == pytest.approx(-0.20, abs=TOLERANCE)
+
+
+@pytest.mark.parametrize("narrow, wide, worst", [(0.23, 0.50, -0.01), (0.50, 0.22, -0.02)])
+def test_narrow_and_wide_neighbours(tmp_path, narrow, wide, worst):
+    # a narrow line on the left of the wide line and a wide one on its right
+    shapes = [("Metal3", (-narrow - 0.2, 1, -narrow, 4))] + pair("Metal3", 0, 0, 1.0, wide, narrow=1.0)
+    assert measure(tmp_path, shapes)["wide_margin_um"] == pytest.approx(worst, abs=TOLERANCE)
+
+
+@pytest.mark.parametrize("shapes", [pair("Metal3", 0, 0, 0.38, 0.22, narrow=0.38),
+                                    pair("Metal3", 0, 0, 1.0, 1.5, narrow=1.0)],
+                         ids=["width_0.38", "beyond_the_window"])
+def test_wide_pair_defined_pass(tmp_path, shapes):
+    assert measure(tmp_path, shapes)["wide_margin_um"] == pytest.approx(DEFINED_PASS, abs=TOLERANCE)
+
+
 def test_log_in_signoff_dir(tmp_path):
     log_dir = tmp_path / "run"
     log_dir.mkdir()

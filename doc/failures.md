@@ -174,3 +174,9 @@ After the gate-line capacitors went in, row model_agreement failed at tt (1.78 %
 In the two-inverter pd_driver, pdb and t4b..t0b came from the inverter that sees the pin. The pd_driver_cell bench (every pin at 0.3 and at 0.7 of the supply through 1 kOhm, each line loaded by the gates it drives in dorbias), run on that schematic in a scratch copy, put these lines 91 mV below vdd at tt, 40 mV at ss_cold and 140 mV at ff_hot with the pins at 0.3 of the supply, against the 50 mV of row pd_driver_levels. At these input levels both devices of that inverter conduct.
 
 Fix: three inverters a pin. The first drives only the second, pdi and t4..t0 come from the second, and pdb and t4b..t0b from the third. The first stage's output still sits up to 0.17 V off its rail (ff_hot), which leaves the second stage's off device below threshold. `signoff run signoff/pd_driver.toml` on the extracted pd_driver gives 0.011 mV at ff_hot as the worst line.
+
+## rules.py: a wide line facing another wide line not measured
+
+In the drawn pd_driver the vss and vdd Metal3 columns are 1 um wide and 0.5 um apart, a margin of 0.26 um to M3.e, but `python3 layout/rules.py build/layout/pd_driver.gds` reported no neighbour and the defined pass of 1 um. The start-up's 1 um vss and vdd columns gave the same. The script checks every metal shape against the opened copy of its layer (the lines wider than the class width) in one separation check, as the kit's deck does. A wide line is in both inputs, and KLayout's shielding lets the copy's edge, which lies exactly on the line's own edge, hide every pair from that line to another wide line. Only narrow shapes, which have no such copy, were measured.
+
+Fix: the wide lines are also checked against each other in a space check, where each merged polygon carries its own number as a property and only pairs from different polygons count. A notch inside one polygon stays out as before. The script now gives 0.260 um on pd_driver (M3.e at (1.450, 5.352) um) and on the start-up (M3.e at (45.330, 25.230) um), against 1.000 um before, and 0.260 um on dorbias_core as before. Note that the kit's deck has the same blind spot. Its metaln table passes two 1 um Metal3 lines 0.22 um apart over a 5 um run, which the script reports as a margin of -0.020 um.
