@@ -1,4 +1,4 @@
-* psrr: each output's change under a small signal on the supply, 1 Hz to 100 MHz
+* psrr: each output's change under a small signal on the supply, 1 Hz to 1 GHz
 
 .include cells/dorbias.spice
 .include benches/pins.spice
@@ -27,7 +27,7 @@ let isrc1_dc = i(vl_isrc1)
 wrdata psrr_dc.txt isnk0_dc isnk1_dc isnk2_dc isnk3_dc isrc0_dc isrc1_dc
 
 * 20 points a decade
-ac dec 20 1 100meg
+ac dec 20 1 1g
 let isnk0_ac = -i(vl_isnk0)
 let isnk1_ac = -i(vl_isnk1)
 let isnk2_ac = -i(vl_isnk2)

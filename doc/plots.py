@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import CODES, OUTPUT_VECTORS, OUTPUTS, MeasureError, read_table, run_ngspice  # noqa: E402
 from model import MID_CODE, check_points  # noqa: E402
-from psrr_post import peak, read_sweep  # noqa: E402
+from psrr_post import HIGH, LOW, peak, read_sweep  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 OSDI = ROOT / "build" / "model" / "dorbias.osdi"
@@ -353,12 +353,12 @@ def startup_data(run, corner="tt"):
 
 
 def psrr_data(run):
-    """Each output's change per 100 mV on the supply at tt and at the corner with the highest peak."""
+    """Each output's change per 100 mV on the supply at tt and at the corner with the highest peak up to 100 MHz."""
     sweeps = {corner: read_sweep(point_folder(run, "psrr", corner)) for corner in CORNERS}
 
     def worst(corner):
         frequency, curves = sweeps[corner]
-        return max(peak(frequency, percent)[0] for percent in curves.values())
+        return max(peak(frequency, percent, LOW, HIGH)[0] for percent in curves.values())
 
     chosen = ["tt"] + [max((corner for corner in CORNERS if corner != "tt"), key=worst)]
     return {corner: sweeps[corner] for corner in chosen}
@@ -498,15 +498,15 @@ def draw(data, label, noise_label, folder):
     fig, axes = figure("Output change per 100 mV on the supply, mid-code")
     for k, (corner, (frequency, curves)) in enumerate(data["psrr"].items()):
         for out, style in (("isnk0", "-"), ("isrc0", "--")):
-            percent, at = peak(frequency, curves[out])
+            percent, at = peak(frequency, curves[out], LOW, HIGH)
             axes.loglog(frequency, curves[out], style, lw=1.2, color=f"C{k}",
                         label=f"{out}, {corner}: peak {percent:.2f} % at {at / 1e6:.2g} MHz")
     axes.axhline(0.5, color="0.5", lw=0.8, ls=":")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("output change (% per 100 mV)")
     axes.legend(fontsize=7, loc="lower right")
-    written.append(save(fig, "psrr.png", f"{label}, bench psrr. {EXTRACTED.capitalize()}. Dotted: own row psrr_band.",
-                        folder))
+    caption = f"{label}, bench psrr. {EXTRACTED.capitalize()}. Dotted: own row psrr_band, which ends at 100 MHz."
+    written.append(save(fig, "psrr.png", caption, folder))
 
     # noise
     fig, axes = figure("Output noise current density, tt, mid-code")

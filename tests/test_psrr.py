@@ -11,21 +11,39 @@ import numpy as np
 import pytest
 
 from measure import MeasureError, read_table
-from psrr_post import peak_change
+from psrr_post import HIGH, TOP, peak_change
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "psrr_good"
 
 # The case's outputs are band-passes a j u / (1 + j u)^2 with u = f / f0, whose magnitude peaks at f0 with a / 2,
-# sized for these peaks (% per 100 mV) on 20 points a decade from 1 Hz to 100 MHz.
+# sized for these peaks (% per 100 mV) on 20 points a decade from 1 Hz to 1 GHz. isrc1 also carries a resonance
+# of 0.7 % at 10^8.5 Hz (resonance below), which is its peak above 100 MHz.
 PEAKS = {"isnk0": (2.0, 1e6), "isnk1": (0.3, 1e4), "isnk2": (0.05, 100.0), "isnk3": (0.8, 1e6),
          "isrc0": (1.0, 1e7), "isrc1": (0.4, 1e3)}
+ABOVE = {"isrc1": (0.7, 10 ** 8.5)}
 SWEEP = 10 ** (np.arange(161) / 20)
+WIDE = 10 ** (np.arange(181) / 20)
 
 
 def band(frequency, peak_pct, f0, dc=10e-6):
     u = frequency / f0
     return 2 * peak_pct * dc / 10 * 1j * u / (1 + 1j * u) ** 2
+
+
+def resonance(frequency, peak_pct, f0, dc=10e-6, q=2.0):
+    """A second-order band-pass whose magnitude peaks at f0 with peak_pct, and falls faster the higher q is."""
+    u = frequency / f0
+    return peak_pct * dc / 10 * (1j * u / q) / (1 - u**2 + 1j * u / q)
+
+
+def above_band(name):
+    """Peak of a case output from 100 MHz to 1 GHz and its frequency."""
+    if name in ABOVE:
+        return ABOVE[name]
+    peak_pct, f0 = PEAKS[name]
+    u = HIGH / f0
+    return 2 * peak_pct * u / (1 + u**2), HIGH
 
 
 def run_post(folder):
@@ -92,6 +110,46 @@ def test_peak_needs_the_whole_band(sweep):
         peak_change(sweep, band(sweep, 2.0, 1e6), 10e-6)
 
 
+# Peak above the band
+
+def test_peak_above_band_known():
+    change = band(WIDE, 2.0, 1e4) + resonance(WIDE, 0.6, 10 ** 8.5)
+    percent, frequency = peak_change(WIDE, change, 10e-6, HIGH, TOP)
+    assert percent == pytest.approx(0.6, rel=1e-6)
+    assert frequency == pytest.approx(10 ** 8.5)
+    percent, frequency = peak_change(WIDE, change, 10e-6)
+    assert percent == pytest.approx(2.0, rel=1e-6)
+    assert frequency == pytest.approx(1e4)
+
+
+def test_peak_above_band_rising_to_the_end():
+    percent, frequency = peak_change(WIDE, 1e-8 * WIDE / 1e8, 10e-6, HIGH, TOP)
+    assert percent == pytest.approx(0.1)
+    assert frequency == pytest.approx(1e9)
+
+
+# A sharp resonance one point from 100 MHz on either side: each band sees only its shoulder at 100 MHz.
+@pytest.mark.parametrize("f0, inside, outside", [(10 ** 7.95, (1.0, HIGH), (HIGH, TOP)),
+                                                 (10 ** 8.05, (HIGH, TOP), (1.0, HIGH))])
+def test_band_split_at_100_mhz(f0, inside, outside):
+    change = resonance(WIDE, 1.5, f0, q=20)
+    shoulder = 1.5 * abs(resonance(HIGH, 1.0, f0, dc=10, q=20))
+    assert shoulder < 0.75
+
+    percent, frequency = peak_change(WIDE, change, 10e-6, *inside)
+    assert percent == pytest.approx(1.5, rel=1e-6)
+    assert frequency == pytest.approx(f0)
+    percent, frequency = peak_change(WIDE, change, 10e-6, *outside)
+    assert percent == pytest.approx(shoulder, rel=1e-9)
+    assert frequency == pytest.approx(HIGH)
+
+
+@pytest.mark.parametrize("sweep", [WIDE[:-1], WIDE[:170], SWEEP])
+def test_peak_above_band_needs_1_ghz(sweep):
+    with pytest.raises(MeasureError, match="not 1e\\+08 to 1e\\+09 Hz"):
+        peak_change(sweep, band(sweep, 2.0, 1e6), 10e-6, HIGH, TOP)
+
+
 def test_peak_rejects_nan():
     change = band(SWEEP, 2.0, 1e6)
     change[50] = np.nan
@@ -107,6 +165,16 @@ def test_post():
     found = figures(done.stdout)
     assert found["psrr_pct"] == pytest.approx([peak for peak, _ in PEAKS.values()], rel=1e-6)
     assert found["psrr_hz"] == pytest.approx([f0 for _, f0 in PEAKS.values()], rel=1e-6)
+    assert found["psrr_hf_pct"] == pytest.approx([above_band(name)[0] for name in PEAKS], rel=1e-6)
+    assert found["psrr_hf_hz"] == pytest.approx([above_band(name)[1] for name in PEAKS], rel=1e-6)
+
+
+def test_post_sweep_short_of_1_ghz(tmp_path):
+    folder = copy_case(tmp_path)
+    path = folder / "psrr.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    post_fails(folder, "not 1 to 1e+09 Hz")
 
 
 def test_post_outputs_swapped(tmp_path):
