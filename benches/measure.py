@@ -251,6 +251,52 @@ def settle_pct(t, i, t_cross, i_final, delay=20e-6):
     return 100 * abs(value_at(t, i, t_cross + delay) - i_final) / abs(i_final)
 
 
+def settle_time(t, i, t_ref, i_final, tol_pct=1.0):
+    """Time from t_ref to the last entry of i into the band of tol_pct about i_final, after which it stays there.
+    A waveform already inside the band from t_ref on gives 0."""
+    t, i = _waveform(t, np.asarray(i, dtype=float), "waveform", "time")
+    t_ref, i_final, tol_pct = _finite("settle_time", t_ref, i_final, tol_pct)
+    if i_final == 0 or not tol_pct > 0:
+        raise MeasureError(f"settle_time needs a final current other than zero and a band above 0 %, "
+                           f"not {i_final:g} A and {tol_pct:g} %")
+    if not t[0] <= t_ref < t[-1]:
+        raise MeasureError(f"{t_ref:.6g} s lies outside the waveform, which runs from {t[0]:.6g} to {t[-1]:.6g} s")
+
+    later = t > t_ref
+    off = np.r_[np.interp(t_ref, t, i), i[later]] - i_final
+    t = np.r_[t_ref, t[later]]
+    band = tol_pct / 100 * abs(i_final)
+    outside = np.flatnonzero(np.abs(off) > band)
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(t) - 1:
+        raise MeasureError(f"still {100 * abs(off[-1] / i_final):.3g} % from the final value at the waveform's end, "
+                           f"{t[-1]:.6g} s, so it never settles within {tol_pct:g} %")
+
+    # linear between the last point outside the band and the next one, to the edge that it left by
+    edge = np.copysign(band, off[last])
+    share = (off[last] - edge) / (off[last] - off[last + 1])
+    return float(t[last] + share * (t[last + 1] - t[last]) - t_ref)
+
+
+def slowest_settle(t, currents, t_ref, finals, tol_pct=1.0):
+    """The latest settle_time of several outputs and the output's name, from waveforms and final values by name."""
+    if not currents:
+        raise MeasureError("no output to settle")
+    missing = [name for name in currents if name not in finals]
+    if missing:
+        raise MeasureError(f"no final value of {', '.join(missing)}")
+    times = {}
+    for name, i in currents.items():
+        try:
+            times[name] = settle_time(t, i, t_ref, finals[name], tol_pct)
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
+    name = max(times, key=times.get)
+    return times[name], name
+
+
 def check_final(i_late, i_dc, tol_pct=1.0, name="output"):
     """Raise unless the late transient current is within tol_pct of the DC value."""
     i_late, i_dc = _finite(f"check_final of {name}", i_late, i_dc)

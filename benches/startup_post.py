@@ -2,12 +2,13 @@
 
 
 from measure import (OUTPUTS, MeasureError, check_final, crossing_time, data_folder, peak_ratio, read_row, read_table,
-                     release_time, run_post, settle_pct, value_at)
+                     release_time, run_post, settle_pct, slowest_settle, value_at)
 
 # Limits
 SUPPLY_LEVEL = 2.97      # V, lowest operating supply
 SETTLE_DELAY = 20e-6     # s after the supply passes SUPPLY_LEVEL
 FINAL_TOL_PCT = 1.0      # late transient current against the DC point
+SETTLE_BAND_PCT = 1.0    # about the DC point, where an output counts as settled
 LOOP_MIN = 0.5e-6        # A, each loop current at the DC point
 PD_LEAK_MAX = 0.01e-6    # A, each output and loop current at pd = 1
 PD_IDD_MAX = 1e-6        # A, supply current at pd = 1
@@ -40,6 +41,14 @@ def main():
             check_final(value_at(wave["time"], wave[name], param["t_late"]), dc[name], FINAL_TOL_PCT, f"{event} {output}")
             settle = settle_pct(wave["time"], wave[name], t_cross, dc[name], SETTLE_DELAY)
             lines.append(f"settle_pct = {settle:.4g}")
+        currents = {output: wave[name] for output, name in zip(OUTPUTS, outputs)}
+        finals = {output: dc[name] for output, name in zip(OUTPUTS, outputs)}
+        settle, slowest = slowest_settle(wave["time"], currents, t_cross, finals, SETTLE_BAND_PCT)
+        if settle > 0:
+            lines.append(f"{event}: {slowest} settles last")
+        else:
+            lines.append(f"{event}: every output is already within {SETTLE_BAND_PCT:g} %")
+        lines.append(f"settle_time_us = {settle * 1e6:.4g}")
         for output, name in zip(OUTPUTS, outputs):
             peak = peak_ratio(wave["time"], wave[name], param["t_start"], dc[name])
             lines.append(f"startup_peak = {peak:.4g}")

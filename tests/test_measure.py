@@ -14,7 +14,7 @@ import pytest
 import measure
 from measure import (MeasureError, check_final, check_trim_steps, closed_loop_ratio, closed_to_return_ratio,
                      crossing_time, peak_ratio, peak_return_ratio, pick_trim_code, read_row, read_table, release_time,
-                     return_ratio, settle_pct, value_at)
+                     return_ratio, settle_pct, settle_time, slowest_settle, value_at)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -275,6 +275,87 @@ def test_settle_rejects():
     assert value_at(t, i, 30e-6) == 10e-6
 
 
+# Settling time
+
+def exponential(t, t_start, tau, final=10e-6):
+    return np.where(t < t_start, 0, final * (1 - np.exp(-(t - t_start) / tau)))
+
+
+def test_settle_time_exponential():
+    # a first-order rise from 10 us enters 1 % after tau ln 100, counted here from 19 us
+    t = np.linspace(0, 100e-6, 20001)
+    i = exponential(t, 10e-6, 5e-6)
+    assert settle_time(t, i, 19e-6, 10e-6) == pytest.approx(10e-6 + 5e-6 * math.log(100) - 19e-6, rel=1e-4)
+    assert settle_time(t, i, 10e-6, 10e-6, tol_pct=2.0) == pytest.approx(5e-6 * math.log(50), rel=1e-4)
+    assert settle_time(t, -i, 10e-6, -10e-6) == pytest.approx(5e-6 * math.log(100), rel=1e-4)
+
+
+@pytest.mark.parametrize("bump", [0.5e-6, -0.5e-6])
+def test_settle_time_last_entry(bump):
+    # inside the band from 19.9 us, out again by a bump of 5 % from 41 us, back in at 49 us
+    t = np.linspace(0, 60e-6, 601)
+    i = np.interp(t, [0, 10e-6, 20e-6, 40e-6, 45e-6, 50e-6, 60e-6],
+                  [0, 0, 10e-6, 10e-6, 10e-6 + bump, 10e-6, 10e-6])
+    assert settle_time(t, i, 0, 10e-6) == pytest.approx(49e-6, rel=1e-6)
+    assert settle_time(t, i, 42e-6, 10e-6) == pytest.approx(7e-6, rel=1e-6)
+    assert settle_time(t, i, 50e-6, 10e-6) == 0
+
+
+def test_settle_time_interpolates_across_the_band():
+    # from 3 % above to 0.5 % below in one step: the entry is where the line passes the upper edge
+    t = np.array([0, 10e-6, 20e-6, 30e-6])
+    i = np.array([10.3e-6, 10.3e-6, 9.95e-6, 9.95e-6])
+    assert settle_time(t, i, 0, 10e-6) == pytest.approx(10e-6 + 10e-6 * 0.2 / 0.35, rel=1e-9)
+
+
+def test_settle_time_never_settles():
+    t = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(MeasureError, match="never settles"):
+        settle_time(t, exponential(t, 10e-6, 30e-6), 19e-6, 10e-6)
+    with pytest.raises(MeasureError, match="never settles"):
+        settle_time(t, np.where(t < 100e-6, 10e-6, 10.2e-6), 19e-6, 10e-6)
+
+
+def test_settle_time_rejects():
+    t = np.linspace(0, 100e-6, 1001)
+    i = exponential(t, 10e-6, 5e-6)
+    for t_ref in (-1e-6, 100e-6, math.nan):
+        with pytest.raises(MeasureError):
+            settle_time(t, i, t_ref, 10e-6)
+    for final in (0, math.nan):
+        with pytest.raises(MeasureError):
+            settle_time(t, i, 10e-6, final)
+    with pytest.raises(MeasureError):
+        settle_time(t, i, 10e-6, 10e-6, tol_pct=0)
+    with pytest.raises(MeasureError):
+        settle_time(t, i[:-1], 10e-6, 10e-6)
+    with pytest.raises(MeasureError, match="not finite"):
+        settle_time(t, np.where(t > 50e-6, math.nan, i), 10e-6, 10e-6)
+    with pytest.raises(MeasureError, match="does not increase"):
+        settle_time(np.r_[t[:10], t[9:-1]], i, 10e-6, 10e-6)
+
+
+@pytest.mark.parametrize("names", [("isnk0", "isrc0"), ("isrc0", "isnk0")])
+def test_slowest_settle_either_order(names):
+    t = np.linspace(0, 100e-6, 20001)
+    waves = {"isnk0": exponential(t, 10e-6, 2e-6, 9.9e-6), "isrc0": exponential(t, 10e-6, 5e-6, 10.1e-6)}
+    finals = {"isnk0": 9.9e-6, "isrc0": 10.1e-6}
+    time, name = slowest_settle(t, {name: waves[name] for name in names}, 10e-6, finals)
+    assert name == "isrc0"
+    assert time == pytest.approx(5e-6 * math.log(100), rel=1e-4)
+
+
+def test_slowest_settle_rejects():
+    t = np.linspace(0, 100e-6, 1001)
+    i = exponential(t, 10e-6, 5e-6)
+    with pytest.raises(MeasureError, match="no output"):
+        slowest_settle(t, {}, 10e-6, {})
+    with pytest.raises(MeasureError, match="isrc1"):
+        slowest_settle(t, {"isnk0": i, "isrc1": i}, 10e-6, {"isnk0": 10e-6})
+    with pytest.raises(MeasureError, match="isrc1"):
+        slowest_settle(t, {"isnk0": i, "isrc1": 0.9 * i}, 10e-6, {"isnk0": 10e-6, "isrc1": 10e-6})
+
+
 def test_check_final():
     assert check_final(10.05e-6, 10e-6) == pytest.approx(0.5)
     with pytest.raises(MeasureError, match="isrc1"):
@@ -497,8 +578,27 @@ def test_startup_post():
     peaks = [1, 1, 14e-6 / DC[2], 1, 1, 1] + list(ramp1m) + [1, 1, 1, 1, 30e-6 / DC[4], 1]
     assert found["startup_peak"] == pytest.approx(peaks, rel=1e-3)
     assert found["release_us"] == pytest.approx([25, 83.9, 916, 930, 24, 86], rel=1e-3)
+
+    # Last to settle within 1 %: isrc1 rising from 5 to 10.04 uA over 19 to 39 us on the 10 us ramp; isnk0 out
+    # again at 930 us and back in at 997.5 us on the 1 ms ramp, 910 us after the start; isrc1 rising from 9.74 uA
+    # at 60 us to its DC value at 80 us after the pd release at 50 us.
+    ramp10u = 20 * (0.99 * DC[5] - 5e-6) / (10.04e-6 - 5e-6)
+    pdrelease = 10 + 20 * (1 - 0.01 * DC[5] / (DC[5] - 9.74e-6))
+    assert found["settle_time_us"] == pytest.approx([ramp10u, 87.5, pdrelease], rel=1e-3)
+    assert re.findall(r"(\w+) settles last", done.stdout) == ["isrc1", "isnk0", "isrc1"]
     assert found["pd_leak_ua"] == pytest.approx([4.5e-6])
     assert found["pd_idd_ua"] == pytest.approx([1.5e-4])
+
+
+def test_startup_post_settled_before_the_supply_passes(tmp_path):
+    # a ramp starting at 100 us passes 2.97 V at 1 ms, when every output of the case has its DC value
+    path = copy_case("startup_good", tmp_path) / "startup_ramp1m_param.txt"
+    row = read_row(path) | {"t_start": 100e-6}
+    write_table(path, list(row), [list(row.values())])
+    done = run_post("startup_post.py", path.parent)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["settle_time_us"][1] == 0
+    assert "ramp1m: every output is already within 1 %" in done.stdout
 
 
 def test_startup_post_missing(tmp_path):
@@ -509,9 +609,10 @@ def test_startup_post_missing(tmp_path):
     assert "startup_ramp1m_param.txt" in done.stderr
 
 
-# an output current and an injector current, each garbled in one place
+# an output current, an injector current and a final value, each garbled in one place
 @pytest.mark.parametrize("name, good, bad", [("startup_ramp10u.txt", "9.95000000e-06", "9.95000000e-O6"),
-                                             ("startup_ramp1m.txt", "2.00000000e-07", "2.00000000e-0.7")])
+                                             ("startup_ramp1m.txt", "2.00000000e-07", "2.00000000e-0.7"),
+                                             ("startup_dc.txt", "1.01000000e-05", "1.01000000e+-05")])
 def test_startup_post_garbled(tmp_path, name, good, bad):
     path = copy_case("startup_good", tmp_path) / name
     text = path.read_text()
