@@ -24,10 +24,11 @@ typical: layout osdi
 $(BENCHES): layout osdi
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# the drawn core and start-up, build/layout/dorbias_core.gds and startup.gds
+# the drawn core, start-up and output mirror, build/layout/dorbias_core.gds, startup.gds and out_mirror.gds
 layout:
 	klayout -zz -r layout/dorbias_core.py
 	klayout -zz -r layout/startup.py
+	klayout -zz -r layout/out_mirror.py
 
 # the Verilog-A model, compiled for ngspice
 osdi: build/model/dorbias.osdi
@@ -40,6 +41,7 @@ build/model/dorbias.osdi: model/dorbias.va
 signoff: layout osdi
 	signoff run signoff/dorbias_core.toml
 	signoff run signoff/startup.toml
+	signoff run signoff/out_mirror.toml
 	signoff run $(CONFIG)
 	@cat signoff/pending
 

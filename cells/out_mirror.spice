@@ -30,8 +30,9 @@ XMsrccas1 isrc1 vcp src1_mid vdd sg13_hv_pmos w=16u l=1u ng=4 $ same as the diod
 * above about 0.6 MHz they follow vdd instead. No DC current flows in the resistor. Below the corner a
 * capacitance from sgate to ground counts gm R (about 7) times as much as on pgate, so sgate is a short
 * strap and R stays near 100 kOhm.
-XRfilt pgate sgate vss rhigh w=0.5u l=34u $ about 100 kOhm, gm R near 7
-XCfilt sgate vdd cap_cmim w=40u l=40u $ 2.4 pF for a corner near 0.6 MHz, bottom plate on vdd to shield sgate from the substrate
+XRfilt1 pgate filt_mid vdd rhigh w=0.5u l=17u $ two segments of about 50 kOhm, gm R near 7; body in the nWell, so it couples to vdd
+XRfilt2 filt_mid sgate vdd rhigh w=0.5u l=17u $ second segment
+XCfilt sgate vdd cap_cmim w=58u l=27.6u $ 2.4 pF for a corner near 0.6 MHz, bottom plate on vdd to shield sgate from the substrate
 
 * pMOS cascode bias
 XMbias bias_mid vgs vss vss sg13_hv_nmos w=4.2u l=4u ng=7 $ 7 units, 1 uA
@@ -43,19 +44,5 @@ XCvcp vcp vdd cap_cmim w=15u l=15u $ 0.34 pF, holds vcp to vdd above the weak di
 * The sinks and the bias branch have no switch of their own. They turn off because
 * the core pulls vgs to vss at power-down.
 XMpdswitch pgate pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 $ static switch, near minimum
-
-* wire load estimate
-Csink0_mid sink0_mid vss 2f
-Csink1_mid sink1_mid vss 2f
-Csink2_mid sink2_mid vss 2f
-Csink3_mid sink3_mid vss 2f
-Cfeed_mid feed_mid vss 2f
-Cpdiode_mid pdiode_mid vss 2f
-Csrc0_mid src0_mid vss 2f
-Csrc1_mid src1_mid vss 2f
-Cbias_mid bias_mid vss 2f
-Cpgate pgate vss 10f
-Csgate sgate vss 3f $ a short strap from the filter to the two source gates
-Cvcp vcp vss 10f
 
 .ends out_mirror

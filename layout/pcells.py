@@ -210,3 +210,17 @@ def draw_columns(column, reach, labelled):
         box("Metal3", x - half, y0, x + half, y1)
         if net in labelled:
             label("Metal3.text", net, x, y1 - 0.2)
+
+
+# Upper metals, for capacitor plates and their shields
+
+LAYERS.update({"Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+               "TopVia2": (133, 0), "TopMetal2": (134, 0)})
+
+
+def via_stack(x, y, lower, upper):
+    """Vias from Metal<lower> up to Metal<upper> (2 to 5) at one point, on 0.5 x 0.3 um landing pads."""
+    for n in range(lower, upper):
+        via("Via%d" % n, x, y)
+        if n > lower:
+            box("Metal%d" % n, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
