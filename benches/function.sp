@@ -5,6 +5,7 @@
 .include benches/loads.spice
 .include benches/sense.spice
 .include benches/core_replica.spice
+.include benches/out_mirror_replica.spice
 
 * supply
 vsup vdd_src 0 {vdd}
@@ -158,20 +159,71 @@ foreach dev xmcb2
     set replica_worst = $dev
   end
 end
+* out_mirror's replicas against the currents that its outputs deliver: each sink and source its own,
+* the feed branch the mean source, the bias branch 7 units of the mean sink
+let sink_mean = -(i(vl_isnk0) + i(vl_isnk1) + i(vl_isnk2) + i(vl_isnk3)) / 4
+let source_mean = (i(vl_isrc0) + i(vl_isrc1)) / 2
+foreach k 0 1 2 3
+  let i_out = abs(i(vl_isnk{$k}))
+  foreach dev xmsink{$k} xmsinkcas{$k}
+    let error = 100 * abs(abs(@n.xout_replica.{$dev}.nsg13_hv_nmos[ids]) / i_out - 1)
+    if error > replica_error_pct
+      let replica_error_pct = error
+      set replica_worst = $dev
+    end
+  end
+end
+foreach k 0 1
+  let i_out = abs(i(vl_isrc{$k}))
+  foreach dev xmsrc{$k} xmsrccas{$k}
+    let error = 100 * abs(abs(@n.xout_replica.{$dev}.nsg13_hv_pmos[ids]) / i_out - 1)
+    if error > replica_error_pct
+      let replica_error_pct = error
+      set replica_worst = $dev
+    end
+  end
+end
+foreach dev xmfeed xmfeedcas
+  let error = 100 * abs(abs(@n.xout_replica.{$dev}.nsg13_hv_nmos[ids]) / source_mean - 1)
+  if error > replica_error_pct
+    let replica_error_pct = error
+    set replica_worst = $dev
+  end
+end
+foreach dev xmpdiode xmpdiodecas
+  let error = 100 * abs(abs(@n.xout_replica.{$dev}.nsg13_hv_pmos[ids]) / source_mean - 1)
+  if error > replica_error_pct
+    let replica_error_pct = error
+    set replica_worst = $dev
+  end
+end
+foreach dev xmbias xmbiascas
+  let error = 100 * abs(abs(@n.xout_replica.{$dev}.nsg13_hv_nmos[ids]) / (7 / 67 * sink_mean) - 1)
+  if error > replica_error_pct
+    let replica_error_pct = error
+    set replica_worst = $dev
+  end
+end
+foreach dev xmbiasload
+  let error = 100 * abs(abs(@n.xout_replica.{$dev}.nsg13_hv_pmos[ids]) / (7 / 67 * sink_mean) - 1)
+  if error > replica_error_pct
+    let replica_error_pct = error
+    set replica_worst = $dev
+  end
+end
 print replica_error_pct
 if replica_error_pct > 2
-  echo function: the replica of $replica_worst does not carry the current of its core device
+  echo function: the replica of $replica_worst does not carry the current of its own device
   quit 1
 end
 
-* worst saturation margin of the devices that carry bias current
-* The core's devices are read on their replicas, out_mirror's by name.
+* worst saturation margin of the devices that carry bias current, read on the replicas
 set core_nmos = ( xmp1 xmp2 xmp6 xmp7 xmpb3 xmc5 xmc1 xmc2 xmcb3 xmn2 xmsc xmsb xms0 xms1 xms2 xms3 )
 set core_pmos = ( xmp3 xmp3c xmp4 xmp4c xmp5 xmp5c xmpb2 xmc3 xmc3c xmc4 xmc4c xmc6 xmc6c xmcb2 xmn1 xmn1c )
 set out_nmos = ( xmsink0 xmsink1 xmsink2 xmsink3 xmsinkcas0 xmsinkcas1 xmsinkcas2 xmsinkcas3 xmfeed xmfeedcas xmbias xmbiascas )
 set out_pmos = ( xmpdiode xmpdiodecas xmsrc0 xmsrc1 xmsrccas0 xmsrccas1 xmbiasload )
 echo saturation margin over the core replicas $core_nmos $core_pmos
-echo saturation margin over out_mirror $out_nmos $out_pmos
+echo saturation margin over the out_mirror replicas $out_nmos $out_pmos
 let sat_margin_mv = 1e4
 foreach dev $core_nmos
   let margin = 1e3 * (abs(@n.xreplica.{$dev}.nsg13_hv_nmos[vds]) - abs(@n.xreplica.{$dev}.nsg13_hv_nmos[vdss]))
@@ -188,14 +240,14 @@ foreach dev $core_pmos
   end
 end
 foreach dev $out_nmos
-  let margin = 1e3 * (abs(@n.xdut.xout.{$dev}.nsg13_hv_nmos[vds]) - abs(@n.xdut.xout.{$dev}.nsg13_hv_nmos[vdss]))
+  let margin = 1e3 * (abs(@n.xout_replica.{$dev}.nsg13_hv_nmos[vds]) - abs(@n.xout_replica.{$dev}.nsg13_hv_nmos[vdss]))
   if margin < sat_margin_mv
     let sat_margin_mv = margin
     set worst_device = xout.$dev
   end
 end
 foreach dev $out_pmos
-  let margin = 1e3 * (abs(@n.xdut.xout.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.xdut.xout.{$dev}.nsg13_hv_pmos[vdss]))
+  let margin = 1e3 * (abs(@n.xout_replica.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.xout_replica.{$dev}.nsg13_hv_pmos[vdss]))
   if margin < sat_margin_mv
     let sat_margin_mv = margin
     set worst_device = xout.$dev
