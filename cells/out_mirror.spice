@@ -32,7 +32,7 @@ XMsrccas1 isrc1 vcp src1_mid vdd sg13_hv_pmos w=16u l=1u ng=4 $ same as the diod
 * strap and R stays near 100 kOhm.
 XRfilt1 pgate filt_mid vdd rhigh w=0.5u l=17u $ two segments of about 50 kOhm, gm R near 7; body in the nWell, so it couples to vdd
 XRfilt2 filt_mid sgate vdd rhigh w=0.5u l=17u $ second segment
-XCfilt sgate vdd cap_cmim w=58u l=27.6u $ 2.4 pF for a corner near 0.6 MHz, bottom plate on vdd to shield sgate from the substrate
+XCfilt sgate vdd cap_cmim w=54.2u l=29.5u $ 2.4 pF for a corner near 0.6 MHz, bottom plate on vdd to shield sgate from the substrate
 
 * pMOS cascode bias
 XMbias bias_mid vgs vss vss sg13_hv_nmos w=4.2u l=4u ng=7 $ 7 units, 1 uA

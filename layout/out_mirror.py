@@ -35,7 +35,7 @@ SINK_ROWS = [
 SINK_NETS = {"0": "sink0_mid", "1": "sink1_mid", "2": "sink2_mid", "3": "sink3_mid", "F": "feed_mid"}
 
 # pMOS row, diode in the middle
-PMOS_ROW = "0011DDDD1100"
+PMOS_ROW = "1100DDDD0011"
 PMOS_NETS = {"0": "src0_mid", "1": "src1_mid", "D": "pdiode_mid"}
 PMOS_GATES = {"0": "sgate", "1": "sgate", "D": "pgate"}
 
@@ -203,11 +203,11 @@ bias_load = [unit("p", 1, 8, "vdd", "vcp", "vcp")]
 x_array_end, y_array_top = draw_array(0.0, 0.0)
 array_tracks = list(tracks)
 
-CHANNEL = ["sink0_mid", "sink1_mid", "sink2_mid", "sink3_mid", "feed_mid", "vcn", "vgs"]
+CHANNEL = ["sink0_mid", "sink1_mid", "sink2_mid", "sink3_mid", "feed_mid", "vcn", "vgs", "isrc0", "isrc1"]
 column = {}
 for k, net in enumerate(CHANNEL):
     column[net] = x_array_end + 1.2 + TRACK * k
-column["vss"] = column["vgs"] + 1.15
+column["vss"] = column[CHANNEL[-1]] + 1.15
 x_right = column["vss"] + 1.6
 
 
@@ -253,18 +253,18 @@ for k, net in enumerate(("pgate", "sgate")):
 box("Metal1", x_filter + 0.02, y_pmos + 17.15, x_filter + 0.84 + 0.48, y_pmos + 17.41)
 x_filter_end = x_filter + 0.84 + 0.7
 
-# pMOS cascodes: each source's over its own end of the pMOS row, the diode's over the middle with the pd
-# switch, and the weak vcp diode past the resistor
+# pMOS cascodes in the pMOS row's order: the sources' at the channel end, the diode's over the middle
+# with the pd switch, and the weak vcp diode past the resistor. The source drains leave the nWell at once
+# on Metal4, because every fF from an output to vdd shows in its load current near 100 MHz.
 x_centre = x_pmos + span(pmos) / 2
 x_load = x_filter_end + 1.5
 diode_cascode = pmos_cascode("pdiode_mid", "pgate")
 pmos_cascodes = line(
-    (span(pmos[:1]) + 0.6, pmos_cascode("src0_mid", "isrc0")),
+    (0.0, pmos_cascode("src1_mid", "isrc1") + pmos_cascode("src0_mid", "isrc0")),
     (x_centre - x_pmos - span(diode_cascode) / 2, diode_cascode + pd_switch),
-    (x_pmos_end - x_pmos - span(pmos[:1]) - 0.6 - span(diode_cascode), pmos_cascode("src1_mid", "isrc1")),
     (x_load - x_pmos, bias_load))
 x_load_end, y_tie, y_cascode = draw_row("vdd", pmos_cascodes, x_pmos, y_pmos_top, [["vcp"], ["pdb"]],
-                                           [["isrc0", "isrc1", "vcp"], ["src0_mid", "pdiode_mid", "src1_mid"],
+                                           [["isrc1", "vcp"], ["isrc0"], ["src0_mid", "pdiode_mid", "src1_mid"],
                                             ["pgate"]], "vdd")
 tie_strip("vdd", x_right - 0.5, x_pmos_end + 0.6, y_tie)
 y_wells_top = tie_strip("vdd", x_load - 0.5, x_load_end + 0.5, y_tie)
@@ -362,16 +362,16 @@ for t in right_tracks:
         column_via(t["x1"], t["y"])
         spine_reach[t["net"]].append(t["y"])
 
-# source drains to the bottom edge, and each pMOS cascode's source down to its track in the pMOS row
-for net, drain in (("src0_mid", "isrc0"), ("pdiode_mid", None), ("src1_mid", "isrc1")):
+# source drains on Metal4 into the channel, and each pMOS cascode's source down to its track in the pMOS row
+for net in ("isrc0", "isrc1"):
+    t = next(t for t in tracks if t["net"] == net)
+    via_stack(t["x0"], t["y"], 2, 4)
+    entry(net, t["x0"], t["y"])
+for net in ("src0_mid", "pdiode_mid", "src1_mid"):
     upper = next(t for t in tracks if t["net"] == net and t["y"] > y_cascode)
     lower = next(t for t in tracks if t["net"] == net and t["y"] < y_cascode)
     reach(net, lower["y"], upper["x0"])
     strap(net, upper["x0"], lower["y"], upper["y"])
-    if drain:
-        t = next(t for t in tracks if t["net"] == drain)
-        vertical(drain, t["x1"], y_bottom, t["y"] + 0.3)
-        via("Via2", t["x1"], t["y"])
 
 # Capacitors: cap_cmim with the bottom plate (Metal5) on vdd through stacks onto an ntap strap below, the
 # top plate reaching its net through a TopMetal1 tab below the plate, and a vdd shield on TopMetal2 over
@@ -403,15 +403,15 @@ def capacitor(x, y, w, l, x_tab, y_strap, x_straps):
 # the sources' filter capacitor over the pMOS rows, its tab over the pMOS row onto the sgate track, and
 # the vcp capacitor over the weak diode, its tab onto the diode's drain track. The TopMetal2 shields stay
 # under 30 um in height, where the kit would ask for slits.
-MIM_FILTER = (58.0, 27.6)
+MIM_FILTER = (54.2, 29.5)
 MIM_VCP = (15.0, 15.0)
 y_top_edge = y_array_top + 0.03
 y_strap = y_wells_top - 0.5
 
-x0 = x_pmos + 8.3
+x0 = x_pmos + 20.0
 x_tab = x_centre + 10.0
 y_tab = capacitor(x0, y_top_edge - 0.8 - MIM_FILTER[1], *MIM_FILTER, x_tab, y_strap,
-                  [x0 + 2.0 + 9.0 * k for k in range(7)])
+                  [x0 + 2.0 + 9.0 * k for k in range(int(MIM_FILTER[0] // 9))])
 t = next(t for t in tracks if t["net"] == "sgate")
 vertical("sgate", x_tab, t["y"] - 0.3, y_tab + 0.3)
 via("Via2", x_tab, t["y"])
@@ -422,10 +422,11 @@ t = next(t for t in tracks if t["net"] == "vcp" and t["y"] > y_cascode)
 box("Metal3", x_tab - WIRE / 2, t["y"] - 0.15, x_tab + WIRE / 2, y_tab + 0.15)
 via("Via2", x_tab, t["y"])
 
-# columns: the ports that the top cell extends reach the top edge
+# columns: the ports that the top cell extends reach the top or the bottom edge
 for net, x in column.items():
+    y0 = y_bottom if net.startswith("isrc") else min(reached[net]) - 0.3
     y1 = y_top_edge if net in ("vgs", "vcn", "vss") else max(reached[net]) + 0.3
-    vertical(net, x, min(reached[net]) - 0.3, y1, 1.0 if net == "vss" else WIRE)
+    vertical(net, x, y0, y1, 1.0 if net == "vss" else WIRE)
 for net, x in spine.items():
     y1 = y_top_edge if net in ("vdd", "pdb") else max(spine_reach[net]) + 0.3
     vertical(net, x, min(spine_reach[net]) - 0.3, y1, 1.0 if net == "vdd" else WIRE)
