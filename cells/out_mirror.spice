@@ -30,8 +30,8 @@ XMsrccas1 isrc1 vcp src1_mid vdd sg13_hv_pmos w=16u l=1u ng=4 $ same as the diod
 * above about 0.6 MHz they follow vdd instead. No DC current flows in the resistor. Below the corner a
 * capacitance from sgate to ground counts gm R (about 7) times as much as on pgate, so sgate is a short
 * strap and R stays near 100 kOhm.
-XRfilt1 pgate filt_mid vdd rhigh w=0.5u l=17u $ two segments of about 50 kOhm, gm R near 7; body in the nWell, so it couples to vdd
-XRfilt2 filt_mid sgate vdd rhigh w=0.5u l=17u $ second segment
+XRfilt1 pgate filt_mid vdd rhigh w=0.5u l=17u $ half of about 100 kOhm for gm R near 7, body in the nWell on vdd
+XRfilt2 filt_mid sgate vdd rhigh w=0.5u l=17u $ other half, drawn beside the first
 XCfilt sgate vdd cap_cmim w=54.2u l=29.5u $ 2.4 pF for a corner near 0.6 MHz, bottom plate on vdd to shield sgate from the substrate
 
 * pMOS cascode bias

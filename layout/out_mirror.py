@@ -196,9 +196,9 @@ pd_switch = [unit("p", 1, 0.5, "vdd", "pgate", "pdb")]
 bias_load = [unit("p", 1, 8, "vdd", "vcp", "vcp")]
 
 # Floorplan: the sink array on the left, a channel of Metal3 columns for the nets that join it to the
-# rest, then from the bottom the sink cascodes, the bias branch, the pMOS row and its cascodes. Along the
-# right edge an nWell strip carries vdd with pgate and vcp beside it, from the feed cascode up to the pMOS
-# rows. The capacitors lie over the pMOS rows.
+# rest and for the source outputs, then from the bottom the sink cascodes, the bias branch, the pMOS row
+# and its cascodes. Along the right edge a spine over the nWell carries vdd with pgate and vcp beside it,
+# from the feed cascode up to the pMOS rows. The capacitors lie over the pMOS rows.
 
 x_array_end, y_array_top = draw_array(0.0, 0.0)
 array_tracks = list(tracks)
@@ -209,7 +209,6 @@ for k, net in enumerate(CHANNEL):
     column[net] = x_array_end + 1.2 + TRACK * k
 column["vss"] = column[CHANNEL[-1]] + 1.15
 x_right = column["vss"] + 1.6
-
 
 # sink cascodes on the bottom tie strip, the feed cascode at the spine's end
 y = tie_strip("vss", x_right - 0.5, x_right + span(sink_cascodes) + 0.5, 0.0)
@@ -232,14 +231,14 @@ track("vdd", y_shield, x_feed, x_vdd)
 
 # bias branch, ending short of the nWell over the feed cascode
 x_bias = x_feed - 2.5 - span(bias)
-x_bias_end, y_tie, _ = draw_row("vss", bias, x_bias, y_cascodes_top, [["vgs"], ["vcn"]],
-                                   [["bias_mid"], ["vcp"]], "vss")
+x_bias_end, y_tie, _ = draw_row("vss", bias, x_bias, y_cascodes_top, [["vgs"], ["vcn"]], [["bias_mid"], ["vcp"]],
+                                "vss")
 y_bias_top = tie_strip("vss", x_bias - 0.5, x_bias_end + 0.5, y_tie)
 
 # pMOS row and the filter resistor beside it
 x_pmos = x_right + 0.6
 x_pmos_end, y_tie, y_pmos = draw_row("vdd", pmos, x_pmos, y_bias_top, [["sgate"], ["pgate"], ["vdd"]],
-                                                [["pdiode_mid"], ["src0_mid"], ["src1_mid"]], "vss")
+                                     [["pdiode_mid"], ["src0_mid"], ["src1_mid"]], "vss")
 y_pmos_top = tie_strip("vdd", x_right - 0.5, x_pmos_end + 0.6, y_tie)
 
 x_filter = x_pmos_end + 1.8
@@ -264,8 +263,8 @@ pmos_cascodes = line(
     (x_centre - x_pmos - span(diode_cascode) / 2, diode_cascode + pd_switch),
     (x_load - x_pmos, bias_load))
 x_load_end, y_tie, y_cascode = draw_row("vdd", pmos_cascodes, x_pmos, y_pmos_top, [["vcp"], ["pdb"]],
-                                           [["isrc1", "vcp"], ["isrc0"], ["src0_mid", "pdiode_mid", "src1_mid"],
-                                            ["pgate"]], "vdd")
+                                        [["isrc1", "vcp"], ["isrc0"], ["src0_mid", "pdiode_mid", "src1_mid"],
+                                         ["pgate"]], "vdd")
 tie_strip("vdd", x_right - 0.5, x_pmos_end + 0.6, y_tie)
 y_wells_top = tie_strip("vdd", x_load - 0.5, x_load_end + 0.5, y_tie)
 
@@ -282,7 +281,7 @@ vias = []           # (x, y) of the vias onto columns
 
 
 def vertical(net, x, y0, y1, width=WIRE):
-    """Metal3 from y0 to y1, which are taken 0.3 um past the vias at its ends."""
+    """Metal3 from y0 to y1, which the caller takes 0.3 um past the vias at the ends."""
     y0, y1 = min(y0, y1), max(y0, y1)
     for other, xo, a, b, wo in verticals:
         if other != net and abs(xo - x) < (width + wo) / 2 + 0.25 and a < y1 + 0.25 and y0 < b + 0.25:
@@ -417,7 +416,8 @@ vertical("sgate", x_tab, t["y"] - 0.3, y_tab + 0.3)
 via("Via2", x_tab, t["y"])
 
 x_tab = x_load_end - 0.15
-y_tab = capacitor(x_load - 2.0, y_top_edge - 0.7 - MIM_VCP[1], *MIM_VCP, x_tab, y_strap, [x_load + 1.0, x_load + 6.0])
+y_tab = capacitor(x_load - 2.0, y_top_edge - 0.7 - MIM_VCP[1], *MIM_VCP, x_tab, y_strap,
+                  [x_load + 1.0, x_load + 6.0])
 t = next(t for t in tracks if t["net"] == "vcp" and t["y"] > y_cascode)
 box("Metal3", x_tab - WIRE / 2, t["y"] - 0.15, x_tab + WIRE / 2, y_tab + 0.15)
 via("Via2", x_tab, t["y"])
@@ -441,7 +441,8 @@ for t in tracks:
 
 # port and probe labels, on the longest Metal3 of each net or else on its track
 PORTS = "vdd vss pdb vgs vcn isnk0 isnk1 isnk2 isnk3 isrc0 isrc1".split()
-PROBES = "sink0_mid sink1_mid sink2_mid sink3_mid feed_mid pgate sgate pdiode_mid src0_mid src1_mid bias_mid vcp".split()
+PROBES = ("sink0_mid sink1_mid sink2_mid sink3_mid feed_mid pgate sgate pdiode_mid src0_mid src1_mid bias_mid "
+          "vcp").split()
 for net in PORTS + PROBES:
     runs = [v for v in verticals if v[0] == net]
     if runs:

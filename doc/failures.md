@@ -168,3 +168,49 @@ With the drawn capacitors, `signoff sim signoff/dorbias.toml psrr` on the extrac
 ## One step of a temperature sweep 1 % off
 
 After the gate-line capacitors went in, row model_agreement failed at tt (1.78 %) and sf_cold (2.58 %) in `signoff run signoff/dorbias.toml`. The model was not at fault: in the model bench's transistor sweep at code 11, 3.3 V, the outputs were 1 % low at -32 C alone, and smooth at -33 and -31 C. In a scratch copy of that deck, a sweep that started at -32 C gave the smooth value, and so did an operating point started from the low one by nodesets. So the low point was no solution of the circuit. Stepping from -33 C, Newton's method did not converge (itl2 = 200 did not help), and ngspice's gmin stepping ended on that point. The extracted core holds 41 nets that touch no device, the bodies of the rppd segments, which signoff ties to ground by 1 POhm, and the start-ups' pull-up diodes carry only leakage. A 10 TOhm shunt from every node (`rshunt=1e13` in the configuration's ngspice options) makes the sweep smooth at every step, and it moves the outputs by 0.001 %.
+
+## out_mirror drawn
+
+### Sources' supply rejection near 100 MHz
+
+The first drawing of out_mirror missed psrr_band on both sources: `signoff sim signoff/dorbias.toml psrr --corner sf_cold -j 2` gave 0.530 % on isrc0 and 0.512 % on isrc1, both at 100 MHz, and ff_hot gave 0.603 %. The sinks were unchanged (0.418 % at 0.71 MHz). Each source drain ran down to the bottom edge on Metal3 through the pMOS rows, over the nWell and the sources' gates and under the filter capacitor's bottom plate, and picked up 1.4 fF from vdd, 0.7 fF from vcp and 0.4 fF from sgate. Near 100 MHz an output node is held only by its load's 1 pF, so every fF from a net that follows the supply puts about a thousandth of the supply's swing on it, and the 10 kOhm load turns that into current.
+
+We found the path on scratch copies of the psrr deck with the extracted out_mirror, removing the couplings of isrc0 and isrc1 one group at a time (worst of the two sources in % per 100 mV).
+
+| couplings of isrc0 and isrc1 removed | sf_cold | ff_hot |
+|---|---|---|
+| none | 0.530 | 0.603 |
+| all of them | 0.313 at 0.25 MHz | 0.310 |
+| to vdd (2.3 fF) | 0.412 | |
+| to vcp (1.4 fF) | 0.453 | |
+| to sgate (0.7 fF) | 0.491 | |
+| to their own cascode's source (2.4 fF) | 0.518 | |
+| to vdd and sgate | 0.379 | 0.434 |
+| to vdd, sgate and vcp | 0.313 | 0.347 |
+
+Most of the vcp share sits inside the cascodes, between their drain contacts and gates, and stays. The fix took the rest away. The source cascodes now sit side by side at the channel end of their row, each drain goes up to Metal4 at its cascode and leaves the nWell at once, and the drains run down to the bottom edge in two channel columns beside vgs and vss. The filter capacitor (now 54.2 by 29.5 um, still 2.4 pF) was moved clear of them. Which source's cascode sat nearer the channel, and which lane its drain took, moved the worst source at ff_hot between 0.449 and 0.486 %. The best arrangement has src1's cascode nearest the channel with its drain in the lane next to the fingers, so the pMOS row was turned round (src1's pairs at its ends) to keep the cascodes in its order. The worst source at ff_hot went from 0.603 % through 0.523 % and 0.486 % to 0.453 %.
+
+With out_mirror extracted (`signoff sim signoff/dorbias.toml psrr --corner NAME -j 2`, pd_driver still schematic), psrr_band holds at every corner:
+
+| corner | worst output | sinks | sources |
+|---|---|---|---|
+| tt | 0.374 % | 0.344 % at 0.63 MHz | 0.374 % at 100 MHz |
+| ss_cold | 0.378 % | 0.378 % at 0.79 MHz | 0.319 % at 100 MHz |
+| ff_hot | 0.453 % | 0.294 % at 0.50 MHz | 0.453 % at 100 MHz |
+| sf_cold | 0.420 % | 0.420 % at 0.71 MHz | 0.399 % at 100 MHz |
+| fs_hot | 0.343 % | 0.259 % at 0.56 MHz | 0.343 % at 100 MHz |
+
+The figure at sf_cold, the corner that the row was closest to with out_mirror schematic (0.42 %), is 0.420 %. The planted fault with the filter capacitor on vss, applied to a clone of the project and rebuilt with `make layout`, gives 46.5 % at sf_cold and 37.2 % at tt on the sources.
+
+### Extracted capacitance on pgate and sgate
+
+The schematic carried 10 fF from pgate and 3 fF from sgate to vss as wire estimates. From `signoff extract signoff/out_mirror.toml out_mirror` the drawn pgate has 1.5 fF to vss, and with its 3.5 fF to feed_mid and 1.8 fF to vcn 6.9 fF to ground-side nets in all, against 42.5 fF to vdd. These come from the feed cascode, whose drain is pgate and which sits among the sinks' cascodes; the rest of pgate runs over the nWell beside vdd. sgate has 5.6 fF to vss against 62.8 fF to vdd, most of the latter from the TopMetal2 shield. Note that Magic gives a cap_cmim's top plate a capacitance to the substrate as if its own bottom plate were not under it: a 20 by 20 um cap_cmim alone in a scratch cell, extracted the same way, gave its top plate 3.2 fF to the substrate. Much of sgate's 5.6 fF is therefore a pessimism of the extraction. An nWell under the capacitor only took it to 5.3 fF and was left out. The sources meet psrr_band with it.
+
+### Kit DRC on the first drawings
+
+Each finding of the kit's deck on the new script, with its fix:
+- M1.d on every gate contact of the sink array, where a Via1 lands straight on the PCell's gate pad (0.081 um2). The pad is now drawn 0.28 by 0.34 um.
+- TGO.b with the sink rows' tie strip 0.8 um below the fingers. It is 0.9 um.
+- M3.b between the Metal3 landing pads of two Metal4 entries 0.6 um apart, with 0.5 by 0.5 um pads. The shared helper's pads are 0.5 by 0.3 um.
+- TM1.b between a shield's TopMetal1 island and the capacitor's top plate (1.62 um). The island moved 0.2 um out.
+- M5.c1 at a bottom-plate stack placed past the end of the plate, and V2.c1 at a Via2 left on the sgate tab where no Metal2 runs. The stacks now follow the plate's width, and the tab has no Via2.
