@@ -1,6 +1,7 @@
 """Model bench: fits model/dorbias.va at the corner and prints its error against the transistor circuit."""
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -60,6 +61,9 @@ class Bench:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise MeasureError(f"{path} is missing")
+        # the drawn top comes extracted in the netlist, with the wiring between its leaves
+        self.top = [] if re.search(r"^\.subckt dorbias\s", self.netlist.read_text(), re.M | re.I) else \
+            [f".include {ROOT / 'cells' / 'dorbias.spice'}"]
         self._spiceinit()
 
     def _spiceinit(self):
@@ -91,9 +95,7 @@ class Bench:
         includes = [ROOT / "benches" / "pins.spice", ROOT / "benches" / "loads.spice"]
         lines = [f".include {path}" for path in includes] + [SUPPLY]
         if model is None:
-            lines += [f".include {ROOT / 'cells' / 'dorbias.spice'}",
-                      f".include {ROOT / 'benches' / 'sense.spice'}",
-                      f"{DUT} dorbias"]
+            lines += self.top + [f".include {ROOT / 'benches' / 'sense.spice'}", f"{DUT} dorbias"]
         else:
             lines += [model, f"{DUT.replace('xdut', 'ndut')} dorbias_fit"]
         return "\n".join(lines)
