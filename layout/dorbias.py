@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db  # noqa: E402
 
 import pcells  # noqa: E402
-from pcells import box, label, via, fail, start, WIRE  # noqa: E402
+from pcells import box, label, via, fail, start, write, WIRE  # noqa: E402
 
 GDS = "build/layout/dorbias.gds"
 
@@ -228,7 +228,5 @@ for placed, ports in ((placed_driver, "pd trim4 trim3 trim2 trim1 trim0"),
 # origin at the macro's lower left corner
 top.transform(db.DTrans(db.DVector(-x_left, -y_bottom)))
 
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-layout.write(GDS)
-width, height = x_right - x_left, y_top - y_bottom
-print("dorbias: %.1f x %.1f um, %.0f um2, %s" % (width, height, width * height, GDS))
+write(GDS)
+print("dorbias: %.0f um2" % ((x_right - x_left) * (y_top - y_bottom)))

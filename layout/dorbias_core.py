@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from pcells import (  # noqa: E402
     box, label, um, pcell, via1, via, mos, unit, fingers, gap, row_pins, span, line, zone_nets, track_nets,
-    fail, supply_stubs, implants, draw_columns, TRACK, WIRE, STUB, GAP_R, start)
+    fail, supply_stubs, implants, draw_columns, TRACK, WIRE, STUB, GAP_R, start, write)
 
 GDS = "build/layout/dorbias_core.gds"
 
@@ -449,7 +449,4 @@ for net in PROBES:
         track = next(track for track in tracks if track["net"] == net)
         label("Metal2.text", net, track["x0"], track["y"])
 
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-layout.write(GDS)
-size = top.dbbox()
-print("dorbias_core: %.1f x %.1f um, %s" % (size.width(), size.height(), GDS))
+write(GDS)

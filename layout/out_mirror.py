@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from pcells import (  # noqa: E402
     box, label, um, pcell, via1, via, via_stack, mos, unit, fingers, row_pins, span, line, fail, supply_stubs,
-    implants, TRACK, WIRE, STUB, start)
+    implants, TRACK, WIRE, STUB, start, write)
 
 GDS = "build/layout/out_mirror.gds"
 
@@ -452,7 +452,4 @@ for net in PORTS + PROBES:
         t = next(t for t in tracks if t["net"] == net)
         label("Metal2.text", net, t["x0"], t["y"])
 
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-layout.write(GDS)
-size = top.dbbox()
-print("out_mirror: %.1f x %.1f um, %s" % (size.width(), size.height(), GDS))
+write(GDS)

@@ -1,4 +1,5 @@
 """Drawing helpers shared by the layout scripts: kit PCells, layers, devices that place themselves, rows."""
+import os
 import sys
 
 import klayout.db as db
@@ -19,6 +20,14 @@ def start(cell, script):
     if kit is None:
         fail("library SG13_dev not found, is KLAYOUT_PATH the kit's klayout folder?")
     return layout, top
+
+
+def write(path):
+    """Writes the layout to path and prints the top cell's size."""
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    layout.write(path)
+    size = top.dbbox()
+    print("%s: %.1f x %.1f um, %s" % (top.name, size.width(), size.height(), path))
 
 
 def fail(message):

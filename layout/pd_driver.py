@@ -5,7 +5,7 @@ import sys
 # klayout -r runs this file as a script, so the shared helpers are found beside it
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from pcells import box, label, um, pcell, via1, via, WIRE, start  # noqa: E402
+from pcells import box, label, um, pcell, via1, via, WIRE, start, write  # noqa: E402
 
 GDS = "build/layout/pd_driver.gds"
 
@@ -91,7 +91,4 @@ for net, x, y, y_bottom in (("vss", 0.7, Y_PTAP + PTAP / 2, edge.bottom), ("vdd"
     box("Metal3", x - 0.5, y_bottom, x + 0.5, edge.top)
     label("Metal3.text", net, x, edge.top - 0.2)
 
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-layout.write(GDS)
-size = top.dbbox()
-print("pd_driver: %.1f x %.1f um, %s" % (size.width(), size.height(), GDS))
+write(GDS)

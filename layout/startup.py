@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from pcells import (  # noqa: E402
     box, label, um, pcell, via1, via, unit, fingers, gap, row_pins, span, zone_nets, track_nets, supply_stubs,
-    implants, draw_columns, TRACK, WIRE, STUB, start)
+    implants, draw_columns, TRACK, WIRE, STUB, start, write)
 
 GDS = "build/layout/startup.gds"
 
@@ -116,7 +116,4 @@ for net in PROBES:
         y, x0 = next((y, x0) for n, y, x0, x1, entry in tracks if n == net)
         label("Metal2.text", net, x0, y)
 
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-layout.write(GDS)
-size = top.dbbox()
-print("startup: %.1f x %.1f um, %s" % (size.width(), size.height(), GDS))
+write(GDS)
