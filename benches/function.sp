@@ -159,14 +159,18 @@ foreach dev xmcb2
     set replica_worst = $dev
   end
 end
-* out_mirror's replicas against the currents that its outputs deliver: each sink and source its own,
-* the feed branch the mean source, the bias branch 7 units of the mean sink
+* out_mirror's replicas against the currents that their devices carry: each sink and source its own
+* output, the feed branch the mean sink (it is a sink's copy), the pMOS diode the mean source and the bias
+* branch 7 units of the mean sink. Below 0.1 uA the error is taken against 0.1 uA, so that a branch that a
+* fault has turned off, in the circuit and in its replica alike, reads as agreeing and the outputs are
+* still printed.
+define replica_error(current, expected) 100 * abs(current - expected) / (expected + (expected lt 1e-7) * (1e-7 - expected))
 let sink_mean = -(i(vl_isnk0) + i(vl_isnk1) + i(vl_isnk2) + i(vl_isnk3)) / 4
 let source_mean = (i(vl_isrc0) + i(vl_isrc1)) / 2
 foreach k 0 1 2 3
-  let i_out = abs(i(vl_isnk{$k}))
+  let expected = abs(i(vl_isnk{$k}))
   foreach dev xmsink{$k} xmsinkcas{$k}
-    let error = 100 * abs(abs(@n.xout_replica.{$dev}.nsg13_hv_nmos[ids]) / i_out - 1)
+    let error = replica_error(abs(@n.xout_replica.{$dev}.nsg13_hv_nmos[ids]), expected)
     if error > replica_error_pct
       let replica_error_pct = error
       set replica_worst = $dev
@@ -174,9 +178,9 @@ foreach k 0 1 2 3
   end
 end
 foreach k 0 1
-  let i_out = abs(i(vl_isrc{$k}))
+  let expected = abs(i(vl_isrc{$k}))
   foreach dev xmsrc{$k} xmsrccas{$k}
-    let error = 100 * abs(abs(@n.xout_replica.{$dev}.nsg13_hv_pmos[ids]) / i_out - 1)
+    let error = replica_error(abs(@n.xout_replica.{$dev}.nsg13_hv_pmos[ids]), expected)
     if error > replica_error_pct
       let replica_error_pct = error
       set replica_worst = $dev
@@ -184,28 +188,28 @@ foreach k 0 1
   end
 end
 foreach dev xmfeed xmfeedcas
-  let error = 100 * abs(abs(@n.xout_replica.{$dev}.nsg13_hv_nmos[ids]) / source_mean - 1)
-  if error > replica_error_pct
-    let replica_error_pct = error
-    set replica_worst = $dev
-  end
-end
-foreach dev xmpdiode xmpdiodecas
-  let error = 100 * abs(abs(@n.xout_replica.{$dev}.nsg13_hv_pmos[ids]) / source_mean - 1)
+  let error = replica_error(abs(@n.xout_replica.{$dev}.nsg13_hv_nmos[ids]), sink_mean)
   if error > replica_error_pct
     let replica_error_pct = error
     set replica_worst = $dev
   end
 end
 foreach dev xmbias xmbiascas
-  let error = 100 * abs(abs(@n.xout_replica.{$dev}.nsg13_hv_nmos[ids]) / (7 / 67 * sink_mean) - 1)
+  let error = replica_error(abs(@n.xout_replica.{$dev}.nsg13_hv_nmos[ids]), 7 / 67 * sink_mean)
+  if error > replica_error_pct
+    let replica_error_pct = error
+    set replica_worst = $dev
+  end
+end
+foreach dev xmpdiode xmpdiodecas
+  let error = replica_error(abs(@n.xout_replica.{$dev}.nsg13_hv_pmos[ids]), source_mean)
   if error > replica_error_pct
     let replica_error_pct = error
     set replica_worst = $dev
   end
 end
 foreach dev xmbiasload
-  let error = 100 * abs(abs(@n.xout_replica.{$dev}.nsg13_hv_pmos[ids]) / (7 / 67 * sink_mean) - 1)
+  let error = replica_error(abs(@n.xout_replica.{$dev}.nsg13_hv_pmos[ids]), 7 / 67 * sink_mean)
   if error > replica_error_pct
     let replica_error_pct = error
     set replica_worst = $dev
