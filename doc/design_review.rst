@@ -7,7 +7,8 @@ kit's model cards and DRC deck, with no simulation. Each finding below was then 
 circuit as built. The last column names the testbench, row or test that now covers it. Figures
 quoted here come from the schematic runs of ``signoff run signoff/dorbias.toml`` unless a row says
 otherwise. A third round, on supply rejection, the start-up transient and the whole macro, ran short
-ngspice decks on the extracted core; its findings are in the last table.
+ngspice decks on the extracted core; its findings are in the third table. A fourth round, on the
+drawing of out_mirror and pd_driver and the assembly of the whole macro, is in the last table.
 
 .. list-table::
    :header-rows: 1
@@ -175,9 +176,8 @@ extracted core, as recorded in ``doc/failures.md``.
      - Reading the start-up's devices by name would fail once the start-up is extracted.
      - high
      - The startup bench takes the start-ups' draw at their own ground source, and ran on the
-       ``signoff extract`` output of the start-up before its layout key was set. out_mirror is not
-       drawn yet, so function still reads its devices by name; that moves to labelled nets with the
-       fifth step.
+       ``signoff extract`` output of the start-up before its layout key was set. Since out_mirror was
+       drawn, function reads its margins on a replica fed from its labelled nets.
      - startup bench with the start-up extracted in ``signoff run signoff/dorbias.toml``;
        ``signoff/startup.toml`` judges the drawn start-up alone (DRC, LVS, startup_cell_draw)
    * - M3
@@ -202,3 +202,66 @@ extracted core, as recorded in ``doc/failures.md``.
        would add about 330 fF to vgp_c, so neither was used; the 0.42 % line term stays inside row 2.
      - line bench printing ctat_change_pct at every corner; the note in ``doc/failures.md``
 
+
+Fourth round
+------------
+
+The plan's step that draws out_mirror and pd_driver and assembles the whole macro was reviewed by
+reading the plan, the netlists, the benches, ``signoff help`` and the kit's Magic rules, with hand
+estimates from the model cards and no simulation. Figures in this table are from the CI run of commit
+08da0d6 (``signoff run`` on every configuration, on the extracted layouts) unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - N1
+     - pdb and t4b..t0b came from the inverter that sees the pin. With the pin at 0.3 or 0.7 of the
+       supply both its devices conduct, and its output sits 0.07 to 0.1 V off the rail, against
+       50 mV.
+     - high
+     - Three inverters a pin. The first drives only the second, pdi and t4..t0 come from the second
+       and pdb and t4b..t0b from the third. The worst line is now 0.011 mV off its rail (ff_hot).
+       The old schematic gave 91 mV at tt in the same bench.
+     - row pd_driver_levels in ``signoff/pd_driver.toml`` at tt, ss_cold and ff_hot on the
+       extracted pd_driver
+   * - N2
+     - The ports were labelled on the text layer, which the kit's Magic rules do not make ports of,
+       so ``lef write`` would have written no PIN.
+     - high
+     - The top draws each signal port as a Metal3 pin shape (30/2) at the bottom edge and the
+       supplies as Metal5 pin shapes (67/2) over the straps, each with its label on the pin layer.
+       ``make lef`` runs Magic's ``lef write`` with USE POWER and USE GROUND, and ``.ci/run`` builds
+       it. The lef check finds 14 pins and no metal outside a PIN or OBS.
+     - the lef check in ``signoff/dorbias_macro.toml``
+   * - N3
+     - The supply-rejection fault edited only out_mirror's schematic, which the rows no longer
+       simulate once it is drawn.
+     - high
+     - The patch moves the capacitor's plate in ``layout/out_mirror.py`` too and rebuilds with
+       ``make layout``. On a copy it gives 46.5 % at sf_cold. ``sources_pd_polarity.patch`` makes
+       the same slip in the macro's band. It first stopped the function bench instead of failing a
+       row, and the replica check was mended (``doc/failures.md``).
+     - the faults of ``signoff/dorbias.toml``
+   * - N4
+     - The wiring between blocks was judged nowhere in the specification's rows.
+     - high
+     - ``signoff/dorbias.toml`` gives the top cell its layout key, so every bench that instantiates
+       dorbias runs on the whole extracted macro (read in each run's ``cells.spice``). The startup
+       bench wires the leaves itself and gets each leaf's own extracted netlist. psrr_band on the
+       whole macro is 0.471 % at sf_cold, against 0.420 % with the leaves alone.
+     - every row of ``signoff/dorbias.toml``; macro_settle at the five corners in
+       ``signoff/dorbias_macro.toml`` (0.002 % at most)
+   * - N5
+     - A supply strap on Metal5 across out_mirror would short to a cap_cmim's bottom plate, and a
+       chip's wiring over sgate would add ground-side capacitance to it.
+     - medium
+     - The supply straps run on Metal5 across the band between the core and the leaves below it,
+       where there is no capacitor. Each cap_cmim's top plate has a vdd shield on TopMetal2.
+     - DRC and LVS of ``signoff/out_mirror.toml`` and ``signoff/dorbias_macro.toml``; psrr_band on
+       the whole macro

@@ -36,7 +36,7 @@ MODEL_AGREEMENT = 1e-5
 SIZE = (6, 4)
 DPI = 100
 CAPTION_CHARS = 110  # characters of 7 pt text across a 6 inch figure
-EXTRACTED = "extracted core"
+EXTRACTED = "extracted macro"
 MODEL = "model"
 
 

@@ -6,7 +6,7 @@ There is no logic in dorbias. The trim and pd pins are static and are buffered b
 
 ## Where the figures come from
 
-Unless a line says otherwise, every figure is from the sign-off run `signoff run signoff/dorbias.toml` made by `make signoff` at commit 4204768. That run simulates the core (dorbias_core) and both start-ups from the netlists that Magic extracts from their layouts, with capacitance, and out_mirror and pd_driver from their schematics. We call these figures "extracted core". signoff's own table labels them "schematic", but the decks that it ran hold the extracted core. Model figures come from `model/dorbias.va` with the card that the model bench fitted at the same corner.
+Unless a line says otherwise, every figure is from `signoff run signoff/dorbias.toml` in the CI run of commit 08da0d6 (`.ci/run`). dorbias is drawn as a whole, so every testbench that instantiates it simulates the netlist that Magic extracts from the whole macro, with capacitance, the leaves and the wiring between them included. We call these figures "extracted macro". The startup testbench wires the leaves itself, so its figures are from each leaf's own extracted netlist, without the wiring between them, and we call them "extracted leaves". The macro's start-up after a pd release is judged on the whole macro as well (the second settling line below). signoff's own table labels all of them "configured". Model figures come from `model/dorbias.va` with the card that the model bench fitted at the same corner.
 
 The five corners are:
 
@@ -49,36 +49,39 @@ Min and max are over the five corners and the conditions named, and typical is t
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| output current, untrimmed | mid-code, at the corner's supply and temperature | 8.08 (ff_hot) | 9.95 | 12.07 (ss_cold) | uA | extracted core |
-| untrimmed deviation from 10 uA | mid-code, 27 C, 3.3 V | -17.6 (ff_hot) | -0.5 | +21.0 (ss_cold) | % | extracted core |
-| trimmed error from 10 uA | nearest code, 27 C, 3.3 V | | 0.51 | 0.62 (sf_cold) | % | extracted core |
+| output current, untrimmed | mid-code, at the corner's supply and temperature | 8.08 (ff_hot) | 9.95 | 12.07 (ss_cold) | uA | extracted macro |
+| untrimmed deviation from 10 uA | mid-code, 27 C, 3.3 V | -17.6 (ff_hot) | -0.5 | +21.0 (ss_cold) | % | extracted macro |
+| trimmed error from 10 uA | nearest code, 27 C, 3.3 V | | 0.51 | 0.62 (sf_cold) | % | extracted macro |
 | trim step | from code n to n + 1 | 1.2 (n = 0) | | 1.9 (n = 30) | % | code law |
-| drift against 27 C, 3.3 V | mid-code, -40 to 125 C at the corner's supply | | 0.70 | 1.95 (ff_hot) | % | extracted core |
+| drift against 27 C, 3.3 V | mid-code, -40 to 125 C at the corner's supply | | 0.70 | 1.95 (ff_hot) | % | extracted macro |
 | drift, every code and supply | -40 to 125 C, 2.97 to 3.63 V | | 0.81 | 2.19 (ff_hot) | % | model, `make sweeps` |
-| line change | 2.97 to 3.63 V, at -40 and 125 C | | 0.24 | 0.32 (ff_hot, 125 C) | % | extracted core |
-| output change over the terminal range | 1.0 V to vdd - 1.0 V, 2.97 V, -40 and 125 C | | 0.048 | 0.051 (ff_hot) | % | extracted core |
-| mismatch between outputs, sigma | deviation from the mean of the six, 50 samples | | 0.43 to 0.74 | | % | extracted core, tt |
-| supply current, outputs excluded | mid-code | | 32.7 | | uA | extracted core, tt |
-| supply current at pd high | -40 and 125 C | 0.087 (ss_cold) | 0.18 | 0.31 (ff_hot) | uA | extracted core |
-| output or loop current at pd high | -40 and 125 C | | 0.0002 | 0.0003 (ff_hot) | uA | extracted core |
-| settling error 20 us after the supply passes 2.97 V or pd falls | 10 us and 1 ms ramps, pd release, -40 and 125 C | | 0.09 | 0.30 (ff_hot) | % | extracted core |
-| peak of each output over its final value | 10 us and 1 ms ramps, pd release, -40 and 125 C | | 1.00 | 1.00 | | extracted core |
-| start-up circuit draw once settled | -40 and 125 C | 0.083 (ss_cold) | 0.18 | 0.31 (ff_hot) | uA | extracted core |
-| output noise current density | 1 kHz, mid-code | | 12.7 (isnk0), 13.6 (isrc0) | | pA/rtHz | extracted core, tt, estimate from .noise |
-| output noise current density | 100 kHz, mid-code | | 3.7 (isnk0), 4.4 (isrc0) | | pA/rtHz | extracted core, tt, estimate from .noise |
-| output noise current | 10 Hz to 10 MHz | | 4.9 (isnk0), 4.2 (isrc0) | | nA rms | extracted core, tt, estimate from .noise |
-| output change per 100 mV on the supply | 1 Hz to 100 MHz, mid-code, peak over the band | | 0.35 | 0.42 (sf_cold, 0.71 MHz) | % | extracted core |
-| output peak under supply ripple | 100 mV, 100 kHz on vdd | | 0.21 | 0.25 (ff_hot) | % | extracted core |
-| loop return ratio, peak | 1 Hz to 1 GHz, each loop | | 0.61 | 0.62 (fs_hot) | | extracted core |
-| model against transistors | -40 to 125 C, mid-code at 2.97, 3.1, 3.3, 3.5 and 3.63 V, codes 0, 5, 11, 22 and 31 at 3.3 V | | 0.19 | 0.20 (ff_hot) | % | model against extracted core |
+| line change | 2.97 to 3.63 V, at -40 and 125 C | | 0.24 | 0.32 (ff_hot, 125 C) | % | extracted macro |
+| output change over the terminal range | 1.0 V to vdd - 1.0 V, 2.97 V, -40 and 125 C | | 0.048 | 0.051 (ff_hot) | % | extracted macro |
+| mismatch between outputs, sigma | deviation from the mean of the six, 50 samples | | 0.45 to 0.60 | | % | extracted macro, tt |
+| supply current, outputs excluded | mid-code | | 32.7 | | uA | extracted macro, tt |
+| supply current at pd high | -40 and 125 C | 0.087 (ss_cold) | 0.19 | 0.31 (ff_hot) | uA | extracted leaves |
+| output or loop current at pd high | -40 and 125 C | | 0.0002 | 0.0003 (ff_hot) | uA | extracted leaves |
+| settling error 20 us after the supply passes 2.97 V or pd falls | 10 us and 1 ms ramps, pd release, -40 and 125 C | | 0.09 | 0.30 (ff_hot) | % | extracted leaves |
+| settling error 20 us after pd falls, whole macro | from the pd = 1 point | | 0.0003 | 0.002 (ff_hot) | % | extracted macro, `signoff/dorbias_macro.toml` |
+| time to settle within 1 % | after the supply passes 2.97 V on a 10 us ramp, or after pd falls, -40 and 125 C | | 13.0 | 15.9 (ss_cold, pd release) | us | extracted leaves |
+| peak of each output over its final value | 10 us and 1 ms ramps, pd release, -40 and 125 C | | 1.00 | 1.00 | | extracted leaves |
+| start-up circuit draw once settled | -40 and 125 C | 0.083 (ss_cold) | 0.18 | 0.31 (ff_hot) | uA | extracted leaves |
+| output noise current density | 1 kHz, mid-code | | 12.7 (isnk0), 13.6 (isrc0) | | pA/rtHz | extracted macro, tt, estimate from .noise |
+| output noise current density | 100 kHz, mid-code | | 3.7 (isnk0), 4.4 (isrc0) | | pA/rtHz | extracted macro, tt, estimate from .noise |
+| output noise current | 10 Hz to 10 MHz | | 4.8 (isnk0), 4.1 (isrc0) | | nA rms | extracted macro, tt, estimate from .noise |
+| output change per 100 mV on the supply | 1 Hz to 100 MHz, mid-code, peak over the band | | 0.39 | 0.47 (sf_cold, 0.89 MHz) | % | extracted macro |
+| output change per 100 mV on the supply | 100 MHz to 1 GHz, mid-code, peak over the band | | 0.55 | 0.67 (ff_hot, isrc0 at 1 GHz) | % | extracted macro |
+| output peak under supply ripple | 100 mV, 100 kHz on vdd | | 0.22 | 0.27 (ff_hot) | % | extracted macro |
+| loop return ratio, peak | 1 Hz to 1 GHz, each loop | | 0.61 | 0.62 (fs_hot) | | extracted macro |
+| model against transistors | -40 to 125 C, mid-code at 2.97, 3.1, 3.3, 3.5 and 3.63 V, codes 0, 5, 11, 22 and 31 at 3.3 V | | 0.19 | 0.20 (ff_hot) | % | model against extracted macro |
 
-The noise figures come from `signoff sim signoff/dorbias.toml noise --corner tt`, because no row of the sign-off run uses that testbench. ngspice's `.noise` is a small-signal estimate about the operating point. The kit's rppd resistors do make noise in it. In a run with the noise of every device listed, before the gate-line capacitors went in, the 41 rppd pieces of the core gave 1.9 % of the isnk0 noise power at 1 kHz, 16.5 % at 100 kHz and 6.3 % of the integral, and the rest is MOS flicker and channel noise. The capacitor on vgs filters the core's noise above about 100 kHz, which took the integral from 6.5 to 4.9 nA rms on isnk0.
+The noise figures come from `signoff sim signoff/dorbias.toml noise --corner tt` at commit 88bf14e, on the extracted macro, because no row of the sign-off run uses that testbench. ngspice's `.noise` is a small-signal estimate about the operating point. The kit's rppd resistors do make noise in it. In a run with the noise of every device listed, before the gate-line capacitors went in, the 41 rppd pieces of the core gave 1.9 % of the isnk0 noise power at 1 kHz, 16.5 % at 100 kHz and 6.3 % of the integral, and the rest is MOS flicker and channel noise. The capacitor on vgs filters the core's noise above about 100 kHz, which took the integral from 6.5 to 4.9 nA rms on isnk0.
 
 The specification's limits are 4 % for drift, 1 % for the line change, 1.5 % for the trimmed error, 1 % over the terminal range, 1 % sigma for mismatch, 1 % for settling with at most 1 uA of start-up draw, 45 uA of supply current and 1 % between the model and the transistors. The design's own rows hold the supply rejection over the band to 0.5 % per 100 mV and the start-up peak to 1.5 times the final value. The full table of rows and limits is in the README.
 
 ## Typical curves
 
-The points are the transistor circuit with the extracted core and the lines are the model fitted at the same corner.
+The points are the transistor circuit with the extracted macro and the lines are the model fitted at the same corner.
 
 ![output against temperature](temperature.png)
 
@@ -94,7 +97,7 @@ The points are the transistor circuit with the extracted core and the lines are 
 
 ![noise](noise.png)
 
-`doc/plots.py` draws these from the sign-off run and the noise run (`make plots RUN=build/signoff/dorbias`). The supply-rejection plot is the psrr testbench at tt and at the worst corner, sf_cold: the change of isnk0 and isrc0 per 100 mV of supply, driven through the benches' 2 Ohm, with each load's reference held quiet. The compliance plot's left half is out_mirror alone, on the model bench's replica of the summing diode, with the terminal swept from its rail.
+`doc/plots.py` draws these from the sign-off run of the CI run of commit 08da0d6 and the noise run (`make plots RUN=build/signoff/dorbias`). The supply-rejection plot is the psrr testbench at tt and at the worst corner, sf_cold: the change of isnk0 and isrc0 per 100 mV of supply, driven through the benches' 2 Ohm, with each load's reference held quiet. The compliance plot's left half is out_mirror alone, on the model bench's replica of the summing diode, with the terminal swept from its rail.
 
 ## Choosing the trim code
 
@@ -114,9 +117,9 @@ The output taps and the production test that will pick the code are not part of 
 
 pd_driver buffers pd into pdi and pdb. With pd high, switches in the core pull the pMOS gate lines of both loops to vdd and the summing diode's gate to vss, a switch in out_mirror pulls its pMOS gate line to vdd, and the start-ups' injectors are switched off. Every output then carries less than 0.001 uA. The supply draws 0.09 to 0.31 uA, nearly all of it the start-ups' threshold branches, which stay on so that a loop that collapses is restarted and each sense node waits at its threshold level through pd.
 
-Each loop has a level-sensing start-up that injects current while its loop carries none and is turned off by a mirrored copy of the loop current. The injectors take their current from a copy of the threshold branch, so a pd release and a slow supply ramp inject about the same current. Once the loops run, the start-ups together draw at most 0.31 uA. The outputs settle to within 0.30 % of their final value 20 us after the supply passes 2.97 V on a 10 us or 1 ms ramp, or after pd falls.
+Each loop has a level-sensing start-up that injects current while its loop carries none and is turned off by a mirrored copy of the loop current. The injectors take their current from a copy of the threshold branch, so a pd release and a slow supply ramp inject about the same current. Once the loops run, the start-ups together draw at most 0.31 uA. The outputs settle to within 0.30 % of their final value 20 us after the supply passes 2.97 V on a 10 us or 1 ms ramp, or after pd falls (extracted leaves). On the whole extracted macro, with the wiring between blocks, every output is within 0.002 % of its final value 20 us after pd falls, at the five corners (row macro_settle of `signoff/dorbias_macro.toml`). The gate-line capacitors set the settling time: every output stays within 1 % of its final value from 9.8 to 15.9 us after the supply passes 2.97 V on a 10 us ramp or after pd falls, and is already there when a 1 ms ramp passes 2.97 V.
 
-No output rises above its final value after any of these events: the peak over the final value is 1.00 at every corner, at -40 and 125 C (row startup_peak, at most 1.5). The first start-up, whose injectors took their current from the sense node alone, peaked at 3.4 to 5.4 times the final value. The start-ups let go (their injector current falls below a tenth of its peak) 0.2 to 7.7 us after pd falls, 11 to 20 us after the start of a 10 us ramp, and 400 to 750 us into a 1 ms ramp. Start-up is not part of the Verilog-A model.
+No output rises above its final value after any of these events: the peak over the final value is 1.00 at every corner, at -40 and 125 C (row startup_peak, at most 1.5). The first start-up, whose injectors took their current from the sense node alone, peaked at 3.4 to 5.4 times the final value. The start-ups let go (their injector current falls below a tenth of its peak) 0.02 to 0.09 us after pd falls, 10 to 20 us after the start of a 10 us ramp, and 400 to 750 us into a 1 ms ramp. Start-up is not part of the Verilog-A model.
 
 ## Verilog-A model
 
@@ -126,10 +129,43 @@ The model bench (`benches/model.py`) fits a card at every corner from short bloc
 
 ## Layout
 
+![dorbias macro layout](dorbias_layout.png)
+
+dorbias is a hard macro of 450.4 x 176.0 um (79,272 um2). The core sits on top, and under it, from left to right, are pd_driver, the PTAT start-up, the CTAT start-up and out_mirror. The nets between them run in a band of Metal2 tracks under the core, with the ground-side lines between vss rails and the pMOS gate lines and cascode biases between vdd rails. vdd and vss are two 4 um Metal5 straps across the whole macro over that band, which a chip's grid can reach from above, and no capacitor lies under them. Every signal pin is a 0.3 um Metal3 pin at the bottom edge. The macro is clean in the kit's DRC, matches its schematic in LVS with all its leaves (193 devices, 14 ports), and its LEF passes signoff's lef check, all in `signoff run signoff/dorbias_macro.toml` (SIGNOFF PASS in the CI run of commit 08da0d6). Antenna rules were not checked.
+
+The LEF abstract is built by `make lef`, which runs Magic's `lef write` on `build/layout/dorbias.gds` and writes `build/lef/dorbias.lef` with USE POWER on vdd, USE GROUND on vss and the rest of the metal under OBS. The origin is the macro's lower left corner. Pin positions are the centres in that LEF.
+
+| pin | side | layer | position (um) |
+|---|---|---|---|
+| vss | across, left to right edge | Metal5 | y = 63.92, 4 um wide |
+| vdd | across, left to right edge | Metal5 | y = 70.82, 4 um wide |
+| pd | bottom | Metal3 | x = 18.07 |
+| trim4 | bottom | Metal3 | x = 23.26 |
+| trim3 | bottom | Metal3 | x = 28.45 |
+| trim2 | bottom | Metal3 | x = 33.64 |
+| trim1 | bottom | Metal3 | x = 38.83 |
+| trim0 | bottom | Metal3 | x = 44.02 |
+| isrc0 | bottom | Metal3 | x = 342.41 |
+| isrc1 | bottom | Metal3 | x = 343.01 |
+| isnk0 | bottom | Metal3 | x = 353.05 |
+| isnk1 | bottom | Metal3 | x = 372.89 |
+| isnk2 | bottom | Metal3 | x = 392.73 |
+| isnk3 | bottom | Metal3 | x = 412.57 |
+
 ![dorbias_core layout](dorbias_core.png)
 
-The drawn core is 417.6 x 96.2 um. It holds both loops, their resistors and mirrors, the summing diode with its trim segments, and the gate-line capacitors (4 pF from vgp_p and 6 pF from vgp_c to vdd, 10 pF from vgs to vss, all MOS capacitors on their own rail). It is clean in the kit's DRC and matches its schematic in LVS (`signoff run signoff/dorbias_core.toml`, SIGNOFF PASS). The 1:4 PTAT pair is a 3 x 3 common centroid, the CTAT pair is ABBA with end dummies, and the summing diode is one row of 83 fingers with its segments spread about the centre. Every port is labelled on metal in the top cell.
+The drawn core is 417.6 x 96.2 um. It holds both loops, their resistors and mirrors, the summing diode with its trim segments, and the gate-line capacitors (4 pF from vgp_p and 6 pF from vgp_c to vdd, 10 pF from vgs to vss, all MOS capacitors on their own rail). The 1:4 PTAT pair is a 3 x 3 common centroid, the CTAT pair is ABBA with end dummies, and the summing diode is one row of 83 fingers with its segments spread about the centre.
+
+![out_mirror layout](out_mirror_layout.png)
+
+out_mirror is 260.9 x 58.9 um. The four sinks and the feed sink form one array of 11 rows with each device's centroid at the array's centre, their cascodes a row beside it, and the pMOS diode and both sources one interleaved row under their cascodes. The source gate filter is an rhigh in the nWell and a 2.4 pF cap_cmim, and vcp has 0.34 pF, both with their bottom plate on vdd and a vdd shield on TopMetal2 over the top plate. Each output copies 10 uA fed into a replica of the summing diode within 0.12 % (row out_mirror_ratio, 0.99 to 1.01).
+
+![pd_driver layout](pd_driver_layout.png)
+
+pd_driver is 34.5 x 6.6 um, three inverters for each pin. The lines come from the second and third inverters, so each stays within 0.011 mV of its rail with its pin at 0.3 or 0.7 of the supply (row pd_driver_levels, at most 50 mV).
 
 ![start-up layout](startup_layout.png)
 
-The start-up is a 54.4 x 39.4 um cell, used once for each loop, clean in DRC and LVS (`signoff run signoff/startup.toml`, SIGNOFF PASS), with 0.11 uA of draw at most per start-up once its loop runs. out_mirror and pd_driver are not drawn yet and are simulated from their schematics. Antenna rules were not checked.
+The start-up is a 54.4 x 39.4 um cell, used once for each loop, with 0.11 uA of draw at most per start-up once its loop runs.
+
+Each leaf is clean in DRC and LVS and judged alone in its own configuration (`signoff/dorbias_core.toml`, `startup.toml`, `out_mirror.toml`, `pd_driver.toml`), and each ended in SIGNOFF PASS in the same CI run.

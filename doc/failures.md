@@ -226,3 +226,31 @@ Each finding of the kit's deck on the new script, with its fix:
 - M3.b between the Metal3 landing pads of two Metal4 entries 0.6 um apart, with 0.5 by 0.5 um pads. The shared helper's pads are 0.5 by 0.3 um.
 - TM1.b between a shield's TopMetal1 island and the capacitor's top plate (1.62 um). The island moved 0.2 um out.
 - M5.c1 at a bottom-plate stack placed past the end of the plate, and V2.c1 at a Via2 left on the sgate tab where no Metal2 runs. The stacks now follow the plate's width, and the tab has no Via2.
+
+## The whole macro
+
+### Supply rejection with the wiring between blocks
+
+On the whole extracted macro psrr_band at sf_cold rose from 0.420 % (out_mirror extracted, the leaves wired ideally) to 0.471 % (`signoff run signoff/dorbias.toml` in the CI run of commit 08da0d6), on the sinks at 0.89 MHz. The row still holds, with 0.03 % to spare. The macro brings the core's port columns out of its bottom edge, so the vdd-side columns run 40 to 80 um further down the channel beside each other and past the summing diode's tracks, and then into the band. vgp_c gained 20 fF to vcp_c, 9 fF to vcp_p, 4.6 fF to pdb and 1.8 fF to vss.
+
+We looked for the path on copies of the sf_cold psrr deck with the macro's extracted netlist, removing wiring capacitors one group at a time. Each entry is the worst output in % per 100 mV.
+
+| wiring capacitors removed | psrr_pct |
+|---|---|
+| none | 0.471 |
+| every one on vgp_c except to vdd | 0.414 |
+| every one on vgp_p except to vdd | 0.417 |
+| every one on vgs except to vss | 0.422 |
+| every one on vcp_p except to vdd | 0.454 |
+| every one on vcp_c except to vdd | 0.456 |
+| every one on vcn except to vss | 0.464 |
+| vgp_c to vss alone (9.1 fF, 7.3 fF of it in the core itself) | 0.441 |
+| vgp_c to vcp_c alone (29.7 fF) | 0.459 |
+| vgp_c to vcp_p alone (10.8 fF) | 0.468 |
+| vgp_c to pdb alone (8.1 fF) | 0.471 |
+
+No single coupling dominates. Each fF from vgp_c to vss costs about 0.003 %, and a fF to a cascode bias about a fifth of that, because the cascode biases follow vdd less closely than vdd itself. The larger lever is the order of the core's columns, which puts vcp_c and vcp_p beside vgp_c for the whole extension, and changing it means redrawing the core's channel. We left it, because the row holds at every corner and in the range crossings (`doc/crossings.md`).
+
+### The pd-polarity fault stopped the function bench
+
+In the first whole run with the macro drawn the planted fault `tests/faults/sources_pd_polarity.patch` was not caught: function ended with status 1 at every corner, which signoff counts as a crash and not as a missed row. With the sources held off, the check that out_mirror's replica carries the current of its own devices compared the feed branch with the mean source current, about zero, and stopped the deck. The feed branch is a copy of a sink and now is compared with the mean sink. Below 0.1 uA the error is taken against 0.1 uA, so a branch that is off in the circuit and in its replica alike reads as agreeing. With the fault applied function prints the two sources at -3e-7 uA and row iout_corners misses, as it should.
