@@ -88,16 +88,21 @@ class Placed:
         return end.x, column.width(), end.y
 
 
-def band(y, order, stubs, x0, x1):
-    """Horizontal Metal2 tracks stacked upwards from y in the given order, joined by Via2 to the vertical Metal3
-    stubs that reach them from the leaves above and below. A supply track runs from x0 to x1 and takes a via
-    from every stub of its net; a signal track spans its own stubs. Returns the tracks as (net, y, width)."""
+def levels(y, order):
+    """Tracks stacked upwards from y as (net, centre, width), and the top of the stack."""
     tracks, level = [], y
     for net in order:
         width = RAIL if net in ("vdd", "vss") else WIRE
         tracks.append((net, level + width / 2, width))
         level += width + GAP
+    return tracks, level - GAP
 
+
+def band(y, order, stubs, x0, x1):
+    """Horizontal Metal2 tracks stacked upwards from y in the given order, joined by Via2 to the vertical Metal3
+    stubs that reach them from the leaves above and below. A supply track runs from x0 to x1 and takes a via
+    from every stub of its net; a signal track spans its own stubs. Returns the tracks as (net, y, width)."""
+    tracks = levels(y, order)[0]
     drawn = []
     for net, x, width, y_end in stubs:
         ys = [y_track for n, y_track, w in tracks if n == net]
@@ -131,7 +136,7 @@ def band(y, order, stubs, x0, x1):
 
 
 def band_height(order):
-    return sum((RAIL if net in ("vdd", "vss") else WIRE) + GAP for net in order) - GAP
+    return levels(0.0, order)[1]
 
 
 def strap(net, y0, y1, x0, x1, tracks, keep_out):
