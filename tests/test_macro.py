@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from measure import read_row, read_table
-from test_measure import CASES, OUTPUTS, copy_case, figures, run_post, write_table
+from test_measure import CASES, OUTPUTS, copy_case, figures, run_garbled, run_post, write_table
 
 # Each output of the case sits this share off its DC value 20 us after the pd edge at 5 us, twice as far at
 # 15 us and a quarter as far at 45 us.
@@ -25,11 +25,8 @@ def test_macro_post_missing(tmp_path):
 
 
 def test_macro_post_garbled(tmp_path):
-    path = copy_case("macro_good", tmp_path) / "macro_pdrelease.txt"
-    text = path.read_text()
-    assert "1.02204000e-05" in text
-    path.write_text(text.replace("1.02204000e-05", "1.02204000e-O5", 1))
-    done = run_post("macro_post.py", path.parent)
+    done = run_garbled("macro_post.py", "macro_good", "macro_pdrelease.txt", "1.02204000e-05", "1.02204000e-O5",
+                       tmp_path)
     assert done.returncode != 0
     assert "not a number" in done.stderr
 

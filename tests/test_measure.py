@@ -91,6 +91,15 @@ def copy_case(name, tmp_path):
     return Path(shutil.copytree(CASES / name, tmp_path / name))
 
 
+def run_garbled(script, case, name, good, bad, tmp_path):
+    """Run a post script on a copy of a case with one number of one file garbled."""
+    path = copy_case(case, tmp_path) / name
+    text = path.read_text()
+    assert good in text
+    path.write_text(text.replace(good, bad, 1))
+    return run_post(script, path.parent)
+
+
 # Tables
 
 def test_read_table(tmp_path):
@@ -614,11 +623,7 @@ def test_startup_post_missing(tmp_path):
                                              ("startup_ramp1m.txt", "2.00000000e-07", "2.00000000e-0.7"),
                                              ("startup_dc.txt", "1.01000000e-05", "1.01000000e+-05")])
 def test_startup_post_garbled(tmp_path, name, good, bad):
-    path = copy_case("startup_good", tmp_path) / name
-    text = path.read_text()
-    assert good in text
-    path.write_text(text.replace(good, bad, 1))
-    done = run_post("startup_post.py", path.parent)
+    done = run_garbled("startup_post.py", "startup_good", name, good, bad, tmp_path)
     assert done.returncode != 0
     assert "not a number" in done.stderr
 
