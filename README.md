@@ -85,7 +85,7 @@ Each drawn leaf is judged alone, and the whole macro in its own configuration, b
 | wiring capacitance (printed) | | 2657 fF | 149 fF | 2415 fF | 20 fF | 6056 fF |
 | area (printed) | | 40,173 um2 | 2,144 um2 | 15,373 um2 | 227 um2 | 79,272 um2 |
 
-The range crossings, four pairings of process, resistors, supply and temperature that the locked corners leave out, were run once outside CI with the command of `make crossings` at commit 88bf14e on the whole extracted macro (`doc/crossings.md`).
+The range crossings, four pairings of process, resistors, supply and temperature that the locked corners leave out, were run once outside CI with the command of `make crossings` at commit 88bf14e on the whole extracted macro (`doc/crossings.md`), and every row holds there. psrr_band is 0.471 % at ff_hot_low, the same as at sf_cold.
 
 ## Model
 

@@ -47,7 +47,7 @@ and keeps the log in `build/crossings.log`. The configuration includes the sign-
 
 ## Results
 
-Every figure below is from the `make crossings` run above at commit 4204768 (the circuit of the sign-off run that the README and the datasheet quote), in which dorbias_core and both start-ups are simulated from their extracted layouts and out_mirror and pd_driver from their schematics (signoff's log calls every row "met on the schematic" in this kind of configuration). Each entry is the worst over the six outputs, both temperature ends and every event that the row covers. The last column is the worst of the five sign-off corners in the same run.
+Every figure below is from the command of `make crossings` run with `-j 4` at commit 88bf14e (the circuit of the CI run that the README and the datasheet quote), in which every testbench that instantiates dorbias simulates the whole extracted macro, and the startup testbench the extracted leaves. It took 32 minutes on four cores while other runs shared the machine. The run before it, at commit 4204768 with the core and start-ups extracted and out_mirror and pd_driver schematic, gave every row but psrr_band to the digits printed here, apart from the start-up rows noted below. Each entry is the worst over the six outputs, both temperature ends and every event that the row covers. The last column is the worst of the five sign-off corners in the same run.
 
 | row | limit | ss_cold_high | ff_hot_low | ff_lowres_hot | ss_highres_cold | worst sign-off corner |
 |---|---|---|---|---|---|---|
@@ -66,19 +66,21 @@ Every figure below is from the `make crossings` run above at commit 4204768 (the
 | release_margin | at least 2 | 7.85 | 7.08 | 4.85 | 6.38 | 3.91 (ff_hot) |
 | pd_leak, uA | 0.01 | 0.00017 | 0.00032 | 0.00032 | 0.00017 | 0.00032 (ff_hot) |
 | pd_idd, uA | 1 | 0.22 | 0.15 | 0.31 | 0.22 | 0.31 (ff_hot) |
-| psrr_band, % per 100 mV | 0.5 | 0.37 | 0.41 | 0.29 | 0.41 | 0.42 (sf_cold) |
+| psrr_band, % per 100 mV | 0.5 | 0.411 | 0.471 | 0.336 | 0.462 | 0.471 (sf_cold) |
+| psrr_hf, % per 100 mV, 100 MHz to 1 GHz (printed) | | 0.45 | 0.68 | 0.50 | 0.58 | 0.67 (ff_hot) |
+| settle_time, us (printed) | | 12.2 | 14.3 | 11.1 | 13.1 | 15.9 (ss_cold) |
 
 Row compliance runs at 2.97 V and row trim_error at 27 C and 3.3 V at every corner, so for these two rows ss_cold_high and ff_hot_low repeat the figures of ss_cold and ff_hot. The return ratio of both loops is largest at 1 Hz, the bottom of the 1 Hz to 1 GHz sweep, at every crossing, so neither loop peaks. pd_idd is mostly the start-ups' threshold branches, which stay on through pd. The first run of these crossings, before the gate-line capacitors, the biased injector and the drawn start-up, gave iout_corners, line, trim_error and compliance to the digits printed here, drift within 0.01 % and sat_margin within 0.4 mV. The start-up rows moved with the start-up: release_margin was then 5.04 to 8.19 at the crossings, and pd_idd 0.0041 to 0.0086 uA, because the threshold branches were off at pd.
 
 ## Findings
 
-Every row is met at every crossing, so no block was changed. Three crossings set a new worst figure:
+Every row is met at every crossing, so no block was changed. Three crossings set a new worst figure, and ff_hot_low ties the worst supply rejection:
 
 - ff_lowres_hot has the least saturation margin, 67.1 mV in the summing cascode XMSC against 72.8 mV at ff_hot. The loops carry 3.60 and 1.79 uA there, against 2.58 and 1.43 uA at ff_hot, so the sum is about a third larger and raises the VDSsat of XMSC, while vcn was set for ff_hot. The margin is still 17 mV above the row.
 - ff_hot_low has the largest drift, 2.18 % against 1.95 % at ff_hot. The reference point stays at 3.3 V while the sweep runs at 2.97 V, and at 125 C the output falls by about 0.3 % over the supply range.
 - ss_highres_cold has the largest trim error, 0.65 % at code 21, against 0.62 % at sf_cold.
 
-The supply rejection stays under the sign-off corners' worst, at 0.41 % at ff_hot_low and ss_highres_cold against 0.42 % at sf_cold.
+The supply rejection on the whole macro is 0.471 % at ff_hot_low, equal to the sign-off corners' worst at sf_cold (0.47086 against 0.47108 %), and 0.462 % at ss_highres_cold. With the leaves alone these crossings gave 0.41 %. The wiring between blocks costs the same 0.05 % here as at sf_cold (`doc/failures.md`), and the row holds with 0.03 % to spare.
 
 In the first run, at ff_hot_low, we also ran the 30 fixed-seed mismatch samples of the tempco testbench, on the schematic, and have not run them again since:
 
