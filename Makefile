@@ -25,12 +25,17 @@ $(BENCHES): layout osdi
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the drawn leaves and the whole macro, build/layout/*.gds
+# The kit's PCell library writes and deletes a file of a fixed name in the temporary folder each time KLayout
+# starts, so layouts drawn at once in two copies of the project (the planted faults) break each other. Each
+# copy keeps its own temporary folder.
+LAYOUT_TMP := $(CURDIR)/build/klayout-tmp
 layout:
-	klayout -zz -r layout/dorbias_core.py
-	klayout -zz -r layout/startup.py
-	klayout -zz -r layout/out_mirror.py
-	klayout -zz -r layout/pd_driver.py
-	klayout -zz -r layout/dorbias.py
+	mkdir -p $(LAYOUT_TMP)
+	TMPDIR=$(LAYOUT_TMP) klayout -zz -r layout/dorbias_core.py
+	TMPDIR=$(LAYOUT_TMP) klayout -zz -r layout/startup.py
+	TMPDIR=$(LAYOUT_TMP) klayout -zz -r layout/out_mirror.py
+	TMPDIR=$(LAYOUT_TMP) klayout -zz -r layout/pd_driver.py
+	TMPDIR=$(LAYOUT_TMP) klayout -zz -r layout/dorbias.py
 
 # the macro's LEF abstract, build/lef/dorbias.lef, written by Magic from the macro's GDS
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -254,3 +254,7 @@ No single coupling dominates. Each fF from vgp_c to vss costs about 0.003 %, and
 ### The pd-polarity fault stopped the function bench
 
 In the first whole run with the macro drawn the planted fault `tests/faults/sources_pd_polarity.patch` was not caught: function ended with status 1 at every corner, which signoff counts as a crash and not as a missed row. With the sources held off, the check that out_mirror's replica carries the current of its own devices compared the feed branch with the mean source current, about zero, and stopped the deck. The feed branch is a copy of a sink and now is compared with the mean sink. Below 0.1 uA the error is taken against 0.1 uA, so a branch that is off in the circuit and in its replica alike reads as agreeing. With the fault applied function prints the two sources at -3e-7 uA and row iout_corners misses, as it should.
+
+### Planted faults that broke each other's layout
+
+In the CI run of commit 5cc9436 the planted fault `model_ctat_copy_11_units.patch` was reported as a failed build, which is no catch: `make layout` in its copy of the project stopped because KLayout found no SG13_dev library. The kit's PCell library writes a preprocessed module to a file of a fixed name in the temporary folder (`bondpad_code_pre.py`), imports it and deletes it, every time KLayout starts. signoff builds the three faults of `signoff/dorbias.toml` at once, each with `make layout`, so one copy deleted the file while another read it. The earlier run passed by chance. `make layout` now gives KLayout a temporary folder inside each copy's build/, so the copies no longer share the file.
