@@ -20,7 +20,7 @@ dorbias is a bias-current generator for the optical-link receiver in IHP SG13G2.
 
 ## Results
 
-The figures below come from the CI run of commit 08da0d6 on this machine (`.ci/run`, which runs `signoff run` whole on every configuration in `signoff/`), at the five corners of the locked limits: tt (3.3 V, 27 C), ss_cold (ss, low-resistance poly, 2.97 V, -40 C), ff_hot (ff, high-resistance poly, 3.63 V, 125 C), sf_cold and fs_hot. Every testbench that instantiates dorbias simulated the netlist that Magic extracts from the whole drawn macro (capacitance only), so the leaves and the wiring between them are in every figure, which we read in each run's `cells.spice`. The startup testbench wires the leaves itself and simulated each leaf's own extracted netlist, without the wiring between them. signoff's table and `spec/values.csv` label the figures of this configuration "configured". In that run one planted fault was not caught (the function testbench stopped instead of missing row iout_corners), which the next commit mends (`doc/failures.md`); no figure below depends on that change. Only SIGNOFF PASS is signed off.
+The figures below come from the CI run of commit 08da0d6 on this machine (`.ci/run`, which runs `signoff run` whole on every configuration in `signoff/`), at the five corners of the locked limits: tt (3.3 V, 27 C), ss_cold (ss, low-resistance poly, 2.97 V, -40 C), ff_hot (ff, high-resistance poly, 3.63 V, 125 C), sf_cold and fs_hot. Every testbench that instantiates dorbias simulated the netlist that Magic extracts from the whole drawn macro (capacitance only), so the leaves and the wiring between them are in every figure, which we read in each run's `cells.spice`. The startup testbench wires the leaves itself and simulated each leaf's own extracted netlist, without the wiring between them. signoff's table and `spec/values.csv` label the figures of this configuration "configured". In that run one planted fault was not caught (the function testbench stopped instead of missing row iout_corners), and a later run lost another to a clash between the faults' layout builds; both are mended (`doc/failures.md`). The CI run of commit bfec538 then gave every figure below to the last digit of `spec/values.csv`, caught every planted fault, and ended in SIGNOFF PASS on all six configurations in 18 minutes on eight cores. Only SIGNOFF PASS is signed off.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
@@ -164,7 +164,7 @@ make typical      # the whole circuit at typical, printing the output currents
 make test         # the measurement tests
 ```
 
-`make tempco CORNER=ff_hot` runs one testbench at one corner, and `make signoff` runs every configuration whole, as CI does (`.ci/run`, about 21 minutes on eight cores). Three targets are not part of CI: `make crossings` runs the range crossings (about 26 minutes on two cores), `make sweeps` the model sweeps (about 4 minutes), and `make plots RUN=build/signoff/dorbias` draws the datasheet's plots from a whole run and the noise testbench. The layout needs KLayout with the kit's PCell library (`KLAYOUT_PATH` is set by the Makefile), and DRC, LVS and extraction run inside `signoff` on KLayout, Magic and netgen.
+`make tempco CORNER=ff_hot` runs one testbench at one corner, and `make signoff` runs every configuration whole, as CI does (`.ci/run`, about 18 minutes on eight cores). Three targets are not part of CI: `make crossings` runs the range crossings (about 26 minutes on two cores), `make sweeps` the model sweeps (about 4 minutes), and `make plots RUN=build/signoff/dorbias` draws the datasheet's plots from a whole run and the noise testbench. The layout needs KLayout with the kit's PCell library (`KLAYOUT_PATH` is set by the Makefile), and DRC, LVS and extraction run inside `signoff` on KLayout, Magic and netgen.
 
 ## Files
 
