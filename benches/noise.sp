@@ -10,7 +10,8 @@ vsup vdd_src 0 {vdd} ac 1
 rsup vdd_src vdd 2
 vgnd vss 0 0
 
-xdut vdd vss pd trim4 trim3 trim2 trim1 trim0 pin_isnk0 isnk1 isnk2 isnk3 pin_isrc0 isrc1 dorbias
+xdut vdd vss pd trim4 trim3 trim2 trim1 trim0 pin_isnk0 isnk1 isnk2 isnk3 pin_isrc0 isrc1 tap
++ tap_isnk0 tap_isnk1 tap_isnk2 tap_isnk3 tap_isrc0 tap_isrc1 dorbias
 
 * The output current into its load (10 kOhm and 1 pF to mid-rail) is read by a 0 V source and turned into
 * a voltage by a noiseless CCVS of 1 V/A, so the noise voltage at n_isnk0 in V/sqrt(Hz) is the output

@@ -23,7 +23,26 @@ rcn vdd cn_feed 1g
 vm_cn cn_feed vcn 0
 xmrn vcn vcn vss vss sg13_hv_nmos w=0.6u l=8u
 
-xdut vdd vss pdb vgs vcn isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 out_mirror
+* every tap bit clear, the lines driven as pd_driver drives them, the tap pin held by a tester
+etkb tkb_src 0 vdd 0 1
+rtk_isnk0 tk_isnk0 0 1k
+rtk_isnk1 tk_isnk1 0 1k
+rtk_isnk2 tk_isnk2 0 1k
+rtk_isnk3 tk_isnk3 0 1k
+rtk_isrc0 tk_isrc0 0 1k
+rtk_isrc1 tk_isrc1 0 1k
+rtkb_isnk0 tkb_src tkb_isnk0 1k
+rtkb_isnk1 tkb_src tkb_isnk1 1k
+rtkb_isnk2 tkb_src tkb_isnk2 1k
+rtkb_isnk3 tkb_src tkb_isnk3 1k
+rtkb_isrc0 tkb_src tkb_isrc0 1k
+rtkb_isrc1 tkb_src tkb_isrc1 1k
+vtap tap_force 0 {vdd/2}
+rtap tap_force tap 1k
+
+xdut vdd vss pdb vgs vcn isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 tap
++ tk_isnk0 tk_isnk1 tk_isnk2 tk_isnk3 tk_isrc0 tk_isrc1 tkb_isnk0 tkb_isnk1 tkb_isnk2 tkb_isnk3 tkb_isrc0 tkb_isrc1
++ out_mirror
 
 .control
 set num_threads=1
