@@ -24,23 +24,30 @@ emirror_src0_mid m_src0_mid 0 xdut.xout.src0_mid 0 1
 emirror_src1_mid m_src1_mid 0 xdut.xout.src1_mid 0 1
 emirror_bias_mid m_bias_mid 0 xdut.xout.bias_mid 0 1
 emirror_vcp m_vcp 0 xdut.xout.vcp 0 1
+emirror_gc_isnk0 m_gc_isnk0 0 xdut.xout.gc_isnk0 0 1
+emirror_gc_isnk1 m_gc_isnk1 0 xdut.xout.gc_isnk1 0 1
+emirror_gc_isnk2 m_gc_isnk2 0 xdut.xout.gc_isnk2 0 1
+emirror_gc_isnk3 m_gc_isnk3 0 xdut.xout.gc_isnk3 0 1
+emirror_gc_isrc0 m_gc_isrc0 0 xdut.xout.gc_isrc0 0 1
+emirror_gc_isrc1 m_gc_isrc1 0 xdut.xout.gc_isrc1 0 1
 
 xout_replica m_vdd m_vss m_vgs m_vcn m_isnk0 m_isnk1 m_isnk2 m_isnk3 m_isrc0 m_isrc1
 + m_sink0_mid m_sink1_mid m_sink2_mid m_sink3_mid m_feed_mid m_pgate m_sgate m_pdiode_mid m_src0_mid m_src1_mid
-+ m_bias_mid m_vcp out_mirror_replica
++ m_bias_mid m_vcp m_gc_isnk0 m_gc_isnk1 m_gc_isnk2 m_gc_isnk3 m_gc_isrc0 m_gc_isrc1 out_mirror_replica
 
 .subckt out_mirror_replica vdd vss vgs vcn isnk0 isnk1 isnk2 isnk3 isrc0 isrc1
 + sink0_mid sink1_mid sink2_mid sink3_mid feed_mid pgate sgate pdiode_mid src0_mid src1_mid bias_mid vcp
++ gc_isnk0 gc_isnk1 gc_isnk2 gc_isnk3 gc_isrc0 gc_isrc1
 
 * sinks and the feed branch
 XMsink0 sink0_mid vgs vss vss sg13_hv_nmos w=40.2u l=4u ng=67
 XMsink1 sink1_mid vgs vss vss sg13_hv_nmos w=40.2u l=4u ng=67
 XMsink2 sink2_mid vgs vss vss sg13_hv_nmos w=40.2u l=4u ng=67
 XMsink3 sink3_mid vgs vss vss sg13_hv_nmos w=40.2u l=4u ng=67
-XMsinkcas0 isnk0 vcn sink0_mid vss sg13_hv_nmos w=48u l=2u ng=8
-XMsinkcas1 isnk1 vcn sink1_mid vss sg13_hv_nmos w=48u l=2u ng=8
-XMsinkcas2 isnk2 vcn sink2_mid vss sg13_hv_nmos w=48u l=2u ng=8
-XMsinkcas3 isnk3 vcn sink3_mid vss sg13_hv_nmos w=48u l=2u ng=8
+XMsinkcas0 isnk0 gc_isnk0 sink0_mid vss sg13_hv_nmos w=48u l=2u ng=8
+XMsinkcas1 isnk1 gc_isnk1 sink1_mid vss sg13_hv_nmos w=48u l=2u ng=8
+XMsinkcas2 isnk2 gc_isnk2 sink2_mid vss sg13_hv_nmos w=48u l=2u ng=8
+XMsinkcas3 isnk3 gc_isnk3 sink3_mid vss sg13_hv_nmos w=48u l=2u ng=8
 XMfeed feed_mid vgs vss vss sg13_hv_nmos w=40.2u l=4u ng=67
 XMfeedcas pgate vcn feed_mid vss sg13_hv_nmos w=48u l=2u ng=8
 
@@ -49,8 +56,8 @@ XMpdiode pdiode_mid pgate vdd vdd sg13_hv_pmos w=28u l=5u ng=4
 XMpdiodecas pgate vcp pdiode_mid vdd sg13_hv_pmos w=16u l=1u ng=4
 XMsrc0 src0_mid sgate vdd vdd sg13_hv_pmos w=28u l=5u ng=4
 XMsrc1 src1_mid sgate vdd vdd sg13_hv_pmos w=28u l=5u ng=4
-XMsrccas0 isrc0 vcp src0_mid vdd sg13_hv_pmos w=16u l=1u ng=4
-XMsrccas1 isrc1 vcp src1_mid vdd sg13_hv_pmos w=16u l=1u ng=4
+XMsrccas0 isrc0 gc_isrc0 src0_mid vdd sg13_hv_pmos w=16u l=1u ng=4
+XMsrccas1 isrc1 gc_isrc1 src1_mid vdd sg13_hv_pmos w=16u l=1u ng=4
 
 * pMOS cascode bias
 XMbias bias_mid vgs vss vss sg13_hv_nmos w=4.2u l=4u ng=7

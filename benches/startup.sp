@@ -31,6 +31,17 @@ rtrim2 trim2 0 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
 
+* every tap bit clear, the tap pin held by the tester at 1.65 V
+rtap_isnk0 tap_isnk0 0 1k
+rtap_isnk1 tap_isnk1 0 1k
+rtap_isnk2 tap_isnk2 0 1k
+rtap_isnk3 tap_isnk3 0 1k
+rtap_isrc0 tap_isrc0 0 1k
+rtap_isrc1 tap_isrc1 0 1k
+vtap tap_force 0 1.65
+rtap tap_force tap 1k
+ctap tap 0 5p
+
 * loads at half the supply, which ramps with it
 el_isnk0 lsnk0x 0 vdd_src 0 0.5
 vl_isnk0 lsnk0 lsnk0x 0
@@ -58,12 +69,17 @@ rl_isrc1 isrc1 lsrc1 10k
 cl_isrc1 isrc1 0 1p
 
 * the leaves of dorbias, as the top cell wires them
-xdrv vdd vss pd trim4 trim3 trim2 trim1 trim0 pdi pdb t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b pd_driver
+xdrv vdd vss pd trim4 trim3 trim2 trim1 trim0 pdi pdb t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b
++ tap_isnk0 tap_isnk1 tap_isnk2 tap_isnk3 tap_isrc0 tap_isrc1
++ tk_isnk0 tk_isnk1 tk_isnk2 tk_isnk3 tk_isrc0 tk_isrc1 tkb_isnk0 tkb_isnk1 tkb_isnk2 tkb_isnk3 tkb_isrc0 tkb_isrc1
++ pd_driver
 xcore vdd vss pdi pdb t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b vgs vcn vgp_p vcp_p vgn_p xp vgp_c vcp_c vgn_c xc
 + dorbias_core
 xsup vdd_sup vss_sup pdi pdb vgp_p vcp_p vcn_sup xp startup
 xsuc vdd_suc vss_suc pdi pdb vgp_c vcp_c vcn_suc xc startup
-xout vdd vss pdb vgs vcn isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 out_mirror
+xout vdd vss pdb vgs vcn isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 tap
++ tk_isnk0 tk_isnk1 tk_isnk2 tk_isnk3 tk_isrc0 tk_isrc1 tkb_isnk0 tkb_isnk1 tkb_isnk2 tkb_isnk3 tkb_isrc0 tkb_isrc1
++ out_mirror
 
 * each start-up's own supply, ground and vcn pin
 vdd_sup vdd vdd_sup 0

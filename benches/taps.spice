@@ -2,7 +2,8 @@
 
 * tap bits, one bit of tapbits each (isnk0 in bit 0 to isrc1 in bit 5); pinsopen = 1 leaves the six pins
 * unconnected, as a chip may
-.param tapbits=0 pinsopen=0
+.param tapbits=0
+.param pinsopen=0
 .param k0={floor(tapbits)-2*floor(tapbits/2)} k1={floor(tapbits/2)-2*floor(tapbits/4)}
 .param k2={floor(tapbits/4)-2*floor(tapbits/8)} k3={floor(tapbits/8)-2*floor(tapbits/16)}
 .param k4={floor(tapbits/16)-2*floor(tapbits/32)} k5={floor(tapbits/32)-2*floor(tapbits/64)}
@@ -21,7 +22,8 @@ etap_isrc1 tap_isrc1_src 0 vdd_src 0 {k5}
 rtap_isrc1 tap_isrc1_src tap_isrc1 {rbit}
 
 * the tester on the tap pin: a forced voltage through its cable and probe; tapopen = 1 leaves it open
-.param vtap=1.65 tapopen=0
+.param vtap=1.65
+.param tapopen=0
 vtap tap_force 0 {vtap}
 rtap tap_force tap {1k+tapopen*1e18}
 ctap tap 0 5p
