@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 import model_fit as fit
-from measure import OUTPUT_VECTORS, OUTPUTS, MeasureError, read_table, run_ngspice
+from measure import OUTPUT_VECTORS, OUTPUTS, MeasureError, read_row, read_table, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -25,6 +25,10 @@ CHECK_SUPPLIES = (2.97, 3.1, 3.3, 3.5, 3.63)
 CHECK_CODES = (0, 5, 11, 22, 31)
 MID_CODE = 16
 
+# the tapped case: the four sinks on the tap pin
+SINK_TAP_BITS = 15
+TAPPED_COLUMNS = ["i_tap", "i_isrc0", "i_isrc1"]
+
 # resistor strings as drawn in the core, biased near their loop's drop at 27 C
 R_P = {"segments": 12, "w": "1u", "l": "18.25u", "volts": 0.14}
 R_C = {"segments": 25, "w": "0.5u", "l": "19.66u", "volts": 0.6}
@@ -37,7 +41,8 @@ SOURCED = "- i_isrc0 - i_isrc1"
 TRANSISTOR_SUPPLY = f"-i(vsup) - i(vsense_p) - i(vsense_c) {SOURCED}"
 MODEL_SUPPLY = f"-i(vsup) {SOURCED}"
 
-DUT = "xdut vdd vss pd trim4 trim3 trim2 trim1 trim0 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1"
+DUT = ("xdut vdd vss pd trim4 trim3 trim2 trim1 trim0 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 tap "
+       "tap_isnk0 tap_isnk1 tap_isnk2 tap_isnk3 tap_isrc0 tap_isrc1")
 SUPPLY = """vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 2
 vgnd vss 0 0
@@ -161,7 +166,9 @@ xmrc vgs vcn ds 0 sg13_hv_nmos w=48u l=2u ng=8
 xmrd ds vgs 0 0 sg13_hv_nmos w=40.2u l=4u ng=67
 xmrn vcn vcn 0 0 sg13_hv_nmos w=0.6u l=8u
 
-xout vdd 0 vdd vgs vcn isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 out_mirror
+* every tap bit clear, the tap pin at half the supply
+vtap tap 0 {{vdd/2}}
+xout vdd 0 vdd vgs vcn isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 tap 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd out_mirror
 
 * every sink on one swept node and every source on another, each through its own 0 V source
 vsnk snk 0 {{vdd/2}}
@@ -218,6 +225,14 @@ vm_isrc1 isrc1 src 0"""
         return tables
 
 
+    def tapped(self, name, body):
+        """The tap current and the sources with the four sinks tapped, the tap pin held at 1.65 V by the tester."""
+        control = (f"alterparam tapbits = {SINK_TAP_BITS}\nreset\nop\n{OUTPUT_VECTORS}\nlet i_tap = -i(vtap)\n"
+                   f"wrdata {name}_tapped.txt i_tap i_isrc0 i_isrc1 i_isnk0")
+        self.run(f"{name}_tapped", body, control)
+        return read_row(self.folder / f"{name}_tapped.txt", TAPPED_COLUMNS)
+
+
 def check_points():
     """(code, supply) pairs of the check: mid-code at each check supply, then each check code at 3.3 V."""
     return [(MID_CODE, supply) for supply in CHECK_SUPPLIES] + [(code, 3.3) for code in CHECK_CODES]
@@ -268,6 +283,13 @@ def main():
 
     lines = [f"fit_residual_pct = {residual:.6g}", f"supply_error_pct = {supply_error:.6g}"]
     lines += [f"error_pct = {errors[out]:.6g}" for out in OUTPUTS]
+
+    # one tapped case
+    transistor = bench.tapped("transistor", bench.circuit())
+    model = bench.tapped("model", bench.circuit(card))
+    if not transistor["i_tap"] > 30e-6:
+        raise MeasureError(f"the four tapped sinks give {transistor['i_tap']:.4g} A at the tap pin")
+    lines += [f"tap_error_pct = {fit.error_pct([transistor[name]], [model[name]]):.6g}" for name in TAPPED_COLUMNS]
     print("\n".join(lines))
 
 

@@ -183,7 +183,7 @@ vsup vdd_src 0 {{vdd}}
 rsup vdd_src vdd 2
 vgnd vss 0 0
 {card}
-ndut vdd vss pd trim4 trim3 trim2 trim1 trim0 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 dorbias_fit
+ndut vdd vss pd trim4 trim3 trim2 trim1 trim0 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 tap tap_isnk0 tap_isnk1 tap_isnk2 tap_isnk3 tap_isrc0 tap_isrc1 dorbias_fit
 .control
 set num_threads=1
 set wr_singlescale

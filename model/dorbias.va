@@ -1,10 +1,13 @@
-// dorbias: bias-current generator, four 10 uA sinks and two 10 uA sources. Start-up is not modelled.
+// dorbias: bias-current generator, four 10 uA sinks and two 10 uA sources, with a test tap. Start-up is not modelled.
 
 `include "disciplines.vams"
 
-module dorbias(vdd, vss, pd, trim4, trim3, trim2, trim1, trim0, isnk0, isnk1, isnk2, isnk3, isrc0, isrc1);
-    inout vdd, vss, pd, trim4, trim3, trim2, trim1, trim0, isnk0, isnk1, isnk2, isnk3, isrc0, isrc1;
-    electrical vdd, vss, pd, trim4, trim3, trim2, trim1, trim0, isnk0, isnk1, isnk2, isnk3, isrc0, isrc1;
+module dorbias(vdd, vss, pd, trim4, trim3, trim2, trim1, trim0, isnk0, isnk1, isnk2, isnk3, isrc0, isrc1, tap,
+               tap_isnk0, tap_isnk1, tap_isnk2, tap_isnk3, tap_isrc0, tap_isrc1);
+    inout vdd, vss, pd, trim4, trim3, trim2, trim1, trim0, isnk0, isnk1, isnk2, isnk3, isrc0, isrc1, tap;
+    inout tap_isnk0, tap_isnk1, tap_isnk2, tap_isnk3, tap_isrc0, tap_isrc1;
+    electrical vdd, vss, pd, trim4, trim3, trim2, trim1, trim0, isnk0, isnk1, isnk2, isnk3, isrc0, isrc1, tap;
+    electrical tap_isnk0, tap_isnk1, tap_isnk2, tap_isnk3, tap_isrc0, tap_isrc1;
 
     // Unit counts of the drawn core. They are never fitted, so a slip in a count shows up as a model error.
     localparam real loop_units = 5;
@@ -53,7 +56,7 @@ module dorbias(vdd, vss, pd, trim4, trim3, trim2, trim1, trim0, isnk0, isnk1, is
     // width of the smooth logic thresholds on trim and pd
     parameter real vlogic = 0.05 from (0:inf);
 
-    real dt, supply, mu, r_p, i_ptat, v_ctat, r_c, i_ctat, i_sum, code, on, i_out, v_out;
+    real dt, supply, mu, r_p, i_ptat, v_ctat, r_c, i_ctat, i_sum, code, on, i_out, v_out, tapped, knee_snk, knee_src;
 
     analog function real bit;
         input v, supply, width;
@@ -85,21 +88,38 @@ module dorbias(vdd, vss, pd, trim4, trim3, trim2, trim1, trim0, isnk0, isnk1, is
         // pd high turns every branch off
         on = 1 - bit(V(pd, vss), supply, vlogic);
 
+        // Each output's current goes to its own pin or, with its tap bit set, to the tap pin through a tap cascode
+        // of the same size, so both paths share one knee.
+        knee_snk = tanh(V(tap, vss) / vk_snk) * (1 + g_snk * (V(tap, vss) - 0.5 * supply));
+        knee_src = tanh(V(vdd, tap) / vk_src) * (1 + g_src * (V(vdd, tap) - 0.5 * supply));
+
         // sinks
+        tapped = bit(V(tap_isnk0, vss), supply, vlogic);
         v_out = V(isnk0, vss);
-        I(isnk0, vss) <+ on * i_out * tanh(v_out / vk_snk) * (1 + g_snk * (v_out - 0.5 * supply));
+        I(isnk0, vss) <+ on * (1 - tapped) * i_out * tanh(v_out / vk_snk) * (1 + g_snk * (v_out - 0.5 * supply));
+        I(tap, vss) <+ on * tapped * i_out * knee_snk;
+        tapped = bit(V(tap_isnk1, vss), supply, vlogic);
         v_out = V(isnk1, vss);
-        I(isnk1, vss) <+ on * i_out * tanh(v_out / vk_snk) * (1 + g_snk * (v_out - 0.5 * supply));
+        I(isnk1, vss) <+ on * (1 - tapped) * i_out * tanh(v_out / vk_snk) * (1 + g_snk * (v_out - 0.5 * supply));
+        I(tap, vss) <+ on * tapped * i_out * knee_snk;
+        tapped = bit(V(tap_isnk2, vss), supply, vlogic);
         v_out = V(isnk2, vss);
-        I(isnk2, vss) <+ on * i_out * tanh(v_out / vk_snk) * (1 + g_snk * (v_out - 0.5 * supply));
+        I(isnk2, vss) <+ on * (1 - tapped) * i_out * tanh(v_out / vk_snk) * (1 + g_snk * (v_out - 0.5 * supply));
+        I(tap, vss) <+ on * tapped * i_out * knee_snk;
+        tapped = bit(V(tap_isnk3, vss), supply, vlogic);
         v_out = V(isnk3, vss);
-        I(isnk3, vss) <+ on * i_out * tanh(v_out / vk_snk) * (1 + g_snk * (v_out - 0.5 * supply));
+        I(isnk3, vss) <+ on * (1 - tapped) * i_out * tanh(v_out / vk_snk) * (1 + g_snk * (v_out - 0.5 * supply));
+        I(tap, vss) <+ on * tapped * i_out * knee_snk;
 
         // sources
+        tapped = bit(V(tap_isrc0, vss), supply, vlogic);
         v_out = V(vdd, isrc0);
-        I(vdd, isrc0) <+ on * i_out * tanh(v_out / vk_src) * (1 + g_src * (v_out - 0.5 * supply));
+        I(vdd, isrc0) <+ on * (1 - tapped) * i_out * tanh(v_out / vk_src) * (1 + g_src * (v_out - 0.5 * supply));
+        I(vdd, tap) <+ on * tapped * i_out * knee_src;
+        tapped = bit(V(tap_isrc1, vss), supply, vlogic);
         v_out = V(vdd, isrc1);
-        I(vdd, isrc1) <+ on * i_out * tanh(v_out / vk_src) * (1 + g_src * (v_out - 0.5 * supply));
+        I(vdd, isrc1) <+ on * (1 - tapped) * i_out * tanh(v_out / vk_src) * (1 + g_src * (v_out - 0.5 * supply));
+        I(vdd, tap) <+ on * tapped * i_out * knee_src;
 
         // loops and copies follow the sum, and out_mirror's feed and bias branches follow the trimmed output
         I(vdd, vss) <+ on * (kq * i_sum + mirror_units / output_units * i_out);
