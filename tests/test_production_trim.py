@@ -369,20 +369,23 @@ set numdgt=10
 """
 
 
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+
 def drain_currents(folder, name, seed, levels):
-    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
+    models = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/models")
     steps = "\n".join(f"alterparam level = {level}\nreset\nop\nprint i(vd)" for level in levels)
     deck = folder / f"{name}.sp"
     deck.write_text(MISMATCH.format(models=models, seed=seed, steps=steps))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120,
-                          env=os.environ | {"PDK": "ihp-sg13g2"})
+                          env=os.environ | {"PDK_ROOT": PDK_ROOT, "PDK": "ihp-sg13g2"})
     currents = re.findall(r"^i\(vd\) = (\S+)", done.stdout, re.M)
     assert done.returncode == 0 and len(currents) == len(levels), done.stdout + done.stderr
     return currents
 
 
 def test_mismatch_draw_is_kept(tmp_path):
-    init = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+    init = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
     shutil.copy(init, tmp_path / ".spiceinit")
     one = drain_currents(tmp_path, "one", 3, [1.0, 1.2, 1.0])
     two = drain_currents(tmp_path, "two", 3, [1.2, 1.0])
