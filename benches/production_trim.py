@@ -29,6 +29,7 @@ SINKS = 4
 GUARD = 0.002
 TAP_VOLTS = 1.65
 LOW_TAP_VOLTS = 0.5
+COMPLIANCE = 1.0        # V from either rail, the tap's compliance
 LIMIT_PCT = 1.5
 
 # the tester's conditions, whatever the corner
@@ -39,7 +40,7 @@ LOOP_MIN = 0.5e-6
 TAP_PINS = [f"tap_{name}" for name in OUTPUTS]
 TRIM_COLUMNS = [f"v(trim{bit})" for bit in range(4, -1, -1)]
 TAP_COLUMNS = [f"v({pin})" for pin in TAP_PINS]
-COLUMNS = ["i_tap", *(f"i_{name}" for name in OUTPUTS), "i_ptat", "i_ctat", *TRIM_COLUMNS, *TAP_COLUMNS]
+COLUMNS = ["i_tap", "v(tap)", *(f"i_{name}" for name in OUTPUTS), "i_ptat", "i_ctat", *TRIM_COLUMNS, *TAP_COLUMNS]
 
 DUT = ("xdut vdd vss pd trim4 trim3 trim2 trim1 trim0 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 tap\n"
        f"+ {' '.join(TAP_PINS)} dorbias")
@@ -81,6 +82,16 @@ def next_code(code, i_tap):
     if mid > TARGET and code > 0:
         return code - 1
     return None
+
+
+def check_tap_volts(volts, supply=TESTER_VDD):
+    """The tester reads back the voltage on the tap pin with each current. A tap outside its compliance reads only
+    a little low while it is still near 0.5 V, so no current check can catch it, and the part fails on the voltage."""
+    if not math.isfinite(volts):
+        raise MeasureError(f"tap voltage {volts!r} is not a finite number")
+    low, high = COMPLIANCE, supply - COMPLIANCE
+    if not low <= volts <= high:
+        raise PartRejected(f"the tap pin sits at {volts:.3g} V, outside its compliance of {low:g} to {high:g} V")
 
 
 def distance(i_tap):
@@ -229,14 +240,17 @@ class Tester:
         return {file: read_point(self.folder / f"{file}.txt", code, bits) for file, code, bits, _ in points}
 
     def reader(self, label, volts):
-        """read(code) for the procedure: one run a reading, the four sink bits set and the tap held at volts.
+        """read(code) for the procedure: one run a reading, the four sink bits set and the tap held at volts, which
+        fails the part when the tap pin lies outside its compliance.
         A code read before is not simulated again, since the same part gives the same reading."""
         readings = {}
 
         def read(code):
             if code not in readings:
                 name = f"{label}_{code}"
-                readings[code] = self.run(name, [(name, code, SINK_TAPS, volts)])[name]["i_tap"]
+                row = self.run(name, [(name, code, SINK_TAPS, volts)])[name]
+                readings[code] = row["i_tap"]
+                check_tap_volts(row["v(tap)"])
             return readings[code]
 
         return read, readings

@@ -127,6 +127,22 @@ def test_last_reading_limit(code, limit):
             trim.check_last(code, 4 * 10 * UA * (1 + sign * 1.001 * limit))
 
 
+@pytest.mark.parametrize("volts", [1.0, 1.65, 2.3])
+def test_tap_volts_inside_compliance(volts):
+    trim.check_tap_volts(volts)
+
+
+@pytest.mark.parametrize("volts", [0.46, 0.99, 2.31, 3.3, -1.65])
+def test_tap_volts_outside_compliance(volts):
+    with pytest.raises(trim.PartRejected, match="compliance"):
+        trim.check_tap_volts(volts)
+
+
+def test_tap_volts_not_finite():
+    with pytest.raises(MeasureError):
+        trim.check_tap_volts(float("nan"))
+
+
 def test_reading_not_finite():
     with pytest.raises(MeasureError):
         trim.first_code(float("nan"))
@@ -230,7 +246,7 @@ class Simulator:
         if (code, bits, volts) in self.seen:
             i_tap *= 1 + self.drift
         self.seen.add((code, bits, volts))
-        values = {"i_tap": i_tap, "i_ptat": 2.4 * UA, "i_ctat": 2.3 * UA}
+        values = {"i_tap": i_tap, "v(tap)": volts - 1e3 * i_tap, "i_ptat": 2.4 * UA, "i_ctat": 2.3 * UA}
         values |= {f"i_{name}": 0.0 if on else current for name, on, current in zip(OUTPUTS, tapped, outputs)}
         values |= {f"v(trim{bit})": 3.3 * (code >> bit & 1) for bit in range(5)}
         values |= {f"v(tap_{name})": 3.3 * on for name, on in zip(OUTPUTS, tapped)}
@@ -283,11 +299,13 @@ def test_bench_nominal(bench, capsys):
     assert "sweep.sp" in simulator.decks
 
 
-def test_bench_accepts_a_low_tap_that_reads_right(bench, capsys):
+def test_bench_rejects_a_low_tap_that_reads_right(bench, capsys):
+    # the tap at 0.5 V reads as at 1.65 V, and the part still fails on the tap's voltage
     bench(Simulator(GAINS, low_tap=1.0))
     trim.main()
     found = figures(capsys.readouterr().out)
-    assert found["low_tap_accepted"] == [1] and found["low_tap_code"] == [20]
+    assert found["low_tap_accepted"] == [0] and "low_tap_code" not in found
+    assert found["low_tap_ua"] == pytest.approx([np.mean(GAINS[:4]) * 10 * 62.7 / 67], rel=1e-5)
 
 
 def test_bench_sample(bench, capsys):
