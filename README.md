@@ -111,7 +111,7 @@ out_mirror is 260.9 x 58.9 um. The four sinks and the feed sink are one array of
 
 ![pd_driver](doc/pd_driver_layout.png)
 
-pd_driver is 34.5 x 6.6 um: one nMOS row and one pMOS row, three inverters for each pin, each inverter's pair in a column with one gate poly through both. The pins enter at its bottom edge and the buffered lines leave at its top edge. `layout/pd_driver.py` draws it.
+pd_driver is 69.0 x 8.8 um: one nMOS row and one pMOS row, three inverters for each of its twelve pins, each inverter's pair in a column with one gate poly through both. Each tap-bit chain follows a pd or trim chain. The six weak pull-downs (0.5u/10u, gate on vdd) lie in a row under the substrate tie, with their gates on a vdd rail along the bottom, and each drain reaches its pin's column by a short Metal2 jog. The pins enter at its bottom edge and the buffered lines leave at its top edge. `layout/pd_driver.py` draws it.
 
 ![startup](doc/startup_layout.png)
 
