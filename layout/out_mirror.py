@@ -371,11 +371,10 @@ tap_upper = [["sink%d_mid" % k for k in range(4)] + ["tk_isnk%d" % k for k in ra
              ["tap"] + ["tkb_isnk%d" % k for k in range(4)]]
 vcn_feed = [t for t in tracks if t["net"] == "vcn" and abs(t["y"] - (y_sink_cascodes - 1.0)) < 1e-6][0]
 for x_switch in [round(vcn_feed["x0"] + 1.0 + 0.01 * k, 2) for k in range(300)]:
-    gates = [x for net, x, y, side in row_pins([sink_switches], x_switch, 0.0, "vss", False)[1] if side == "top"]
-    segments = {}
-    for k in range(4):
-        segments["tk_isnk%d" % k] = (gates[4 * k], gates[4 * k + 2])
-        segments["tkb_isnk%d" % k] = (gates[4 * k + 1], gates[4 * k + 3])
+    gates = [(net, x) for net, x, y, side in row_pins([sink_switches], x_switch, 0.0, "vss", False)[1]
+             if side == "top"]
+    segments = {net: (min(x for n, x in gates if n == net), max(x for n, x in gates if n == net))
+                for net, _ in gates}
     sink_ports = pick_columns(segments, mim_keep_out, x_filter_end + 1.2, x_pgate - 0.6)
     if sink_ports and x_switch + span([sink_switches]) < x_strip_end - 0.5:
         break
