@@ -170,15 +170,20 @@ driver = Leaf("pd_driver")
 STARTUP_PORTS = "vss vdd pdi pdb vgp vcp vcn vsn".split()
 PTAT_NETS = dict(zip(STARTUP_PORTS, "vss vdd pdi pdb vgp_p vcp_p vcn xp".split()))
 CTAT_NETS = dict(zip(STARTUP_PORTS, "vss vdd pdi pdb vgp_c vcp_c vcn xc".split()))
-DRIVER_NETS = {port: port for port in "vss vdd pdi pdb t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b".split()}
-MIRROR_NETS = {port: port for port in "vss vdd pdb vgs vcn".split()}
+OUTPUTS = "isnk0 isnk1 isnk2 isnk3 isrc0 isrc1".split()
+TAP_LINES = ["tk_" + out for out in OUTPUTS]
+TAP_INVERSES = ["tkb_" + out for out in OUTPUTS]
+DRIVER_NETS = {port: port for port in "vss vdd pdi pdb t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b".split()
+               + TAP_LINES + TAP_INVERSES}
+MIRROR_NETS = {port: port for port in "vss vdd pdb vgs vcn".split() + TAP_LINES + TAP_INVERSES}
 
 # The band of tracks between the core and the leaves under it, listed upwards. Ground-side lines (xp, xc, vgs,
-# vcn, and pdi, which sits at vss) lie between vss rails, and the loops' pMOS gate lines and cascode biases
-# between vdd rails with pdb, so no gate line runs beside a net of the other side. The trim lines are static
-# and go last, beside the core, so that the core's trim columns cross no other track.
-BAND = ("vss xp xc vgs vcn pdi vss vdd pdb vgp_p vcp_p vgp_c vcp_c vdd "
-        "t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b").split()
+# vcn, and pdi and the tap lines, which sit at vss) lie between vss rails, and the loops' pMOS gate lines and
+# cascode biases between vdd rails with pdb and the inverse tap lines, so no gate line runs beside a net of the
+# other side. The trim lines are static and go last, beside the core, so that the core's trim columns cross no
+# other track.
+BAND = ("vss xp xc vgs vcn pdi".split() + TAP_LINES + "vss vdd".split() + TAP_INVERSES
+        + "pdb vgp_p vcp_p vgp_c vcp_c vdd t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b".split())
 
 # Placement: the core on top, its channel of port columns in the middle, and under it from left to right the
 # pin buffers, the PTAT start-up, the CTAT start-up (mirrored, so both start-ups face the channel) and the
@@ -204,7 +209,7 @@ y_top = max(p.outline.top for p in leaves)
 # The band: the core's columns down, the other leaves' up
 
 stubs = []
-for net in sorted(set(BAND)):
+for net in sorted(set(BAND) - set(TAP_LINES + TAP_INVERSES)):
     stubs.append((net,) + placed_core.stub(net, "bottom"))
 for placed, nets in ((placed_ptat, PTAT_NETS), (placed_ctat, CTAT_NETS), (placed_driver, DRIVER_NETS),
                      (placed_mirror, MIRROR_NETS)):
@@ -222,9 +227,10 @@ strap("vdd", max(rails["vdd"]) + RAIL / 2 - STRAP, max(rails["vdd"]) + RAIL / 2,
 
 # Signal pins: Metal3 from the leaves' bottom columns to the macro's bottom edge, a pin shape at the end
 
-for placed, ports in ((placed_driver, "pd trim4 trim3 trim2 trim1 trim0"),
-                      (placed_mirror, "isnk0 isnk1 isnk2 isnk3 isrc0 isrc1")):
-    for port in ports.split():
+TAP_BITS = ["tap_" + out for out in OUTPUTS]
+for placed, ports in ((placed_driver, "pd trim4 trim3 trim2 trim1 trim0".split() + TAP_BITS),
+                      (placed_mirror, OUTPUTS + ["tap"])):
+    for port in ports:
         x, width, y = placed.stub(port, "bottom")
         box("Metal3", x - width / 2, y_bottom, x + width / 2, y)
         box("Metal3.pin", x - width / 2, y_bottom, x + width / 2, y_bottom + PIN)
