@@ -1,6 +1,6 @@
 # dorbias
 
-dorbias is a bias-current generator for the optical-link receiver in IHP SG13G2. It gives four cascoded 10 uA sinks and two cascoded 10 uA sources, which bias the TIA, the limiting amplifier and the CDR charge pump. The current is the sum of a mobility-based PTAT loop and a CTAT loop with a stacked diode, added in an nMOS summing diode, trimmed by 5 static bits and distributed by cascoded mirrors. Every transistor is an sg13_hv MOS, and the resistors and capacitors are the kit's (rppd, rhigh, cap_cmim and sg13_hv MOS capacitors), on a 2.97 to 3.63 V supply. It is a hard macro of 450.4 x 176.0 um with its pins on the bottom edge, its supplies on Metal5 straps across it, and a LEF abstract that Magic writes from its GDS.
+dorbias is a bias-current generator for the optical-link receiver in IHP SG13G2. It gives four cascoded 10 uA sinks and two cascoded 10 uA sources, which bias the TIA, the limiting amplifier and the CDR charge pump. The current is the sum of a mobility-based PTAT loop and a CTAT loop with a stacked diode, added in an nMOS summing diode, trimmed by 5 static bits and distributed by cascoded mirrors. Every transistor is an sg13_hv MOS, and the resistors and capacitors are the kit's (rppd, rhigh, cap_cmim and sg13_hv MOS capacitors), on a 2.97 to 3.63 V supply. It is a hard macro of 471.5 x 196.0 um with its pins on the bottom edge, its supplies on Metal5 straps across it, and a LEF abstract that Magic writes from its GDS.
 
 ```
  vdd ─┬──────────────────┬───────────────────────────┬─────────────────────────┐
@@ -99,7 +99,7 @@ There is no logic in this design. The trim and pd pins are static and buffered b
 
 ![dorbias](doc/dorbias_layout.png)
 
-The macro is 450.4 x 176.0 um (79,272 um2, printed by LVS as dorbias.area_um2), against the aim of 60,000 um2, which it misses. The core sits on top and its channel of Metal3 port columns runs down its middle. Under it, from left to right, are pd_driver, the PTAT start-up, the CTAT start-up (mirrored, so that both start-ups face the channel) and out_mirror under the summing diode. The core's columns leave its bottom edge straight into a band of Metal2 tracks, and the other leaves' columns rise into the same band. In the band the ground-side lines (xp, xc, vgs, vcn and pdi) lie between vss rails, the loops' pMOS gate lines and cascode biases lie between vdd rails with pdb, and the static trim lines run beside the core, so that no gate line runs beside a net of the other side. The supplies are two 4 um Metal5 straps across the whole macro over that band, with their via stacks down to the rails, and no capacitor lies under them. `layout/dorbias.py` places the leaves from their own GDS files, draws the band, the straps and the pins, and is no router. The core's 372 um summing row sets the width, and folding it comes after this step.
+The macro is 471.5 x 196.0 um (92,398 um2, printed by LVS as dorbias.area_um2), against the aim of 60,000 um2, which it misses. The core sits on top and its channel of Metal3 port columns runs down its middle. Under it, from left to right, are pd_driver, the PTAT start-up, the CTAT start-up (mirrored, so that both start-ups face the channel) and out_mirror under the summing diode. The core's columns leave its bottom edge straight into a band of Metal2 tracks, and the other leaves' columns rise into the same band. In the band the ground-side lines (xp, xc, vgs, vcn, pdi and the tap lines tk_isnk0 to tk_isrc1, which sit at vss while their bits are clear) lie between vss rails, the loops' pMOS gate lines and cascode biases lie between vdd rails with pdb and the inverse tap lines (tkb_isnk0 to tkb_isrc1), and the static trim lines run beside the core, so that no gate line runs beside a net of the other side. The twelve tap lines run the width of the band from pd_driver to out_mirror. The supplies are two 4 um Metal5 straps across the whole macro over that band, with their via stacks down to the rails, and no capacitor lies under them. `layout/dorbias.py` places the leaves from their own GDS files, draws the band, the straps and the pins, and is no router. The bottom row of pd_driver, the start-ups and out_mirror sets the width, and packing it comes after this step.
 
 ![dorbias_core](doc/dorbias_core.png)
 
@@ -121,26 +121,35 @@ The start-up is one 54.4 x 39.4 um cell, used once for each loop. One nWell at t
 
 ### Pins and LEF
 
-`make lef` runs Magic's `lef write` on `build/layout/dorbias.gds` through `layout/lef.tcl` and writes `build/lef/dorbias.lef`, with USE POWER on vdd and USE GROUND on vss and every other metal under OBS. `.ci/run` builds it with the layouts, and the macro's configuration judges it. Each port is a shape on its metal's pin layer in the top cell, with its label on that layer (Metal3 pin 30/2, Metal5 pin 67/2), since the kit's Magic rules make no port of a label on a text layer. The origin is the macro's lower left corner, and the positions are the pin centres in the LEF of the CI run of commit 08da0d6.
+`make lef` runs Magic's `lef write` on `build/layout/dorbias.gds` through `layout/lef.tcl` and writes `build/lef/dorbias.lef`, with all metal that is not a pin under OBS. The script first checks that the top cell has exactly its 21 ports, and gives each its direction and use: pd, the trim bits and the tap bits are inputs, the six outputs are analog outputs, tap is an analog inout, and vdd and vss are power and ground. `.ci/run` builds it with the layouts, and the macro's configuration judges it. Each port is a shape on its metal's pin layer in the top cell, with its label on that layer (Metal3 pin 30/2, Metal5 pin 67/2), since the kit's Magic rules make no port of a label on a text layer. The origin is the macro's lower left corner, and the positions are the pin centres in the LEF that `make lef` wrote on this machine for the layout with the taps, which passed `signoff run signoff/dorbias_macro.toml` (not yet a CI run).
 
 | pin | side | layer | position (um) |
 |---|---|---|---|
-| vss | across, left to right edge | Metal5 | y = 63.92, 4 um wide |
-| vdd | across, left to right edge | Metal5 | y = 70.82, 4 um wide |
-| pd | bottom | Metal3 | x = 18.07 |
-| trim4 | bottom | Metal3 | x = 23.26 |
-| trim3 | bottom | Metal3 | x = 28.45 |
-| trim2 | bottom | Metal3 | x = 33.64 |
-| trim1 | bottom | Metal3 | x = 38.83 |
-| trim0 | bottom | Metal3 | x = 44.02 |
-| isrc0 | bottom | Metal3 | x = 342.41 |
-| isrc1 | bottom | Metal3 | x = 343.01 |
-| isnk0 | bottom | Metal3 | x = 353.05 |
-| isnk1 | bottom | Metal3 | x = 372.89 |
-| isnk2 | bottom | Metal3 | x = 392.73 |
-| isnk3 | bottom | Metal3 | x = 412.57 |
+| vss | across, left to right edge | Metal5 | y = 76.65, 4 um wide |
+| vdd | across, left to right edge | Metal5 | y = 90.75, 4 um wide |
+| pd | bottom | Metal3 | x = 4.80 |
+| tap_isnk0 | bottom | Metal3 | x = 10.00 |
+| trim4 | bottom | Metal3 | x = 15.19 |
+| tap_isnk1 | bottom | Metal3 | x = 20.38 |
+| trim3 | bottom | Metal3 | x = 25.56 |
+| tap_isnk2 | bottom | Metal3 | x = 30.76 |
+| trim2 | bottom | Metal3 | x = 35.95 |
+| tap_isnk3 | bottom | Metal3 | x = 41.13 |
+| trim1 | bottom | Metal3 | x = 46.33 |
+| tap_isrc0 | bottom | Metal3 | x = 51.52 |
+| trim0 | bottom | Metal3 | x = 56.70 |
+| tap_isrc1 | bottom | Metal3 | x = 61.89 |
+| isrc0 | bottom | Metal3 | x = 363.59 |
+| isrc1 | bottom | Metal3 | x = 364.19 |
+| tap | bottom | Metal3 | x = 366.49 |
+| isnk0 | bottom | Metal3 | x = 374.23 |
+| isnk1 | bottom | Metal3 | x = 394.07 |
+| isnk2 | bottom | Metal3 | x = 413.91 |
+| isnk3 | bottom | Metal3 | x = 433.75 |
 
 Every signal pin is 0.3 um wide and reaches the bottom edge.
+
+`cells/dorbias.v` is a Verilog view of the macro for a chip's netlist: module dorbias with the same 21 ports and no logic. signoff's checks for a block of kind analog do not judge it, so nothing in CI checks it. It compiles in Icarus Verilog.
 
 ## Ports
 
@@ -151,6 +160,8 @@ Every signal pin is 0.3 um wide and reaches the bottom edge.
 | trim4 .. trim0 | input | trim code, 3.3 V CMOS, static. Code 0 gives the least current and 31 the most; 16 is mid-code. A set bit removes its segment from the summing diode |
 | isnk0 .. isnk3 | output | 10 uA into the pin, compliance 1.0 V to vdd - 1.0 V |
 | isrc0, isrc1 | output | 10 uA out of the pin, compliance 1.0 V to vdd - 1.0 V |
+| tap | analog, inout | test tap: the current of every output whose tap bit is set, into the pin for a sink and out of it for a source, with the tester holding it between 1.0 V and vdd - 1.0 V |
+| tap_isnk0 .. tap_isnk3, tap_isrc0, tap_isrc1 | input | 1 steers that output's current from its own pin to tap. 3.3 V CMOS, static. A weak pull-down inside holds an open pin at 0 |
 
 ## Using it
 

@@ -131,26 +131,33 @@ The model bench (`benches/model.py`) fits a card at every corner from short bloc
 
 ![dorbias macro layout](dorbias_layout.png)
 
-dorbias is a hard macro of 450.4 x 176.0 um (79,272 um2). The core sits on top, and under it, from left to right, are pd_driver, the PTAT start-up, the CTAT start-up and out_mirror. The nets between them run in a band of Metal2 tracks under the core, with the ground-side lines between vss rails and the pMOS gate lines and cascode biases between vdd rails. vdd and vss are two 4 um Metal5 straps across the whole macro over that band, which a chip's grid can reach from above, and no capacitor lies under them. Every signal pin is a 0.3 um Metal3 pin at the bottom edge. The macro is clean in the kit's DRC, matches its schematic in LVS with all its leaves (193 devices, 14 ports), and its LEF passes signoff's lef check, all in `signoff run signoff/dorbias_macro.toml` (SIGNOFF PASS in the CI run of commit 08da0d6). Antenna rules were not checked.
+dorbias is a hard macro of 471.5 x 196.0 um (92,398 um2). The core sits on top, and under it, from left to right, are pd_driver, the PTAT start-up, the CTAT start-up and out_mirror. The nets between them run in a band of Metal2 tracks under the core, with the ground-side lines and the tap lines between vss rails and the pMOS gate lines, cascode biases and inverse tap lines between vdd rails. vdd and vss are two 4 um Metal5 straps across the whole macro over that band, which a chip's grid can reach from above, and no capacitor lies under them. Every signal pin is a 0.3 um Metal3 pin at the bottom edge. The macro is clean in the kit's DRC, matches its schematic in LVS with all its leaves (265 devices, 21 ports), and its LEF passes signoff's lef check, all in `signoff run signoff/dorbias_macro.toml` (SIGNOFF PASS on this machine with the taps drawn, not yet a CI run). Antenna rules were not checked.
 
-The LEF abstract is built by `make lef`, which runs Magic's `lef write` on `build/layout/dorbias.gds` and writes `build/lef/dorbias.lef` with USE POWER on vdd, USE GROUND on vss and the rest of the metal under OBS. The origin is the macro's lower left corner. Pin positions are the centres in that LEF.
+The LEF abstract is built by `make lef`, which runs Magic's `lef write` on `build/layout/dorbias.gds` and writes `build/lef/dorbias.lef` with the rest of the metal under OBS. Inputs are pd, the trim bits and the tap bits, the six outputs and tap have USE ANALOG, and vdd and vss have USE POWER and USE GROUND. The origin is the macro's lower left corner. Pin positions are the centres in that LEF.
 
 | pin | side | layer | position (um) |
 |---|---|---|---|
-| vss | across, left to right edge | Metal5 | y = 63.92, 4 um wide |
-| vdd | across, left to right edge | Metal5 | y = 70.82, 4 um wide |
-| pd | bottom | Metal3 | x = 18.07 |
-| trim4 | bottom | Metal3 | x = 23.26 |
-| trim3 | bottom | Metal3 | x = 28.45 |
-| trim2 | bottom | Metal3 | x = 33.64 |
-| trim1 | bottom | Metal3 | x = 38.83 |
-| trim0 | bottom | Metal3 | x = 44.02 |
-| isrc0 | bottom | Metal3 | x = 342.41 |
-| isrc1 | bottom | Metal3 | x = 343.01 |
-| isnk0 | bottom | Metal3 | x = 353.05 |
-| isnk1 | bottom | Metal3 | x = 372.89 |
-| isnk2 | bottom | Metal3 | x = 392.73 |
-| isnk3 | bottom | Metal3 | x = 412.57 |
+| vss | across, left to right edge | Metal5 | y = 76.65, 4 um wide |
+| vdd | across, left to right edge | Metal5 | y = 90.75, 4 um wide |
+| pd | bottom | Metal3 | x = 4.80 |
+| tap_isnk0 | bottom | Metal3 | x = 10.00 |
+| trim4 | bottom | Metal3 | x = 15.19 |
+| tap_isnk1 | bottom | Metal3 | x = 20.38 |
+| trim3 | bottom | Metal3 | x = 25.56 |
+| tap_isnk2 | bottom | Metal3 | x = 30.76 |
+| trim2 | bottom | Metal3 | x = 35.95 |
+| tap_isnk3 | bottom | Metal3 | x = 41.13 |
+| trim1 | bottom | Metal3 | x = 46.33 |
+| tap_isrc0 | bottom | Metal3 | x = 51.52 |
+| trim0 | bottom | Metal3 | x = 56.70 |
+| tap_isrc1 | bottom | Metal3 | x = 61.89 |
+| isrc0 | bottom | Metal3 | x = 363.59 |
+| isrc1 | bottom | Metal3 | x = 364.19 |
+| tap | bottom | Metal3 | x = 366.49 |
+| isnk0 | bottom | Metal3 | x = 374.23 |
+| isnk1 | bottom | Metal3 | x = 394.07 |
+| isnk2 | bottom | Metal3 | x = 413.91 |
+| isnk3 | bottom | Metal3 | x = 433.75 |
 
 ![dorbias_core layout](dorbias_core.png)
 
@@ -162,7 +169,7 @@ out_mirror is 260.9 x 58.9 um. The four sinks and the feed sink form one array o
 
 ![pd_driver layout](pd_driver_layout.png)
 
-pd_driver is 34.5 x 6.6 um, three inverters for each pin. The lines come from the second and third inverters, so each stays within 0.011 mV of its rail with its pin at 0.3 or 0.7 of the supply (row pd_driver_levels, at most 50 mV).
+pd_driver is 69.0 x 8.8 um, three inverters for each of its twelve pins, with a weak pull-down (0.5u/10u, gate on vdd) on each tap-bit pin so that an open bit reads 0. The lines come from the second and third inverters, so each stays within 0.011 mV of its rail with its pin at 0.3 or 0.7 of the supply (row pd_driver_levels, at most 50 mV).
 
 ![start-up layout](startup_layout.png)
 
