@@ -107,7 +107,7 @@ The core is 417.6 x 96.2 um. The summing diode runs along the bottom as one row 
 
 ![out_mirror](doc/out_mirror_layout.png)
 
-out_mirror is 260.9 x 58.9 um. The four sinks and the feed sink are one array of 11 rows, each device's 67 fingers placed so that its centroid sits at the array's centre in x and y, with dummies at the row ends, and their cascodes are one row beside it in the same order. The pMOS diode and the two sources are one row interleaved about the diode, with their cascodes above in the same order, and the source drains leave the nWell at once on Metal4 into columns beside vss and vgs. The filter resistor lies in the nWell beside the pMOS rows. Both capacitors are cap_cmim with their bottom plate on vdd and a vdd shield on TopMetal2 over their top plate. The picture shows Metal1 to Metal4 only, so the capacitors are not drawn in it. `layout/out_mirror.py` draws it.
+out_mirror is 260.9 x 71.7 um. The four sinks and the feed sink are one array of 11 rows, each device's 67 fingers placed so that its centroid sits at the array's centre in x and y, with dummies at the row ends, and their cascodes are one row beside it in the same order. The sinks' tap cascodes are a row under that one, each under its own output's cascode and sharing its mirror node, and the sinks' gate switches (one nMOS of 16 fingers) sit under the feed cascode. The pMOS diode and the two sources are one row interleaved about the diode, with their cascodes above in the same order, and the source drains leave the nWell at once on Metal4 into columns beside vss and vgs. src0's tap cascode continues src0's cascode past a shared src0_mid column on the side away from its drain, src1's follows it, and the sources' pMOS gate switches come next. The tap bus runs in the sinks' tap row beside the vss strip, down a channel column beside vss to the bottom edge and up to just beyond the top vdd strip, where one short strap joins it to the sources' tap cascodes. The tap-bit lines leave their switches straight up to the top edge on Metal3, the sinks' beside the spine and the sources' past their tap cascodes, clear of the source outputs, sgate and the tap bus. The filter resistor lies in the nWell beside the pMOS rows. Both capacitors are cap_cmim with their bottom plate on vdd and a vdd shield on TopMetal2 over their top plate. The picture shows Metal1 to Metal4 only, so the capacitors are not drawn in it. `layout/out_mirror.py` draws it.
 
 ![pd_driver](doc/pd_driver_layout.png)
 

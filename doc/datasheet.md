@@ -158,7 +158,7 @@ The drawn core is 417.6 x 96.2 um. It holds both loops, their resistors and mirr
 
 ![out_mirror layout](out_mirror_layout.png)
 
-out_mirror is 260.9 x 58.9 um. The four sinks and the feed sink form one array of 11 rows with each device's centroid at the array's centre, their cascodes a row beside it, and the pMOS diode and both sources one interleaved row under their cascodes. The source gate filter is an rhigh in the nWell and a 2.4 pF cap_cmim, and vcp has 0.34 pF, both with their bottom plate on vdd and a vdd shield on TopMetal2 over the top plate. Each output copies 10 uA fed into a replica of the summing diode within 0.12 % (row out_mirror_ratio, 0.99 to 1.01).
+out_mirror is 260.9 x 71.7 um. The four sinks and the feed sink form one array of 11 rows with each device's centroid at the array's centre, their cascodes a row beside it, and the pMOS diode and both sources one interleaved row under their cascodes. Every output has a tap cascode of its own cascode's size beside it, sharing its mirror device, and static gate switches that give exactly one of the two its cascode bias. The source gate filter is an rhigh in the nWell and a 2.4 pF cap_cmim, and vcp has 0.34 pF, both with their bottom plate on vdd and a vdd shield on TopMetal2 over the top plate. Each output copies 10 uA fed into a replica of the summing diode within 0.12 % (row out_mirror_ratio, 0.99 to 1.01).
 
 ![pd_driver layout](pd_driver_layout.png)
 
