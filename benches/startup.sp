@@ -31,14 +31,15 @@ rtrim2 trim2 0 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
 
-* every tap bit clear, the tap pin held by the tester at 1.65 V
+* every tap bit clear, the tap pin held at half the supply like the loads. A tap held at 1.65 V while the supply
+* ramps from 0 V drives the sources' tap cascodes backwards into the source outputs.
 rtap_isnk0 tap_isnk0 0 1k
 rtap_isnk1 tap_isnk1 0 1k
 rtap_isnk2 tap_isnk2 0 1k
 rtap_isnk3 tap_isnk3 0 1k
 rtap_isrc0 tap_isrc0 0 1k
 rtap_isrc1 tap_isrc1 0 1k
-vtap tap_force 0 1.65
+etap tap_force 0 vdd_src 0 0.5
 rtap tap_force tap 1k
 ctap tap 0 5p
 

@@ -258,3 +258,27 @@ In the first whole run with the macro drawn the planted fault `tests/faults/sour
 ### Planted faults that broke each other's layout
 
 In the CI run of commit 5cc9436 the planted fault `model_ctat_copy_11_units.patch` was reported as a failed build, which is no catch: `make layout` in its copy of the project stopped because KLayout found no SG13_dev library. The kit's PCell library writes a preprocessed module to a file of a fixed name in the temporary folder (`bondpad_code_pre.py`), imports it and deletes it, every time KLayout starts. signoff builds the three faults of `signoff/dorbias.toml` at once, each with `make layout`, so one copy deleted the file while another read it. The earlier run passed by chance. `make layout` now gives KLayout a temporary folder inside each copy's build/, so the copies no longer share the file.
+
+## Output taps and the production trim
+
+### A tap held at 0.5 V is no failing reading
+
+The plan expected a tap held outside its compliance to read low, so that the procedure's last check (the reading further from 10 uA than half a step plus 0.2 %) would fail the part. On the schematic at all five corners, with the tester's 1 kOhm the tap pin sat at 0.46 V and read only 0.08 to 0.24 % low (`signoff sim signoff/dorbias.toml production_trim --schematic --samples 0`). The tap cascodes go into triode there, but the mirror devices under them stay saturated, and at ff_hot the reading is 1 % low only below about 0.3 V at the pin. A reading that is a little low but steady moves the code by nothing or by one step, and the last check passes it, so row production_trim_tap_low missed at every corner. The tester now reads back the voltage on the tap with each current, as a force-and-measure source does, and the procedure fails the part when the pin lies outside 1.0 V to vdd - 1.0 V. With that, the 0.5 V case fails the part at every corner.
+
+### The sources back-driven from the tap during a supply ramp
+
+The first run of the startup bench with the taps drawn gave startup_peak 8.56 at tt, -40 C on both sources, after both supply ramps (`signoff sim signoff/dorbias.toml ... startup --corner tt`, extracted leaves). The bench held the tap pin at 1.65 V while the supply ramped from 0 V. Below 1.65 V of supply the sources' tap cascodes run backwards: the tap becomes their source, their gates sit at the low supply, and they feed the tester's current through src_mid and the output cascodes into the source outputs. A tester holds the tap only with the chip powered, so the bench now holds it at half the ramping supply like the loads, and the datasheet says that the tap must not be driven above vdd.
+
+### Supply rejection with the taps
+
+The taps' share of psrr_band is budgeted at 0.02 % per 100 mV. On the whole extracted macro, before the taps (commit a849e00) and with them, `signoff sim signoff/dorbias.toml psrr --corner sf_cold,ff_hot` gave, in % per 100 mV:
+
+| corner | outputs | before the taps | tap held at 1.65 V | tap open |
+|---|---|---|---|---|
+| sf_cold | sinks | 0.469 to 0.471 | up to 0.4735 | 0.4716 to 0.4735 |
+| sf_cold | sources | 0.399, 0.355 | | 0.334, 0.334 |
+| ff_hot | isnk0 | 0.338 | | 0.350 (8.9 MHz) |
+| ff_hot | isnk1 to isnk3 | 0.338 | | 0.344 |
+| ff_hot | sources | 0.454, 0.408 | 0.372 at most | 0.372, 0.328 |
+
+The runs with the tap held printed only each corner's range (0.334 to 0.4735 % at sf_cold, 0.329 to 0.372 % at ff_hot), which equal the open-tap figures within 0.001 %. The taps cost the sinks 0.003 % at sf_cold and up to 0.012 % at ff_hot (isnk0), inside the share. The sources improved by 0.06 to 0.08 %. Their cascodes moved 1.2 um up into a row with two more gate lanes, and we did not trace which coupling that removed. In out_mirror alone, with the other blocks from their schematics, vcn swung 21 % more at 14 MHz with the taps: its sink switches have their gates on tkb lines, which follow vdd, and sink0_mid's wiring turns that swing into output current. 48 fF from vcn to vss took back about 0.009 % there. We added no capacitor, because the share holds on the whole macro.
