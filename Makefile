@@ -2,7 +2,8 @@
 
 CONFIG := signoff/dorbias.toml
 CORNER ?= tt
-BENCHES := function tempco line trim compliance mismatch startup supply stability ripple psrr model
+BENCHES := function tempco line trim compliance mismatch startup supply stability ripple psrr model tap tap_settle pd \
+    production_trim
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -60,7 +61,7 @@ signoff: layout lef osdi
 # the range crossings, once and outside CI; the run covers the five locked corners too, so that rows
 # of typical alone are judged only there
 CROSSINGS := crossings/dorbias_crossings.toml
-CROSSING_BENCHES := function tempco line compliance startup trim stability psrr
+CROSSING_BENCHES := function tempco line compliance startup trim stability psrr tap
 crossings: layout osdi
 	mkdir -p build
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --samples 0 -j 2 > build/crossings.log 2>&1; \
