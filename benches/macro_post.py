@@ -1,6 +1,6 @@
 """Settling of each output of the whole macro after a pd release."""
 
-from measure import OUTPUTS, MeasureError, check_final, data_folder, read_row, read_table, run_post, settle_pct, value_at
+from measure import OUTPUTS, check_final, data_folder, read_outputs, read_table, run_post, settle_pct, value_at
 
 T_RELEASE = 5e-6        # s, the pd edge in benches/macro.sp
 T_LATE = 105e-6         # s, end of the transient
@@ -12,10 +12,7 @@ OUTPUT_MIN = 1e-6       # A, each output at the DC point
 def main():
     folder = data_folder()
     outputs = [f"i_{output}" for output in OUTPUTS]
-    dc = read_row(folder / "macro_dc.txt", outputs)
-    for name in outputs:
-        if not dc[name] > OUTPUT_MIN:
-            raise MeasureError(f"macro_dc.txt: {name} is {dc[name]:.3g} A, so the macro is not running at pd = 0")
+    dc = read_outputs(folder / "macro_dc.txt", "at pd = 0, so the macro is not running", OUTPUT_MIN)
 
     wave = read_table(folder / "macro_pdrelease.txt", ["time"] + outputs)
     lines = []

@@ -37,14 +37,30 @@ def run_post(main, name):
 OUTPUT_VECTORS = "\n".join(f"let i_{name} = {'-' if name.startswith('isnk') else ''}i(vl_{name})" for name in OUTPUTS)
 
 
-def code_of(levels, supply):
-    """Trim code from the pin voltages trim4 .. trim0."""
+def logic_levels(levels, supply, pins="pins"):
+    """Each pin voltage as high or low, or MeasureError where one is near neither rail."""
     levels = np.asarray(levels, dtype=float)
     high = levels > 0.9 * supply
     low = levels < 0.1 * supply
     if not np.all(high | low):
-        raise MeasureError(f"trim pins at {levels.tolist()} V are not logic levels of a {supply:g} V supply")
+        raise MeasureError(f"{pins} at {levels.tolist()} V are not logic levels of a {supply:g} V supply")
+    return high
+
+
+def code_of(levels, supply):
+    """Trim code from the pin voltages trim4 .. trim0."""
+    high = logic_levels(levels, supply, "trim pins")
     return int(sum(1 << (4 - bit) for bit in range(5) if high[bit]))
+
+
+def read_outputs(path, state, minimum=1e-6):
+    """The six output currents of a one-row table by name, each checked to carry at least minimum."""
+    names = [f"i_{output}" for output in OUTPUTS]
+    row = read_row(path, names)
+    for name in names:
+        if not row[name] > minimum:
+            raise MeasureError(f"{Path(path).name}: {name} is {row[name]:.3g} A {state}")
+    return row
 
 
 # Runs of the project's own decks

@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import OUTPUT_VECTORS, OUTPUTS, MeasureError, check_trim_steps, code_of, pick_trim_code, read_row, \
-    run_ngspice
+from measure import OUTPUT_VECTORS, OUTPUTS, MeasureError, check_trim_steps, code_of, logic_levels, pick_trim_code, \
+    read_row, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -146,12 +146,8 @@ def sample_output(seed):
 
 def tap_bits(levels, supply):
     """Tap-bit mask from the pin voltages, isnk0 in bit 0."""
-    levels = np.asarray(levels, dtype=float)
-    high = levels > 0.9 * supply
-    low = levels < 0.1 * supply
-    if not np.all(high | low):
-        raise MeasureError(f"tap-bit pins at {levels.tolist()} V are not logic levels of a {supply:g} V supply")
-    return int(sum(1 << bit for bit in range(len(levels)) if high[bit]))
+    high = logic_levels(levels, supply, "tap-bit pins")
+    return int(sum(1 << bit for bit in range(len(high)) if high[bit]))
 
 
 def read_point(path, code, bits):

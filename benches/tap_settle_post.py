@@ -1,6 +1,6 @@
 """Settling of the untapped outputs after each tap event of benches/tap_settle.sp."""
 
-from measure import OUTPUTS, MeasureError, data_folder, read_row, read_table, run_post, slowest_settle
+from measure import OUTPUTS, MeasureError, data_folder, read_outputs, read_table, run_post, slowest_settle
 
 # each event: its time, the end of its window, and the outputs that stay on their own pins
 EVENTS = (
@@ -32,10 +32,7 @@ def tap_settle(t, currents, finals):
 def main():
     folder = data_folder()
     names = [f"i_{output}" for output in OUTPUTS]
-    dc = read_row(folder / "tap_settle_dc.txt", names)
-    for name in names:
-        if not dc[name] > OUTPUT_MIN:
-            raise MeasureError(f"tap_settle_dc.txt: {name} is {dc[name]:.3g} A with every bit clear")
+    dc = read_outputs(folder / "tap_settle_dc.txt", "with every bit clear", OUTPUT_MIN)
     wave = read_table(folder / "tap_settle.txt", ["time"] + names)
     currents = {output: wave[f"i_{output}"] for output in OUTPUTS}
     finals = {output: dc[f"i_{output}"] for output in OUTPUTS}

@@ -265,3 +265,71 @@ estimates from the model cards and no simulation. Figures in this table are from
        where there is no capacitor. Each cap_cmim's top plate has a vdd shield on TopMetal2.
      - DRC and LVS of ``signoff/out_mirror.toml`` and ``signoff/dorbias_macro.toml``; psrr_band on
        the whole macro
+
+
+Fifth round
+-----------
+
+The plan's step that adds the output taps and the production trim, and its later packing of the
+macro, were reviewed by reading the plan, the netlists, the benches and ``signoff help``, with hand
+estimates and four short ngspice decks (off-state leakage, the pass devices, the pin's first
+inverter). Five faults were found and the plan was fixed before the taps were built. The figures in the
+last column are from the runs on this machine named in ``doc/failures.md`` and the README, on the whole
+extracted macro unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - P1
+     - Near 100 MHz each fF from a supply-following net onto a source output costs about 0.1 % per
+       100 mV, and moving the source cascodes alone had moved psrr_band between 0.449 and 0.486 % at
+       ff_hot. The plan called the figure unchanged, with no budget.
+     - medium
+     - A share of 0.02 % for the taps. Each source's tap cascode shares src_mid on the side away from
+       the output's drain, the tap bus leaves the pMOS row beyond a vdd rail, and in the band the tk
+       lines count as ground-side and the tkb lines as vdd-side. The taps cost the sinks up to
+       0.012 % (isnk0, ff_hot) and the sources improved, so psrr_band is 0.4735 % at sf_cold.
+     - row psrr_band at every corner; psrr at ff_hot and sf_cold with the tap held and open, before
+       and after the taps (``doc/failures.md``)
+   * - P2
+     - A lost contact on the tap reads 0, rounds to code 83 and is clamped to 31, so the part ships at
+       12.8 uA. A part outside the trim's reach is clamped the same way, and a tap held at 0.5 V
+       was expected to read low.
+     - medium
+     - The part fails when the first reading lies outside the trim's reach or the last one is further
+       from 10 uA than half a step plus 0.2 %. A tap at 0.5 V turned out to read only 0.1 to 0.2 %
+       low, which no current check can see, so the tester also reads back the tap's voltage and the
+       part fails outside 1.0 V to vdd - 1.0 V.
+     - tests of ``benches/production_trim.py`` (readings of 0, 25 and 55 uA, the last reading, the
+       tap voltage); row production_trim_tap_low at every corner
+   * - P3
+     - An open tap-bit pin puts 54 uA through pd_driver's minimum first inverter at tt, so the supply
+       takes 87 uA against row 7's 45 uA, pd current fails, and the bit is undefined.
+     - medium
+     - A weak pull-down on each tap-bit pin inside pd_driver (0.5u/10u nMOS, gate on vdd), which
+       draws current only while the pin is driven high. pd and trim must be driven, and the
+       datasheet says so.
+     - rows supply_current_open, pd_idd_open and pd_leak_open at -40 and 125 C on the whole macro;
+       row pd_driver_open in ``signoff/pd_driver.toml``
+   * - P4
+     - The packing's area goal could not be met: the leaves alone took 60,100 um2, and the bottom row
+       of pd_driver, start-ups and out_mirror sets the width as well as the core's summing row.
+     - high
+     - The packing gets an area budget per block and a floorplan near 65,000 um2, after this step.
+       With the taps the macro is 471.5 x 196.0 um (92,398 um2).
+     - the macro's area printed by LVS in ``signoff/dorbias_macro.toml``
+   * - P5
+     - A production_trim sample sweeping all 32 codes on the whole extracted macro takes about 38
+       operating points, so 30 samples and five corners come to about 166 CPU-minutes.
+     - medium
+     - A mismatch sample runs only the procedure's readings and the readout at the chosen code and
+       its neighbours, and the 32-code sweep and the 0.5 V case run only at the five corners without
+       mismatch. One sample took 43 s and one nominal corner 231 s on one core.
+     - ``signoff sim signoff/dorbias.toml production_trim --corner tt --samples 2 -j 1``; the CI time
+       in the README
