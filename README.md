@@ -1,6 +1,6 @@
 # dorbias
 
-dorbias is a bias-current generator for the optical-link receiver in IHP SG13G2. It gives four cascoded 10 uA sinks and two cascoded 10 uA sources, which bias the TIA, the limiting amplifier and the CDR charge pump. The current is the sum of a mobility-based PTAT loop and a CTAT loop with a stacked diode, added in an nMOS summing diode, trimmed by 5 static bits and distributed by cascoded mirrors. Every transistor is an sg13_hv MOS, and the resistors and capacitors are the kit's (rppd, rhigh, cap_cmim and sg13_hv MOS capacitors), on a 2.97 to 3.63 V supply. It is a hard macro of 471.5 x 196.0 um with its pins on the bottom edge, its supplies on Metal5 straps across it, and a LEF abstract that Magic writes from its GDS.
+dorbias is a bias-current generator for the optical-link receiver in IHP SG13G2. It gives four cascoded 10 uA sinks and two cascoded 10 uA sources, which bias the TIA, the limiting amplifier and the CDR charge pump. The current is the sum of a mobility-based PTAT loop and a CTAT loop with a stacked diode, added in an nMOS summing diode, trimmed by 5 static bits and distributed by cascoded mirrors. Every transistor is an sg13_hv MOS, and the resistors and capacitors are the kit's (rppd, rhigh, cap_cmim and sg13_hv MOS capacitors), on a 2.97 to 3.63 V supply. Any output can be steered to a test pin, `tap`, from which a production tester picks the trim code with one short procedure. It is a hard macro of 471.5 x 196.0 um with its pins on the bottom edge, its supplies on Metal5 straps across it, and a LEF abstract that Magic writes from its GDS.
 
 ```
  vdd ─┬──────────────────┬───────────────────────────┬─────────────────────────┐
@@ -14,7 +14,8 @@ dorbias is a bias-current generator for the optical-link receiver in IHP SG13G2.
       │          │ vgs, vcn                                                     │
       │   out_mirror: 4 cascoded sinks ───────────────────────► isnk0..isnk3    │
       │               feed sink ─► pMOS diode ─► 2 cascoded sources ─► isrc0, isrc1
- pd, trim4..0 ─ pd_driver: buffered pd and trim bits                           │
+      │               a tap cascode beside each output's own ─────────► tap     │
+ pd, trim4..0, tap bits ─ pd_driver: buffered pd, trim and tap bits            │
  vss ──────────────────────────────────────────────────────────────────────────┘
 ```
 
@@ -89,11 +90,11 @@ The range crossings, four pairings of process, resistors, supply and temperature
 
 ## Model
 
-`model/dorbias.va` is a Verilog-A model of the whole IP for OpenVAF, with the ports of `dorbias`. The PTAT loop current goes as 1 / (mu(T) R_P(T)^2) and the CTAT loop current as V_GS(T) / R_C(T), each with a cubic or quadratic in T - 300.15 K and a linear supply term. The copies add them with 9 and 12 units, the code law is 67 / (52 + 31 - n), and each output carries the sum at a ratio of 1 with a smooth compliance knee. Start-up is not modelled. The unit counts and the code law are constants, so a slip in a count shows as a model error. The model bench (`benches/model.py`) fits the loop currents through the sense copies at five temperatures and two supplies, the resistor laws from the kit's rppd strings, and out_mirror's knee and conductance from a replica of the summing diode fed with a known current. It then compares the model with the whole circuit, the extracted macro, at 1 C steps, at 2.97, 3.1, 3.3, 3.5 and 3.63 V and at codes 0, 5, 11, 22 and 31 (the fit used only its five temperatures at 2.97 and 3.63 V, at mid-code). The supply current is kq I_sum for the loops, copies and cascode biases plus 74 / 67 of the trimmed output for out_mirror's feed and bias branches, and it agrees with the circuit within 0.61 % at every corner (the model bench's supply_error_pct in the same run).
+`model/dorbias.va` is a Verilog-A model of the whole IP for OpenVAF, with the ports of `dorbias`. The PTAT loop current goes as 1 / (mu(T) R_P(T)^2) and the CTAT loop current as V_GS(T) / R_C(T), each with a cubic or quadratic in T - 300.15 K and a linear supply term. The copies add them with 9 and 12 units, the code law is 67 / (52 + 31 - n), and each output carries the sum at a ratio of 1 with a smooth compliance knee. A set tap bit moves its output's current from its own pin to `tap` by a smooth step, with the same knee taken at the tap's voltage. Start-up is not modelled. The unit counts and the code law are constants, so a slip in a count shows as a model error. The model bench (`benches/model.py`) fits the loop currents through the sense copies at five temperatures and two supplies, the resistor laws from the kit's rppd strings, and out_mirror's knee and conductance from a replica of the summing diode fed with a known current. It then compares the model with the whole circuit, the extracted macro, at 1 C steps, at 2.97, 3.1, 3.3, 3.5 and 3.63 V and at codes 0, 5, 11, 22 and 31 (the fit used only its five temperatures at 2.97 and 3.63 V, at mid-code). The supply current is kq I_sum for the loops, copies and cascode biases plus 74 / 67 of the trimmed output for out_mirror's feed and bias branches, and it agrees with the circuit within 0.61 % at every corner (the model bench's supply_error_pct in the same run). The bench also compares one tapped case, the four sinks on `tap` at 1.65 V, and prints the error of the tap current and of both sources (stretch row model_tap).
 
 `make sweeps` runs the fitted model over -40 to 125 C in 1 C steps, 2.97 to 3.63 V in 67 steps and all 32 codes at the five corners, and writes `doc/sweeps.md`. Every limit of rows 1 and 2 holds there, at every code and supply. The datasheet is `doc/datasheet.md`.
 
-There is no logic in this design. The trim and pd pins are static and buffered by transistor inverters, so no RTL testbench, OpenROAD flow or logic fault applies.
+There is no logic in this design. The trim, tap-bit and pd pins are static and buffered by transistor inverters, so no RTL testbench, OpenROAD flow or logic fault applies.
 
 ## Layout
 
@@ -117,7 +118,7 @@ pd_driver is 69.0 x 8.8 um: one nMOS row and one pMOS row, three inverters for e
 
 The start-up is one 54.4 x 39.4 um cell, used once for each loop. One nWell at the top holds the threshold stack of nine long pMOS devices, in three rows, and the vcn pull-up pair. The nMOS row below it holds the sense copy, the bias diode and the three injectors with their pd switches, under a ptap strip, and Metal3 columns on the right carry the ports. `layout/startup.py` draws it in the style of the core's script.
 
-`layout/picture.py` renders the pictures, and no GDS is committed. Antenna rules are not run by signoff and were not checked.
+`layout/picture.py` renders the pictures, and no GDS is committed. signoff's DRC leaves out the kit's antenna rules, so the macro's configuration runs the kit's antenna deck on the whole macro in a testbench of its own (`layout/antenna.py`, which reads and counts the deck's report), and row antenna_violations holds the count at 0.
 
 ### Pins and LEF
 
@@ -149,7 +150,7 @@ The start-up is one 54.4 x 39.4 um cell, used once for each loop. One nWell at t
 
 Every signal pin is 0.3 um wide and reaches the bottom edge.
 
-`cells/dorbias.v` is a Verilog view of the macro for a chip's netlist: module dorbias with the same 21 ports and no logic. signoff's checks for a block of kind analog do not judge it, so nothing in CI checks it. It compiles in Icarus Verilog.
+`cells/dorbias.v` is a Verilog view of the macro for a chip's netlist: module dorbias with the same 21 ports and no logic. signoff's checks for a block of kind analog do not read it, so it is not named in the macro's configuration. `tests/test_views.py` checks its ports, their order and directions against the schematic, and the Verilog-A model's ports too.
 
 ## Ports
 
@@ -172,19 +173,20 @@ make layout       # draws the leaves and the whole macro into build/layout/
 make lef          # the macro's LEF abstract, build/lef/dorbias.lef, by Magic
 make osdi         # compiles the model into build/model/dorbias.osdi
 make typical      # the whole circuit at typical, printing the output currents
+make production_trim CORNER=tt   # the tester's trim procedure on the whole extracted macro
 make test         # the measurement tests
 ```
 
-`make tempco CORNER=ff_hot` runs one testbench at one corner, and `make signoff` runs every configuration whole, as CI does (`.ci/run`, about 18 minutes on eight cores). Three targets are not part of CI: `make crossings` runs the range crossings (about 26 minutes on two cores), `make sweeps` the model sweeps (about 4 minutes), and `make plots RUN=build/signoff/dorbias` draws the datasheet's plots from a whole run and the noise testbench. The layout needs KLayout with the kit's PCell library (`KLAYOUT_PATH` is set by the Makefile), and DRC, LVS and extraction run inside `signoff` on KLayout, Magic and netgen.
+`make tempco CORNER=ff_hot` runs one testbench at one corner, and `make signoff` runs every configuration whole, as CI does (`.ci/run`, about 18 minutes on eight cores). Three targets are not part of CI: `make crossings` runs the range crossings (21 minutes with `-j 6` in place of its `-j 2`), `make sweeps` the model sweeps (about 4 minutes), and `make plots RUN=build/signoff/dorbias` draws the datasheet's plots from a whole run and the noise testbench. The layout needs KLayout with the kit's PCell library (`KLAYOUT_PATH` is set by the Makefile), and DRC, LVS and extraction run inside `signoff` on KLayout, Magic and netgen.
 
 ## Files
 
 | path | contents |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a block: `dorbias_core`, `startup`, `out_mirror`, `pd_driver`, and the top `dorbias` |
-| `layout/` | the layout script of each leaf and of the whole macro (`dorbias.py`), the drawing helpers they share (`pcells.py`), the Magic script of the LEF (`lef.tcl`), the pictures (`picture.py`), and the own measurement of LU.b and the wide-line spaces (`rules.py`) |
-| `benches/` | ngspice testbenches, one for each group of rows and one for each drawn block alone, the sense copies and replicas they share, and the Python that turns their data into figures (`measure.py`) |
-| `tests/` | tests of the measurement code and of `rules.py`, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `cells/` | one hand-written SPICE subcircuit a block: `dorbias_core`, `startup`, `out_mirror`, `pd_driver`, and the top `dorbias`, with the top's Verilog view `dorbias.v` |
+| `layout/` | the layout script of each leaf and of the whole macro (`dorbias.py`), the drawing helpers they share (`pcells.py`), the Magic script of the LEF (`lef.tcl`), the pictures (`picture.py`), the own measurement of LU.b and the wide-line spaces (`rules.py`), and the kit's antenna deck with its report read (`antenna.py`) |
+| `benches/` | ngspice testbenches, one for each group of rows and one for each drawn block alone, the sense copies, replicas, pin drivers and loads they share, the Python that turns their data into figures (`measure.py` and the post scripts), and the production trim (`production_trim.py`) |
+| `tests/` | tests of the measurement code, the production trim, `rules.py`, `antenna.py` and the macro's views, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations (the whole IP, each drawn leaf alone, and the whole macro with its LEF), the locked limits and the pending list |
 | `model/` | the Verilog-A model and the script of its sweeps |
 | `crossings/` | the configuration of the range crossings, run by `make crossings` outside CI |

@@ -2,7 +2,7 @@
 
 dorbias is the bias-current generator of the optical-link receiver in IHP SG13G2. It gives four cascoded 10 uA sinks and two cascoded 10 uA sources, meant for the TIA, the limiting amplifier and the CDR charge pump, so those blocks no longer need a resistor, a diode and a drift margin of their own. The current is the sum of a mobility-based PTAT loop and a CTAT loop with a stacked diode. pMOS copies of 9 and 12 units add the two loop currents in an nMOS summing diode, a 5-bit static trim switches binary-weighted segments of that diode, and cascoded mirrors copy the sum 1:1 to the six outputs. Every transistor is an sg13_hv MOS, and the resistors and capacitors are the kit's (rppd in the loops, rhigh and cap_cmim in the source gate filter, sg13_hv MOS capacitors on the gate lines).
 
-There is no logic in dorbias. The trim and pd pins are static and are buffered by transistor inverters, so no RTL testbench, OpenROAD flow or logic fault applies.
+There is no logic in dorbias. The trim, tap-bit and pd pins are static and are buffered by transistor inverters, so no RTL testbench, OpenROAD flow or logic fault applies.
 
 ## Where the figures come from
 
@@ -30,8 +30,10 @@ Some rows also sweep the temperature or supply inside a corner, as the condition
 | trim4 .. trim0 | input, static | trim code n, trim4 the most significant bit. Code 0 gives the least current and 31 the most, and 16 is mid-code |
 | isnk0 .. isnk3 | output | 10 uA into the pin |
 | isrc0, isrc1 | output | 10 uA out of the pin |
+| tap | analog, test | the current of every output whose tap bit is set, into the pin for a sink and out of it for a source, held by a tester between 1.0 V and vdd - 1.0 V |
+| tap_isnk0 .. tap_isnk3, tap_isrc0, tap_isrc1 | input, static, test | high steers that output's current from its own pin to `tap`. An open pin reads low |
 
-The inputs are 3.3 V CMOS gates and must be driven to a rail. They draw no static current.
+pd and the trim bits are 3.3 V CMOS gates, must be driven to a rail and draw no static current. The tap bits are 3.3 V CMOS gates with a weak pull-down each, described under Output taps.
 
 ## Operating conditions
 
@@ -111,7 +113,40 @@ where I_mid is the output at mid-code. The code range covers 0.807 to 1.288 time
 
 For example, a part that gives 12.10 uA at mid-code, 27 C and 3.3 V (ss_cold) takes n = round(1.9) = 2, and one that gives 8.24 uA at 27 C and 3.3 V (ff_hot) takes n = round(27.8) = 28. These are exactly the codes that the trim testbench picks from all 32 simulated codes at those corners. The step from code n to n + 1 is 1 / (82 - n), from 1.2 % at the bottom to 1.9 % at the top, so the nearest code leaves at most about 1 % from the rounding alone. The trim scales the magnitude and leaves the temperature coefficient where it was, because the segments are units of the same summing diode. The model bench checks codes 0, 5, 11, 22 and 31 against the transistors over the whole temperature range, and the model, whose drift does not depend on the code, agrees there within 0.20 %.
 
-The output taps and the production test that will pick the code are not part of this IP yet.
+## Output taps
+
+Every output can be steered to one test pin, `tap`, where a production tester can measure it. Each output has a second cascode, the tap cascode, of the same size as its own and sharing its mirror device, with its drain on the tap bus. Static gate switches give exactly one of the two cascodes its bias (vcn for a sink, vcp for a source) and hold the other at its rail, so it is off with V_GS of about -0.3 V. No switch sits in an output's current path, and the current at the tap is the one that the output delivers to its pin, within the two cascodes' match. With tap_<output> high the output's own pin carries no current, and with every bit clear the tap carries none.
+
+| parameter | conditions | typ | max | unit | source |
+|---|---|---|---|---|---|
+| tap against its own pin | each output tapped alone, tap at 1.65 V through 1 kOhm | {{tap_ratio_typ}} | {{tap_ratio_max}} | % | extracted macro |
+| current left at a tapped output's pin | each output tapped alone | {{pin_typ}} | {{pin_max}} | uA | extracted macro |
+| current at the tap, every bit clear | | {{bus_typ}} | {{bus_max}} | uA | extracted macro |
+| DC move of an untapped output | any one other output tapped | {{others_typ}} | {{others_max}} | % | extracted macro |
+| time until the untapped outputs are back within 1 % | after a bit is set or cleared, or the four sink bits are set together | {{settle_typ}} | {{settle_max}} | us | extracted macro |
+
+The tester must hold `tap` between 1.0 V and vdd - 1.0 V while a bit is set, and must not drive it above vdd while the supply is off or ramping, because the sources' tap cascodes then run backwards into the source outputs. A sink and a source tapped together with `tap` open pass 10 uA from one to the other. With `tap` open and only sinks, or only sources, tapped, the tap bus goes to its rail and the tapped outputs turn off while the others do not move ({{disable_max}} uA at a disabled pin, {{disable_move}} % on the others), so the bits also serve as a per-output disable.
+
+The tap bits are test pins, and a chip may leave them open. Each has a weak pull-down inside pd_driver, a 0.5u/10u nMOS with its gate on vdd, so an open pin reads 0 at every corner and leaves the supply and pd currents where they are (rows supply_current_open, pd_idd_open and pd_leak_open). A tap-bit pin driven high takes about {{pulldown_ua}} uA through its pull-down at 27 C and 3.3 V. pd and the trim bits have no pull-down and must always be driven.
+
+## Production trim
+
+The code is picked on the tester at 27 C and 3.3 V from the four sinks' tap, which averages their own mismatch:
+
+1. Set code 16 and the four sink tap bits, hold `tap` at 1.65 V, and read I_tap (about 40 uA) and the voltage on the pin.
+2. Take n = round(83 - 67 x I_tap / 40 uA), held to 0..31.
+3. Set code n and read I_tap again. Where the next code up or down brings I_tap / 4 nearer to 10 uA, take it (one step at most).
+4. Clear the tap bits and write the code.
+
+The part fails, and no code is written, when the first reading gives I_tap / 4 outside 7.76 to 12.39 uA (the trim's reach, 52/67 to 83/67 of 10 uA), when the last reading leaves I_tap / 4 further from 10 uA than half a step, 1 / (2 (82 - n)), plus 0.2 %, or when any reading was taken with the tap pin outside 1.0 V to vdd - 1.0 V. A lost contact reads 0 and fails the part instead of shipping it at code 31. A tap held near 0.5 V reads only 0.1 to 0.2 % low, which no current check can tell, so the voltage check is needed. For example, at tt the first reading gives {{tt_first}} uA an output, the procedure picks code {{tt_code}}, and every output lands within {{tt_error}} % of 10 uA.
+
+| parameter | conditions | typ | max | unit | source |
+|---|---|---|---|---|---|
+| error of each output after the production trim | five corners, no mismatch | {{pt_typ}} | {{pt_max}} | % | extracted macro |
+| sigma of an output's trimmed error | tt, 30 mismatch samples | {{pt_sigma}} | | % | extracted macro |
+| share of outputs within 1.5 % after the production trim | tt, 30 mismatch samples | {{pt_share}} | | % | extracted macro |
+
+At every corner the code that the procedure picks is the one that a sweep of all 32 codes finds nearest. With mismatch, each output's own deviation from the four sinks' mean (a sigma of about 0.6 %) adds to the half step, so not every output lands within 1.5 %, and the share above is what a part can expect. The tester's own current accuracy is not simulated here and adds to the error.
 
 ## Power-down and start-up
 
@@ -123,7 +158,7 @@ No output rises above its final value after any of these events: the peak over t
 
 ## Verilog-A model
 
-`model/dorbias.va` has the ports of dorbias and compiles with OpenVAF (`make osdi`). The loop currents are written as I_P = ip0 / (mu(T) R_P(T)^2) and I_C = V_GS(T) / R_C(T), with mu and V_GS cubic and the resistors quadratic in T - 300.15 K, and each has a linear supply term. The copies add them with 9 and 12 units, the code law and the output ratio of 1 are constants of the design, and each output has a tanh compliance knee and a small output conductance. The supply current is kq I_sum for the loops, copies and cascode biases plus 74 / 67 of the trimmed output for out_mirror's feed and bias branches, so it follows the code. It agrees with the circuit's supply current within 0.61 % at every corner. pd and the trim bits are read through smooth steps at half the supply.
+`model/dorbias.va` has the ports of dorbias and compiles with OpenVAF (`make osdi`). The loop currents are written as I_P = ip0 / (mu(T) R_P(T)^2) and I_C = V_GS(T) / R_C(T), with mu and V_GS cubic and the resistors quadratic in T - 300.15 K, and each has a linear supply term. The copies add them with 9 and 12 units, the code law and the output ratio of 1 are constants of the design, and each output has a tanh compliance knee and a small output conductance. The supply current is kq I_sum for the loops, copies and cascode biases plus 74 / 67 of the trimmed output for out_mirror's feed and bias branches, so it follows the code. It agrees with the circuit's supply current within 0.61 % at every corner. pd, the trim bits and the tap bits are read through smooth steps at half the supply. A set tap bit moves its output's current from its own pin to `tap` with the same knee, taken at the tap's voltage. With the four sinks tapped and `tap` at 1.65 V, the model gives the tap current and the two sources within {{model_tap}} % of the transistors at every corner. The tap-bit pull-downs are not modelled, so the bit pins draw no current in the model.
 
 The model bench (`benches/model.py`) fits a card at every corner from short block simulations and writes it to `model.spice` in its run folder. A card for another corner must be fitted by the same bench. The model is meant for system simulations and sweeps too long for transistors, such as `make sweeps` (`doc/sweeps.md`), and it holds within 1 % of the transistors over -40 to 125 C at every corner.
 
@@ -131,7 +166,7 @@ The model bench (`benches/model.py`) fits a card at every corner from short bloc
 
 ![dorbias macro layout](dorbias_layout.png)
 
-dorbias is a hard macro of 471.5 x 196.0 um (92,398 um2). The core sits on top, and under it, from left to right, are pd_driver, the PTAT start-up, the CTAT start-up and out_mirror. The nets between them run in a band of Metal2 tracks under the core, with the ground-side lines and the tap lines between vss rails and the pMOS gate lines, cascode biases and inverse tap lines between vdd rails. vdd and vss are two 4 um Metal5 straps across the whole macro over that band, which a chip's grid can reach from above, and no capacitor lies under them. Every signal pin is a 0.3 um Metal3 pin at the bottom edge. The macro is clean in the kit's DRC, matches its schematic in LVS with all its leaves (265 devices, 21 ports), and its LEF passes signoff's lef check, all in `signoff run signoff/dorbias_macro.toml` (SIGNOFF PASS on this machine with the taps drawn, not yet a CI run). Antenna rules were not checked.
+dorbias is a hard macro of 471.5 x 196.0 um (92,398 um2). The core sits on top, and under it, from left to right, are pd_driver, the PTAT start-up, the CTAT start-up and out_mirror. The nets between them run in a band of Metal2 tracks under the core, with the ground-side lines and the tap lines between vss rails and the pMOS gate lines, cascode biases and inverse tap lines between vdd rails. vdd and vss are two 4 um Metal5 straps across the whole macro over that band, which a chip's grid can reach from above, and no capacitor lies under them. Every signal pin is a 0.3 um Metal3 pin at the bottom edge. The macro is clean in the kit's DRC, matches its schematic in LVS with all its leaves (265 devices, 21 ports), and its LEF passes signoff's lef check, all in `signoff run signoff/dorbias_macro.toml`. The kit's antenna deck, which signoff's DRC leaves out, finds no violation on the whole macro (row antenna_violations of the same configuration).
 
 The LEF abstract is built by `make lef`, which runs Magic's `lef write` on `build/layout/dorbias.gds` and writes `build/lef/dorbias.lef` with the rest of the metal under OBS. Inputs are pd, the trim bits and the tap bits, the six outputs and tap have USE ANALOG, and vdd and vss have USE POWER and USE GROUND. The origin is the macro's lower left corner. Pin positions are the centres in that LEF.
 
