@@ -3,6 +3,7 @@
 .include cells/startup.spice
 .include cells/pd_driver.spice
 .include benches/pins.spice
+.include benches/taps.spice
 
 * supply
 vsup vdd_src 0 {vdd}

@@ -97,7 +97,7 @@ class Bench:
 
     def circuit(self, model=None):
         """The whole IP with its pin drivers, loads and sense copies, or the model with the same pins and loads."""
-        includes = [ROOT / "benches" / "pins.spice", ROOT / "benches" / "loads.spice"]
+        includes = [ROOT / "benches" / f"{part}.spice" for part in ("pins", "taps", "loads")]
         lines = [f".include {path}" for path in includes] + [SUPPLY]
         if model is None:
             lines += self.top + [f".include {ROOT / 'benches' / 'sense.spice'}", f"{DUT} dorbias"]

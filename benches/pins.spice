@@ -18,5 +18,3 @@ rtrim1 trim1_src trim1 1k
 etrim0 trim0_src 0 vdd_src 0 {b0}
 rtrim0 trim0_src trim0 1k
 
-
-.include benches/taps.spice

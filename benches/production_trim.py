@@ -213,7 +213,7 @@ class Tester:
             shutil.copy(init, self.folder / ".spiceinit")
 
     def circuit(self, name):
-        includes = [self.header, self.netlist] + [ROOT / "benches" / f"{part}.spice" for part in ("pins", "loads", "sense")]
+        includes = [self.header, self.netlist] + [ROOT / "benches" / f"{part}.spice" for part in ("pins", "taps", "loads", "sense")]
         return "\n".join([f"* production trim: {name}", *(f".include {path}" for path in includes[:2]),
                           "", "* the tester's conditions", f".temp {TESTER_TEMP}", f".param vdd={TESTER_VDD}", "",
                           *(f".include {path}" for path in includes[2:]), "",

@@ -2,6 +2,7 @@
 
 .include cells/dorbias.spice
 .include benches/pins.spice
+.include benches/taps.spice
 .include benches/loads.spice
 
 * supply, 1 V of AC through the bench's 2 Ohm

@@ -2,6 +2,7 @@
 
 .include cells/dorbias.spice
 .include benches/pins.spice
+.include benches/taps.spice
 .include benches/loads.spice
 .include benches/sense.spice
 

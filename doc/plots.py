@@ -178,6 +178,7 @@ def run_model(card, name, sweep, temp, code=MID_CODE, supply=3.3, vdd=3.3):
 .param vdd={vdd}
 .temp {temp}
 .include {ROOT / 'benches' / 'pins.spice'}
+.include {ROOT / 'benches' / 'taps.spice'}
 .include {ROOT / 'benches' / 'loads.spice'}
 vsup vdd_src 0 {{vdd}}
 rsup vdd_src vdd 2

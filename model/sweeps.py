@@ -125,6 +125,7 @@ def deck(corner, card):
     lines = [f"* sweeps: the fitted model at {corner} over temperature, supply and code",
              ".param vdd=3.3",
              f".include {ROOT / 'benches' / 'pins.spice'}",
+             f".include {ROOT / 'benches' / 'taps.spice'}",
              f".include {ROOT / 'benches' / 'loads.spice'}",
              f".include {card.resolve()}",
              "",

@@ -21,7 +21,7 @@ dorbias is a bias-current generator for the optical-link receiver in IHP SG13G2.
 
 ## Results
 
-The figures below come from the CI run of commit 08da0d6 on this machine (`.ci/run`, which runs `signoff run` whole on every configuration in `signoff/`), at the five corners of the locked limits: tt (3.3 V, 27 C), ss_cold (ss, low-resistance poly, 2.97 V, -40 C), ff_hot (ff, high-resistance poly, 3.63 V, 125 C), sf_cold and fs_hot. Every testbench that instantiates dorbias simulated the netlist that Magic extracts from the whole drawn macro (capacitance only), so the leaves and the wiring between them are in every figure, which we read in each run's `cells.spice`. The startup testbench wires the leaves itself and simulated each leaf's own extracted netlist, without the wiring between them. signoff's table and `spec/values.csv` label the figures of this configuration "configured". In that run one planted fault was not caught (the function testbench stopped instead of missing row iout_corners), and a later run lost another to a clash between the faults' layout builds; both are mended (`doc/failures.md`). The CI run of commit bfec538 then gave every figure below to the last digit of `spec/values.csv`, caught every planted fault, and ended in SIGNOFF PASS on all six configurations in 18 minutes on eight cores. Only SIGNOFF PASS is signed off.
+The figures below come from a run of `.ci/run` at commit a88dbc1 on a clean clone on this machine, with an empty HOME and a fresh venv, which runs `signoff run` whole on every configuration in `signoff/`, at the five corners of the locked limits: tt (3.3 V, 27 C), ss_cold (ss, low-resistance poly, 2.97 V, -40 C), ff_hot (ff, high-resistance poly, 3.63 V, 125 C), sf_cold and fs_hot. Every testbench that instantiates dorbias simulated the netlist that Magic extracts from the whole drawn macro (capacitance only), so the leaves, the taps and the wiring between them are in every figure. The startup testbench wires the leaves itself and simulated each leaf's own extracted netlist, without the wiring between them. signoff's table and `spec/values.csv` label the figures of this configuration "configured". Every row and planted fault passed in that run, and five configurations ended in SIGNOFF PASS. `signoff/dorbias_core.toml` ended in SIGNOFF FAIL, because its core testbench still instantiated pd_driver without its tap-bit pins (`doc/failures.md`). With the testbench mended (commit 7d9f210), `signoff run signoff/dorbias_core.toml` ended in SIGNOFF PASS with the figures below. Only SIGNOFF PASS is signed off, and the run of `.ci/run` on the final commit is given at the end of this section.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
@@ -32,7 +32,7 @@ The figures below come from the CI run of commit 08da0d6 on this machine (`.ci/r
 | trim_error, nearest code | 1.5 % | 0.62 % | sf_cold | extracted macro |
 | untrimmed spread (printed) | | -17.6 to +21.0 % | ff_hot, ss_cold | extracted macro |
 | compliance, 1.0 V to vdd - 1.0 V at 2.97 V | 1 % | 0.051 % | ff_hot, -40 C | extracted macro |
-| mismatch, sigma of deviation from the mean of six | 1 % | 0.60 % | tt, 50 samples | extracted macro |
+| mismatch, sigma of deviation from the mean of six | 1 % | 0.66 % (isnk0) | tt, 50 samples | extracted macro |
 | startup_settle, 20 us after a 10 us or 1 ms ramp or pd release | 1 % | 0.30 % | ff_hot, 125 C | extracted leaves |
 | startup_draw, once settled | 1 uA | 0.31 uA | ff_hot, -40 C | extracted leaves |
 | supply_current, outputs excluded | 45 uA | 32.7 uA | tt | extracted macro |
@@ -41,21 +41,45 @@ The figures below come from the CI run of commit 08da0d6 on this machine (`.ci/r
 | drift_stretch | 2.5 % | 1.95 % | ff_hot | extracted macro |
 | model_agreement, Verilog-A model against the whole circuit over -40 to 125 C | 1 % | 0.20 % | ff_hot | model against extracted macro |
 
+The mismatch sigma was 0.45 to 0.60 % before the taps. The 50 samples draw every device of the extracted netlist in its order, and the taps changed that netlist, so these are other samples of the same spread; a sigma from 50 samples is known to about 10 %.
+
 Rows of the design's own, from its reviews, in the same run:
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| psrr_band, peak output change per 100 mV on the supply, 1 Hz to 100 MHz | at most 0.5 % | 0.471 % (isnk1, 0.89 MHz) | sf_cold |
+| psrr_band, peak output change per 100 mV on the supply, 1 Hz to 100 MHz | at most 0.5 % | 0.474 % (isnk1, 0.89 MHz) | sf_cold |
 | startup_peak, peak of each output over its final value after each 10 us or 1 ms ramp and pd release | at most 1.5 | 1.00 | every corner, -40 and 125 C |
 | saturation margin, every biased device of the core and of out_mirror, read on replicas | at least 50 mV | 73 mV | ff_hot (XMSC) |
 | release_margin, start-up sense copy over its threshold once settled | at least 2 | 3.9 | ff_hot, 125 C |
 | pd_leak, output or loop current at pd = 1 | at most 0.01 uA | 0.0003 uA | ff_hot, 125 C |
 | pd_idd, supply current at pd = 1 | at most 1 uA | 0.31 uA | ff_hot, -40 C |
-| drift_mismatch, 30 fixed-seed mismatch samples | at most 4 % | 1.20 % at tt, 2.59 % at ff_hot | |
-| psrr_hf, peak output change per 100 mV, 100 MHz to 1 GHz (printed) | | 0.67 % (isrc0, 1 GHz) | ff_hot |
-| settle_time, time after which every output stays within 1 % (printed) | | 15.9 us (isrc0, pd release) | ss_cold, 125 C |
+| drift_mismatch, 30 fixed-seed mismatch samples | at most 4 % | 0.95 % at tt, 2.34 % at ff_hot | |
+| psrr_hf, peak output change per 100 mV, 100 MHz to 1 GHz (printed) | | 0.66 % (isrc0, 0.79 GHz) | ff_hot |
+| settle_time, time after which every output stays within 1 % (printed) | | 15.9 us (pd release) | ss_cold, 125 C |
 
-psrr_band by corner: 0.390 % at tt, 0.424 % at ss_cold, 0.454 % at ff_hot, 0.471 % at sf_cold and 0.345 % at fs_hot. With the leaves extracted alone the sf_cold figure was 0.420 %, so the wiring between blocks costs 0.05 % there, spread over the core's vdd-side columns that run down its channel to the band (`doc/failures.md`). Above 100 MHz the sources' change keeps rising, 0.46 to 0.67 % at 1 GHz at every corner, and the sinks stay under 0.15 %. A block biased from a source output and switching at GHz on the same supply should filter its bias node. The load in these testbenches is 10 kOhm with 1 pF at the pin, so above 16 MHz psrr_hf is the current that reaches the load's bias node, not the current at the pin.
+Rows of the taps and the production trim, in the same run. Every row runs with every tap bit clear and the tap pin held at 1.65 V through a tester's 1 kOhm, except where it sets a bit or leaves a pin open.
+
+| row | limit | worst figure | where |
+|---|---|---|---|
+| tap_ratio, each output at the tap against its own pin with every bit clear | at most 0.1 % | 0.012 % | ss_cold |
+| tap_isolation, current left at a tapped output's own pin | at most 0.01 uA | 0.00008 uA | ff_hot |
+| tap_isolation_bus, current at the tap with every bit clear | at most 0.01 uA | 0.00016 uA | ff_hot |
+| tap_isolation_others, DC move of an untapped output | at most 0.05 % | 3e-8 % | ff_hot |
+| tap_disable, pin of a tapped output with the tap open | at most 0.01 uA | 0.0006 uA | ff_hot |
+| tap_disable_others, the other outputs in that case | at most 0.05 % | 0.00002 % | ff_hot |
+| tap_settle, untapped outputs back within 1 % after a bit changes or the four sink bits are set (printed) | | 2.8 us | ff_hot |
+| supply_current_open, tap-bit pins open, -40 and 125 C | at most 45 uA | 32.9 uA | tt, -40 C |
+| pd_idd_open, tap-bit pins open, -40 and 125 C | at most 1 uA | 0.31 uA | ff_hot, -40 C |
+| pd_leak_open, tap-bit pins open, -40 and 125 C | at most 0.01 uA | 0.0003 uA | ff_hot, 125 C |
+| production_trim_error, each output at its pin after the production trim, no mismatch | at most 1.5 % | 0.62 % (code 22) | sf_cold |
+| production_trim_tap_low, the tap held at 0.5 V passes the part | 0 | 0 | every corner |
+| production_trim_sigma, an output's trimmed error, 30 samples (printed) | | 0.93 % | tt |
+| production_trim_share, outputs within 1.5 % after the trim, 30 samples (printed) | | 96.7 % | tt |
+| model_tap, model against transistors with the four sinks tapped (printed) | | 0.16 % | ff_hot |
+
+At every corner the production trim picks the code that a sweep of all 32 codes finds nearest: 16 at tt, 2 at ss_cold, 28 at ff_hot, 22 at sf_cold and 9 at fs_hot. Over the 30 samples it picked codes 16 to 18, and the worst of the 180 outputs landed 2.17 % from 10 uA. One sample took 43 s on one core and one corner without mismatch 231 s, since a sample runs only the procedure's readings and the readout at the chosen code and its neighbours.
+
+psrr_band by corner: 0.394 % at tt, 0.427 % at ss_cold, 0.372 % at ff_hot, 0.474 % at sf_cold and 0.305 % at fs_hot. Before the taps the same corners gave 0.390, 0.424, 0.454, 0.471 and 0.345 %. The taps cost the sinks up to 0.012 % (isnk0 at ff_hot), inside the 0.02 % that the plan gives them, and the sources' peak near 100 MHz came down, so ff_hot improved. Held at 1.65 V or left open, the tap gives the same figures within 0.001 % at sf_cold and ff_hot (`doc/failures.md`). Above 100 MHz the sources' change keeps rising, to 0.45 to 0.66 % near 1 GHz at every corner. The sinks peak at 100 MHz, at most 0.22 % (isnk0 at sf_cold), where they were at most 0.15 % before the taps. With the taps vcn follows the supply more at high frequency, through the sink switches whose gates sit on the tkb lines (`doc/failures.md`). A block biased from a source output and switching at GHz on the same supply should filter its bias node. The load in these testbenches is 10 kOhm with 1 pF at the pin, so above 16 MHz psrr_hf is the current that reaches the load's bias node, not the current at the pin.
 
 The outputs settle within 1 % of their final value 9.8 to 15.9 us after the supply passes 2.97 V on a 10 us ramp or after pd falls, at every corner and both temperature ends, and are already there when a 1 ms ramp passes 2.97 V. The gate-line capacitors set this time, against the 20 us of row 6.
 
@@ -66,27 +90,32 @@ The planted faults each fail their check:
 | `tests/faults/sources_pd_polarity.patch` | out_mirror's pd input on pdi instead of pdb, in the schematic and in the macro's band | iout_corners |
 | `tests/faults/model_ctat_copy_11_units.patch` | the CTAT copy XMC6 drawn and netlisted with 11 units instead of 12 | model_agreement |
 | `tests/faults/source_filter_to_vss.patch` | out_mirror's source gate capacitor returned to vss, in the schematic and the layout | psrr_band |
+| `tests/faults/tap_bits_crossed.patch` | the tap bits of isnk1 and isnk2 crossed in out_mirror's schematic and layout, which LVS still matches | tap_isolation |
 | `tests/faults/layout_rc_segment_shorted.patch` | one R_C segment shorted by a Metal1 strap in the core | LVS of the core |
 | `tests/faults/macro_trim_lines_crossed.patch` | the trim lines t4 and t3 crossed in the macro's band | LVS of the macro |
 
-Each drawn leaf is judged alone, and the whole macro in its own configuration, by `signoff run` on `signoff/dorbias_core.toml`, `startup.toml`, `out_mirror.toml` and `pd_driver.toml` (kind analog, corners tt, ss_cold and ff_hot) and `dorbias_macro.toml` (the five corners). Each ended in SIGNOFF PASS in the same CI run:
+With the tap bits crossed, setting isnk1's bit steers isnk2 to the tap, so isnk1's own pin keeps 9.95 uA at tt and tap_isolation misses, while tap_ratio still holds, because isnk2 delivers the same current as isnk1.
+
+Each drawn leaf is judged alone, and the whole macro in its own configuration, by `signoff run` on `signoff/dorbias_core.toml`, `startup.toml`, `out_mirror.toml` and `pd_driver.toml` (kind analog, corners tt, ss_cold and ff_hot) and `dorbias_macro.toml` (the five corners):
 
 | item | limit | dorbias_core | startup | out_mirror | pd_driver | dorbias (macro) |
 |---|---|---|---|---|---|---|
 | DRC, the kit's KLayout deck | no violation | no violation | no violation | no violation | no violation | no violation |
-| LVS, Magic and netgen | match | 93 devices, 24 ports | 20 devices, 8 ports | 24 devices, 11 ports | 36 devices, 20 ports | 193 devices, 14 ports |
-| lef check, `build/lef/dorbias.lef` | pass | | | | | 14 pins, no metal outside a PIN or OBS |
+| LVS, Magic and netgen | match | 93 devices, 24 ports | 20 devices, 8 ports | 54 devices, 24 ports | 78 devices, 38 ports | 265 devices, 21 ports |
+| lef check, `build/lef/dorbias.lef` | pass | | | | | 21 pins, no metal outside a PIN or OBS |
+| antenna_violations, the kit's antenna deck | 0 | | | | | 0 |
 | core_sum, a 67-unit copy of the summing diode at mid-code | 5 to 15 uA | 8.08 to 12.07 uA | | | | |
 | startup_cell_draw, one start-up once its loop runs | at most 0.5 uA | | 0.111 uA (ff_hot) | | | |
 | out_mirror_ratio, each output over 10 uA fed into a replica of the summing diode | 0.99 to 1.01 | | | 1.0004 to 1.0012 | | |
-| pd_driver_levels, each line's distance from its rail with the pins at 0.3 and 0.7 of the supply | at most 50 mV | | | | 0.011 mV (ff_hot) | |
+| pd_driver_levels, each line's distance from its rail with the twelve pins at 0.3 and 0.7 of the supply | at most 50 mV | | | | 0.011 mV (ff_hot) | |
+| pd_driver_open, each tap line's distance from its rail with the tap-bit pins open | at most 50 mV | | | | 0.0007 mV (ff_hot) | |
 | macro_settle, each output 20 us after a pd release, from the pd = 1 point | at most 1 % | | | | | 0.002 % (ff_hot) |
 | tie_distance, own measurement of LU.b | at most 20 um | 11.8 um | 11.4 um | 7.8 um | 1.3 um | 11.8 um |
 | wide_margin, own measurement of the wide-line spaces | at least 0 um | 0.26 um | 0.26 um | 0.26 um | 0.26 um | 0.06 um |
-| wiring capacitance (printed) | | 2657 fF | 149 fF | 2415 fF | 20 fF | 6056 fF |
-| area (printed) | | 40,173 um2 | 2,144 um2 | 15,373 um2 | 227 um2 | 79,272 um2 |
+| wiring capacitance (printed) | | 2657 fF | 149 fF | 2684 fF | 62 fF | 7236 fF |
+| area (printed) | | 40,173 um2 | 2,144 um2 | 18,695 um2 | 605 um2 | 92,398 um2 |
 
-The range crossings, four pairings of process, resistors, supply and temperature that the locked corners leave out, were run once outside CI with the command of `make crossings` at commit 88bf14e on the whole extracted macro (`doc/crossings.md`), and every row holds there. psrr_band is 0.471 % at ff_hot_low, the same as at sf_cold.
+The range crossings, four pairings of process, resistors, supply and temperature that the locked corners leave out, were run once outside CI with the command of `make crossings` (with `-j 6`) at commit a88dbc1 on the whole extracted macro, the tap bench included (`doc/crossings.md`), and every row holds there. psrr_band is 0.465 % at ss_highres_cold and 0.408 % at ff_hot_low.
 
 ## Model
 

@@ -6,7 +6,7 @@ There is no logic in dorbias. The trim, tap-bit and pd pins are static and are b
 
 ## Where the figures come from
 
-Unless a line says otherwise, every figure is from `signoff run signoff/dorbias.toml` in the CI run of commit 08da0d6 (`.ci/run`). dorbias is drawn as a whole, so every testbench that instantiates it simulates the netlist that Magic extracts from the whole macro, with capacitance, the leaves and the wiring between them included. The CI run of commit bfec538 gave the same figures and ended in SIGNOFF PASS on every configuration. We call these figures "extracted macro". The startup testbench wires the leaves itself, so its figures are from each leaf's own extracted netlist, without the wiring between them, and we call them "extracted leaves". The macro's start-up after a pd release is judged on the whole macro as well (the second settling line below). signoff's own table labels all of them "configured". Model figures come from `model/dorbias.va` with the card that the model bench fitted at the same corner.
+Unless a line says otherwise, every figure is from `signoff run signoff/dorbias.toml` in a run of `.ci/run` at commit a88dbc1 on a clean clone on this machine, with the output taps drawn. dorbias is drawn as a whole, so every testbench that instantiates it simulates the netlist that Magic extracts from the whole macro, with capacitance, the leaves, the taps and the wiring between them included. We call these figures "extracted macro". The startup testbench wires the leaves itself, so its figures are from each leaf's own extracted netlist, without the wiring between them, and we call them "extracted leaves". The macro's start-up after a pd release is judged on the whole macro as well (the second settling line below). signoff's own table labels all of them "configured". Model figures come from `model/dorbias.va` with the card that the model bench fitted at the same corner.
 
 The five corners are:
 
@@ -59,7 +59,7 @@ Min and max are over the five corners and the conditions named, and typical is t
 | drift, every code and supply | -40 to 125 C, 2.97 to 3.63 V | | 0.81 | 2.19 (ff_hot) | % | model, `make sweeps` |
 | line change | 2.97 to 3.63 V, at -40 and 125 C | | 0.24 | 0.32 (ff_hot, 125 C) | % | extracted macro |
 | output change over the terminal range | 1.0 V to vdd - 1.0 V, 2.97 V, -40 and 125 C | | 0.048 | 0.051 (ff_hot) | % | extracted macro |
-| mismatch between outputs, sigma | deviation from the mean of the six, 50 samples | | 0.45 to 0.60 | | % | extracted macro, tt |
+| mismatch between outputs, sigma | deviation from the mean of the six, 50 samples | | 0.42 to 0.66 | | % | extracted macro, tt |
 | supply current, outputs excluded | mid-code | | 32.7 | | uA | extracted macro, tt |
 | supply current at pd high | -40 and 125 C | 0.087 (ss_cold) | 0.19 | 0.31 (ff_hot) | uA | extracted leaves |
 | output or loop current at pd high | -40 and 125 C | | 0.0002 | 0.0003 (ff_hot) | uA | extracted leaves |
@@ -72,12 +72,12 @@ Min and max are over the five corners and the conditions named, and typical is t
 | output noise current density | 100 kHz, mid-code | | 3.7 (isnk0), 4.4 (isrc0) | | pA/rtHz | extracted macro, tt, estimate from .noise |
 | output noise current | 10 Hz to 10 MHz | | 4.8 (isnk0), 4.1 (isrc0) | | nA rms | extracted macro, tt, estimate from .noise |
 | output change per 100 mV on the supply | 1 Hz to 100 MHz, mid-code, peak over the band | | 0.39 | 0.47 (sf_cold, 0.89 MHz) | % | extracted macro |
-| output change per 100 mV on the supply | 100 MHz to 1 GHz, mid-code, peak over the band | | 0.55 | 0.67 (ff_hot, isrc0 at 1 GHz) | % | extracted macro |
+| output change per 100 mV on the supply | 100 MHz to 1 GHz, mid-code, peak over the band | | 0.54 | 0.66 (ff_hot, isrc0 at 0.79 GHz) | % | extracted macro |
 | output peak under supply ripple | 100 mV, 100 kHz on vdd | | 0.22 | 0.27 (ff_hot) | % | extracted macro |
 | loop return ratio, peak | 1 Hz to 1 GHz, each loop | | 0.61 | 0.62 (fs_hot) | | extracted macro |
 | model against transistors | -40 to 125 C, mid-code at 2.97, 3.1, 3.3, 3.5 and 3.63 V, codes 0, 5, 11, 22 and 31 at 3.3 V | | 0.19 | 0.20 (ff_hot) | % | model against extracted macro |
 
-The noise figures come from `signoff sim signoff/dorbias.toml noise --corner tt` at commit 88bf14e, on the extracted macro, because no row of the sign-off run uses that testbench. ngspice's `.noise` is a small-signal estimate about the operating point. The kit's rppd resistors do make noise in it. In a run with the noise of every device listed, before the gate-line capacitors went in, the 41 rppd pieces of the core gave 1.9 % of the isnk0 noise power at 1 kHz, 16.5 % at 100 kHz and 6.3 % of the integral, and the rest is MOS flicker and channel noise. The capacitor on vgs filters the core's noise above about 100 kHz, which took the integral from 6.5 to 4.9 nA rms on isnk0.
+The noise figures come from `signoff sim signoff/dorbias.toml noise --corner tt` on the extracted macro with the taps (run by `make plots` on the tree of commit 7d9f210, which gave the figures of commit 88bf14e before the taps to the digits printed), because no row of the sign-off run uses that testbench. ngspice's `.noise` is a small-signal estimate about the operating point. The kit's rppd resistors do make noise in it. In a run with the noise of every device listed, before the gate-line capacitors went in, the 41 rppd pieces of the core gave 1.9 % of the isnk0 noise power at 1 kHz, 16.5 % at 100 kHz and 6.3 % of the integral, and the rest is MOS flicker and channel noise. The capacitor on vgs filters the core's noise above about 100 kHz, which took the integral from 6.5 to 4.9 nA rms on isnk0.
 
 The specification's limits are 4 % for drift, 1 % for the line change, 1.5 % for the trimmed error, 1 % over the terminal range, 1 % sigma for mismatch, 1 % for settling with at most 1 uA of start-up draw, 45 uA of supply current and 1 % between the model and the transistors. The design's own rows hold the supply rejection over the band to 0.5 % per 100 mV and the start-up peak to 1.5 times the final value. The full table of rows and limits is in the README.
 
@@ -99,7 +99,7 @@ The points are the transistor circuit with the extracted macro and the lines are
 
 ![noise](noise.png)
 
-`doc/plots.py` draws these from the sign-off run of the CI run of commit 08da0d6 and the noise run (`make plots RUN=build/signoff/dorbias`). The supply-rejection plot is the psrr testbench at tt and at the worst corner, sf_cold: the change of isnk0 and isrc0 per 100 mV of supply, driven through the benches' 2 Ohm, with each load's reference held quiet. The compliance plot's left half is out_mirror alone, on the model bench's replica of the summing diode, with the terminal swept from its rail.
+`doc/plots.py` draws these from the sign-off run of `.ci/run` at commit a88dbc1 and the noise run (`make plots RUN=build/signoff/dorbias`). The supply-rejection plot is the psrr testbench at tt and at the worst corner, sf_cold: the change of isnk0 and isrc0 per 100 mV of supply, driven through the benches' 2 Ohm, with each load's reference held quiet. The compliance plot's left half is out_mirror alone, on the model bench's replica of the summing diode, with the terminal swept from its rail.
 
 ## Choosing the trim code
 
@@ -119,15 +119,15 @@ Every output can be steered to one test pin, `tap`, where a production tester ca
 
 | parameter | conditions | typ | max | unit | source |
 |---|---|---|---|---|---|
-| tap against its own pin | each output tapped alone, tap at 1.65 V through 1 kOhm | {{tap_ratio_typ}} | {{tap_ratio_max}} | % | extracted macro |
-| current left at a tapped output's pin | each output tapped alone | {{pin_typ}} | {{pin_max}} | uA | extracted macro |
-| current at the tap, every bit clear | | {{bus_typ}} | {{bus_max}} | uA | extracted macro |
-| DC move of an untapped output | any one other output tapped | {{others_typ}} | {{others_max}} | % | extracted macro |
-| time until the untapped outputs are back within 1 % | after a bit is set or cleared, or the four sink bits are set together | {{settle_typ}} | {{settle_max}} | us | extracted macro |
+| tap against its own pin | each output tapped alone, tap at 1.65 V through 1 kOhm | 0.003 | 0.012 (ss_cold) | % | extracted macro |
+| current left at a tapped output's pin | each output tapped alone | 4e-7 | 0.00008 (ff_hot) | uA | extracted macro |
+| current at the tap, every bit clear | | 4e-7 | 0.00016 (ff_hot) | uA | extracted macro |
+| DC move of an untapped output | any one other output tapped | 1e-8 | 3e-8 (ff_hot) | % | extracted macro |
+| time until the untapped outputs are back within 1 % | after a bit is set or cleared, or the four sink bits are set together | 2.3 | 2.8 (ff_hot) | us | extracted macro |
 
-The tester must hold `tap` between 1.0 V and vdd - 1.0 V while a bit is set, and must not drive it above vdd while the supply is off or ramping, because the sources' tap cascodes then run backwards into the source outputs. A sink and a source tapped together with `tap` open pass 10 uA from one to the other. With `tap` open and only sinks, or only sources, tapped, the tap bus goes to its rail and the tapped outputs turn off while the others do not move ({{disable_max}} uA at a disabled pin, {{disable_move}} % on the others), so the bits also serve as a per-output disable.
+The tester must hold `tap` between 1.0 V and vdd - 1.0 V while a bit is set, and must not drive it above vdd while the supply is off or ramping, because the sources' tap cascodes then run backwards into the source outputs. A sink and a source tapped together with `tap` open pass 10 uA from one to the other. With `tap` open and only sinks, or only sources, tapped, the tap bus goes to its rail and the tapped outputs turn off while the others do not move (at most 0.0006 uA at a disabled pin and 0.00002 % on the others), so the bits also serve as a per-output disable.
 
-The tap bits are test pins, and a chip may leave them open. Each has a weak pull-down inside pd_driver, a 0.5u/10u nMOS with its gate on vdd, so an open pin reads 0 at every corner and leaves the supply and pd currents where they are (rows supply_current_open, pd_idd_open and pd_leak_open). A tap-bit pin driven high takes about {{pulldown_ua}} uA through its pull-down at 27 C and 3.3 V. pd and the trim bits have no pull-down and must always be driven.
+The tap bits are test pins, and a chip may leave them open. Each has a weak pull-down inside pd_driver, a 0.5u/10u nMOS with its gate on vdd, so an open pin reads 0 at every corner and leaves the supply and pd currents where they are (rows supply_current_open, pd_idd_open and pd_leak_open). A tap-bit pin driven high takes about 16 (14 to 18 over the process corners) uA through its pull-down at 27 C and 3.3 V. pd and the trim bits have no pull-down and must always be driven.
 
 ## Production trim
 
@@ -138,13 +138,13 @@ The code is picked on the tester at 27 C and 3.3 V from the four sinks' tap, whi
 3. Set code n and read I_tap again. Where the next code up or down brings I_tap / 4 nearer to 10 uA, take it (one step at most).
 4. Clear the tap bits and write the code.
 
-The part fails, and no code is written, when the first reading gives I_tap / 4 outside 7.76 to 12.39 uA (the trim's reach, 52/67 to 83/67 of 10 uA), when the last reading leaves I_tap / 4 further from 10 uA than half a step, 1 / (2 (82 - n)), plus 0.2 %, or when any reading was taken with the tap pin outside 1.0 V to vdd - 1.0 V. A lost contact reads 0 and fails the part instead of shipping it at code 31. A tap held near 0.5 V reads only 0.1 to 0.2 % low, which no current check can tell, so the voltage check is needed. For example, at tt the first reading gives {{tt_first}} uA an output, the procedure picks code {{tt_code}}, and every output lands within {{tt_error}} % of 10 uA.
+The part fails, and no code is written, when the first reading gives I_tap / 4 outside 7.76 to 12.39 uA (the trim's reach, 52/67 to 83/67 of 10 uA), when the last reading leaves I_tap / 4 further from 10 uA than half a step, 1 / (2 (82 - n)), plus 0.2 %, or when any reading was taken with the tap pin outside 1.0 V to vdd - 1.0 V. A lost contact reads 0 and fails the part instead of shipping it at code 31. A tap held near 0.5 V reads only 0.1 to 0.2 % low, which no current check can tell, so the voltage check is needed. For example, at tt the first reading gives 9.95 uA an output, the procedure picks code 16, and every output lands within 0.51 % of 10 uA.
 
 | parameter | conditions | typ | max | unit | source |
 |---|---|---|---|---|---|
-| error of each output after the production trim | five corners, no mismatch | {{pt_typ}} | {{pt_max}} | % | extracted macro |
-| sigma of an output's trimmed error | tt, 30 mismatch samples | {{pt_sigma}} | | % | extracted macro |
-| share of outputs within 1.5 % after the production trim | tt, 30 mismatch samples | {{pt_share}} | | % | extracted macro |
+| error of each output after the production trim | five corners, no mismatch | 0.51 | 0.62 (sf_cold, code 22) | % | extracted macro |
+| sigma of an output's trimmed error | tt, 30 mismatch samples | 0.93 | | % | extracted macro |
+| share of outputs within 1.5 % after the production trim | tt, 30 mismatch samples | 96.7 | | % | extracted macro |
 
 At every corner the code that the procedure picks is the one that a sweep of all 32 codes finds nearest. With mismatch, each output's own deviation from the four sinks' mean (a sigma of about 0.6 %) adds to the half step, so not every output lands within 1.5 %, and the share above is what a part can expect. The tester's own current accuracy is not simulated here and adds to the error.
 
@@ -158,7 +158,7 @@ No output rises above its final value after any of these events: the peak over t
 
 ## Verilog-A model
 
-`model/dorbias.va` has the ports of dorbias and compiles with OpenVAF (`make osdi`). The loop currents are written as I_P = ip0 / (mu(T) R_P(T)^2) and I_C = V_GS(T) / R_C(T), with mu and V_GS cubic and the resistors quadratic in T - 300.15 K, and each has a linear supply term. The copies add them with 9 and 12 units, the code law and the output ratio of 1 are constants of the design, and each output has a tanh compliance knee and a small output conductance. The supply current is kq I_sum for the loops, copies and cascode biases plus 74 / 67 of the trimmed output for out_mirror's feed and bias branches, so it follows the code. It agrees with the circuit's supply current within 0.61 % at every corner. pd, the trim bits and the tap bits are read through smooth steps at half the supply. A set tap bit moves its output's current from its own pin to `tap` with the same knee, taken at the tap's voltage. With the four sinks tapped and `tap` at 1.65 V, the model gives the tap current and the two sources within {{model_tap}} % of the transistors at every corner. The tap-bit pull-downs are not modelled, so the bit pins draw no current in the model.
+`model/dorbias.va` has the ports of dorbias and compiles with OpenVAF (`make osdi`). The loop currents are written as I_P = ip0 / (mu(T) R_P(T)^2) and I_C = V_GS(T) / R_C(T), with mu and V_GS cubic and the resistors quadratic in T - 300.15 K, and each has a linear supply term. The copies add them with 9 and 12 units, the code law and the output ratio of 1 are constants of the design, and each output has a tanh compliance knee and a small output conductance. The supply current is kq I_sum for the loops, copies and cascode biases plus 74 / 67 of the trimmed output for out_mirror's feed and bias branches, so it follows the code. It agrees with the circuit's supply current within 0.61 % at every corner. pd, the trim bits and the tap bits are read through smooth steps at half the supply. A set tap bit moves its output's current from its own pin to `tap` with the same knee, taken at the tap's voltage. With the four sinks tapped and `tap` at 1.65 V, the model gives the tap current and the two sources within 0.16 % of the transistors at every corner. The tap-bit pull-downs are not modelled, so the bit pins draw no current in the model.
 
 The model bench (`benches/model.py`) fits a card at every corner from short block simulations and writes it to `model.spice` in its run folder. A card for another corner must be fitted by the same bench. The model is meant for system simulations and sweeps too long for transistors, such as `make sweeps` (`doc/sweeps.md`), and it holds within 1 % of the transistors over -40 to 125 C at every corner.
 
