@@ -77,7 +77,7 @@ Min and max are over the five corners and the conditions named, and typical is t
 | loop return ratio, peak | 1 Hz to 1 GHz, each loop | | 0.61 | 0.62 (fs_hot) | | extracted macro |
 | model against transistors | -40 to 125 C, mid-code at 2.97, 3.1, 3.3, 3.5 and 3.63 V, codes 0, 5, 11, 22 and 31 at 3.3 V | | 0.19 | 0.20 (ff_hot) | % | model against extracted macro |
 
-The noise figures come from `signoff sim signoff/dorbias.toml noise --corner tt` on the extracted macro with the taps (run by `make plots` on the tree of commit 7d9f210, which gave the figures of commit 88bf14e before the taps to the digits printed), because no row of the sign-off run uses that testbench. ngspice's `.noise` is a small-signal estimate about the operating point. The kit's rppd resistors do make noise in it. In a run with the noise of every device listed, before the gate-line capacitors went in, the 41 rppd pieces of the core gave 1.9 % of the isnk0 noise power at 1 kHz, 16.5 % at 100 kHz and 6.3 % of the integral, and the rest is MOS flicker and channel noise. The capacitor on vgs filters the core's noise above about 100 kHz, which took the integral from 6.5 to 4.9 nA rms on isnk0.
+The noise figures come from `signoff sim signoff/dorbias.toml noise --corner tt` on the extracted macro with the taps (run by `make plots` at commit e4dbc23, which gave the figures of commit 88bf14e before the taps to the digits printed), because no row of the sign-off run uses that testbench. ngspice's `.noise` is a small-signal estimate about the operating point. The kit's rppd resistors do make noise in it. In a run with the noise of every device listed, before the gate-line capacitors went in, the 41 rppd pieces of the core gave 1.9 % of the isnk0 noise power at 1 kHz, 16.5 % at 100 kHz and 6.3 % of the integral, and the rest is MOS flicker and channel noise. The capacitor on vgs filters the core's noise above about 100 kHz, which took the integral from 6.5 to 4.9 nA rms on isnk0.
 
 The specification's limits are 4 % for drift, 1 % for the line change, 1.5 % for the trimmed error, 1 % over the terminal range, 1 % sigma for mismatch, 1 % for settling with at most 1 uA of start-up draw, 45 uA of supply current and 1 % between the model and the transistors. The design's own rows hold the supply rejection over the band to 0.5 % per 100 mV and the start-up peak to 1.5 times the final value. The full table of rows and limits is in the README.
 

@@ -282,3 +282,7 @@ The taps' share of psrr_band is budgeted at 0.02 % per 100 mV. On the whole extr
 | ff_hot | sources | 0.454, 0.408 | 0.372 at most | 0.372, 0.328 |
 
 The runs with the tap held printed only each corner's range (0.334 to 0.4735 % at sf_cold, 0.329 to 0.372 % at ff_hot), which equal the open-tap figures within 0.001 %. The taps cost the sinks 0.003 % at sf_cold and up to 0.012 % at ff_hot (isnk0), inside the share. The sources improved by 0.06 to 0.08 %. Their cascodes moved 1.2 um up into a row with two more gate lanes, and we did not trace which coupling that removed. In out_mirror alone, with the other blocks from their schematics, vcn swung 21 % more at 14 MHz with the taps: its sink switches have their gates on tkb lines, which follow vdd, and sink0_mid's wiring turns that swing into output current. 48 fF from vcn to vss took back about 0.009 % there. We added no capacitor, because the share holds on the whole macro. Above 100 MHz the same path shows more: the sinks' psrr_hf peak at 100 MHz rose from 0.146 to 0.223 % at sf_cold and from 0.123 to 0.191 % at ff_hot (isnk0), which no row bounds.
+
+### Testbenches that still wired the old pins
+
+The first run of `.ci/run` with the taps drawn (commit a88dbc1) ended in SIGNOFF FAIL on `signoff/dorbias_core.toml`: its core testbench instantiated pd_driver with the pins it had before the taps, and ngspice stopped with too few parameters for the subcircuit. Every other configuration passed. The testbench now gives pd_driver its six tap-bit pins and lines. In the same step `make plots` stopped because `benches/pins.spice` included the tap drivers by a path from the project's root, which the plots' and the sweeps' decks, run in a temporary folder, do not share. Each testbench now includes `benches/taps.spice` itself, as it includes the pin drivers.
