@@ -151,7 +151,7 @@ The start-up is one 54.4 x 39.4 um cell, used once for each loop. One nWell at t
 
 ### Pins and LEF
 
-`make lef` runs Magic's `lef write` on `build/layout/dorbias.gds` through `layout/lef.tcl` and writes `build/lef/dorbias.lef`, with all metal that is not a pin under OBS. The script first checks that the top cell has exactly its 21 ports, and gives each its direction and use: pd, the trim bits and the tap bits are inputs, the six outputs are analog outputs, tap is an analog inout, and vdd and vss are power and ground. `.ci/run` builds it with the layouts, and the macro's configuration judges it. Each port is a shape on its metal's pin layer in the top cell, with its label on that layer (Metal3 pin 30/2, Metal5 pin 67/2), since the kit's Magic rules make no port of a label on a text layer. The origin is the macro's lower left corner, and the positions are the pin centres in the LEF that `make lef` wrote on this machine for the layout with the taps, which passed `signoff run signoff/dorbias_macro.toml` (not yet a CI run).
+`make lef` runs Magic's `lef write` on `build/layout/dorbias.gds` through `layout/lef.tcl` and writes `build/lef/dorbias.lef`, with all metal that is not a pin under OBS. The script first checks that the top cell has exactly its 21 ports, and gives each its direction and use: pd, the trim bits and the tap bits are inputs, the six outputs are analog outputs, tap is an analog inout, and vdd and vss are power and ground. `.ci/run` builds it with the layouts, and the macro's configuration judges it. Each port is a shape on its metal's pin layer in the top cell, with its label on that layer (Metal3 pin 30/2, Metal5 pin 67/2), since the kit's Magic rules make no port of a label on a text layer. The origin is the macro's lower left corner, and the positions are the pin centres in the LEF that `make lef` wrote in the run of `.ci/run` at commit a88dbc1, where `signoff run signoff/dorbias_macro.toml` ended in SIGNOFF PASS.
 
 | pin | side | layer | position (um) |
 |---|---|---|---|
@@ -206,7 +206,7 @@ make production_trim CORNER=tt   # the tester's trim procedure on the whole extr
 make test         # the measurement tests
 ```
 
-`make tempco CORNER=ff_hot` runs one testbench at one corner, and `make signoff` runs every configuration whole, as CI does (`.ci/run`, about 18 minutes on eight cores). Three targets are not part of CI: `make crossings` runs the range crossings (21 minutes with `-j 6` in place of its `-j 2`), `make sweeps` the model sweeps (about 4 minutes), and `make plots RUN=build/signoff/dorbias` draws the datasheet's plots from a whole run and the noise testbench. The layout needs KLayout with the kit's PCell library (`KLAYOUT_PATH` is set by the Makefile), and DRC, LVS and extraction run inside `signoff` on KLayout, Magic and netgen.
+`make tempco CORNER=ff_hot` runs one testbench at one corner, and `make signoff` runs every configuration whole, as CI does (`.ci/run`, about 27 minutes on eight cores). Three targets are not part of CI: `make crossings` runs the range crossings (21 minutes with `-j 6` in place of its `-j 2`), `make sweeps` the model sweeps (about 4 minutes), and `make plots RUN=build/signoff/dorbias` draws the datasheet's plots from a whole run and the noise testbench. The layout needs KLayout with the kit's PCell library (`KLAYOUT_PATH` is set by the Makefile), and DRC, LVS and extraction run inside `signoff` on KLayout, Magic and netgen.
 
 ## Files
 

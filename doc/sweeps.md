@@ -12,10 +12,10 @@ In the model the trim scales the magnitude alone, so drift and line change diffe
 
 | corner | outputs at 27 C, 3.3 V (uA) | worst drift (%) | code, where | worst line (%) | code, where | line at -40 and 125 C (%) | misses |
 |---|---|---|---|---|---|---|---|
-| tt | 8.030 to 12.817 | +0.812 | 2, isrc0, -40 C, 3.630 V | 0.248 | 31, isrc0, -40 C | 0.248 | 0 |
-| ss_cold | 9.762 to 15.583 | +1.557 | 19, isrc0, 125 C, 3.630 V | 0.219 | 31, isrc0, -40 C | 0.219 | 0 |
+| tt | 8.030 to 12.817 | +0.812 | 0, isrc0, -40 C, 3.630 V | 0.248 | 31, isrc0, -40 C | 0.248 | 0 |
+| ss_cold | 9.762 to 15.583 | +1.557 | 24, isrc0, 125 C, 3.630 V | 0.219 | 31, isrc0, -40 C | 0.219 | 0 |
 | ff_hot | 6.651 to 10.616 | -2.192 | 30, isrc0, 125 C, 2.970 V | 0.292 | 31, isrc0, -40 C | 0.292 | 0 |
-| sf_cold | 7.307 to 11.663 | -1.285 | 1, isrc0, 125 C, 2.970 V | 0.253 | 28, isrc0, -40 C | 0.253 | 0 |
+| sf_cold | 7.307 to 11.663 | -1.285 | 0, isrc0, 125 C, 2.970 V | 0.253 | 28, isrc0, -40 C | 0.253 | 0 |
 | fs_hot | 8.936 to 14.263 | +0.828 | 31, isrc0, 125 C, 3.630 V | 0.243 | 31, isrc0, -40 C | 0.243 | 0 |
 
 Every limit holds at every corner and code.
