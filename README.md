@@ -21,7 +21,7 @@ dorbias is a bias-current generator for the optical-link receiver in IHP SG13G2.
 
 ## Results
 
-The figures below come from a run of `.ci/run` at commit a88dbc1 on a clean clone on this machine, with an empty HOME and a fresh venv, which runs `signoff run` whole on every configuration in `signoff/`, at the five corners of the locked limits: tt (3.3 V, 27 C), ss_cold (ss, low-resistance poly, 2.97 V, -40 C), ff_hot (ff, high-resistance poly, 3.63 V, 125 C), sf_cold and fs_hot. Every testbench that instantiates dorbias simulated the netlist that Magic extracts from the whole drawn macro (capacitance only), so the leaves, the taps and the wiring between them are in every figure. The startup testbench wires the leaves itself and simulated each leaf's own extracted netlist, without the wiring between them. signoff's table and `spec/values.csv` label the figures of this configuration "configured". Every row and planted fault passed in that run, and five configurations ended in SIGNOFF PASS. `signoff/dorbias_core.toml` ended in SIGNOFF FAIL, because its core testbench still instantiated pd_driver without its tap-bit pins (`doc/failures.md`). With the testbench mended (commit 7d9f210), `signoff run signoff/dorbias_core.toml` ended in SIGNOFF PASS with the figures below. Only SIGNOFF PASS is signed off, and the run of `.ci/run` on the final commit is given at the end of this section.
+The figures below come from a run of `.ci/run` at commit a88dbc1 on a clean clone on this machine, with an empty HOME and a fresh venv, which runs `signoff run` whole on every configuration in `signoff/`, at the five corners of the locked limits: tt (3.3 V, 27 C), ss_cold (ss, low-resistance poly, 2.97 V, -40 C), ff_hot (ff, high-resistance poly, 3.63 V, 125 C), sf_cold and fs_hot. Every testbench that instantiates dorbias simulated the netlist that Magic extracts from the whole drawn macro (capacitance only), so the leaves, the taps and the wiring between them are in every figure. The startup testbench wires the leaves itself and simulated each leaf's own extracted netlist, without the wiring between them. signoff's table and `spec/values.csv` label the figures of this configuration "configured". Every row and planted fault passed in that run, and five configurations ended in SIGNOFF PASS. `signoff/dorbias_core.toml` ended in SIGNOFF FAIL, because its core testbench still instantiated pd_driver without its tap-bit pins (`doc/failures.md`). With the testbench mended (commit 7d9f210), `signoff run signoff/dorbias_core.toml` ended in SIGNOFF PASS with the figures below. Only SIGNOFF PASS is signed off. A second run of `.ci/run` on a clean clone at commit 33d0390 gave every figure below to the last digit of `spec/values.csv`, caught every planted fault, and ended in SIGNOFF PASS on all six configurations in 29 minutes on eight cores.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
@@ -206,7 +206,7 @@ make production_trim CORNER=tt   # the tester's trim procedure on the whole extr
 make test         # the measurement tests
 ```
 
-`make tempco CORNER=ff_hot` runs one testbench at one corner, and `make signoff` runs every configuration whole, as CI does (`.ci/run`, about 27 minutes on eight cores). Three targets are not part of CI: `make crossings` runs the range crossings (21 minutes with `-j 6` in place of its `-j 2`), `make sweeps` the model sweeps (about 4 minutes), and `make plots RUN=build/signoff/dorbias` draws the datasheet's plots from a whole run and the noise testbench. The layout needs KLayout with the kit's PCell library (`KLAYOUT_PATH` is set by the Makefile), and DRC, LVS and extraction run inside `signoff` on KLayout, Magic and netgen.
+`make tempco CORNER=ff_hot` runs one testbench at one corner, and `make signoff` runs every configuration whole, as CI does (`.ci/run`, 29 minutes on eight cores). Three targets are not part of CI: `make crossings` runs the range crossings (21 minutes with `-j 6` in place of its `-j 2`), `make sweeps` the model sweeps (about 4 minutes), and `make plots RUN=build/signoff/dorbias` draws the datasheet's plots from a whole run and the noise testbench. The layout needs KLayout with the kit's PCell library (`KLAYOUT_PATH` is set by the Makefile), and DRC, LVS and extraction run inside `signoff` on KLayout, Magic and netgen.
 
 ## Files
 

@@ -6,7 +6,7 @@ There is no logic in dorbias. The trim, tap-bit and pd pins are static and are b
 
 ## Where the figures come from
 
-Unless a line says otherwise, every figure is from `signoff run signoff/dorbias.toml` in a run of `.ci/run` at commit a88dbc1 on a clean clone on this machine, with the output taps drawn. dorbias is drawn as a whole, so every testbench that instantiates it simulates the netlist that Magic extracts from the whole macro, with capacitance, the leaves, the taps and the wiring between them included. We call these figures "extracted macro". The startup testbench wires the leaves itself, so its figures are from each leaf's own extracted netlist, without the wiring between them, and we call them "extracted leaves". The macro's start-up after a pd release is judged on the whole macro as well (the second settling line below). signoff's own table labels all of them "configured". Model figures come from `model/dorbias.va` with the card that the model bench fitted at the same corner.
+Unless a line says otherwise, every figure is from `signoff run signoff/dorbias.toml` in a run of `.ci/run` at commit a88dbc1 on a clean clone on this machine, with the output taps drawn. The run of `.ci/run` at commit 33d0390 gave the same figures and ended in SIGNOFF PASS on every configuration. dorbias is drawn as a whole, so every testbench that instantiates it simulates the netlist that Magic extracts from the whole macro, with capacitance, the leaves, the taps and the wiring between them included. We call these figures "extracted macro". The startup testbench wires the leaves itself, so its figures are from each leaf's own extracted netlist, without the wiring between them, and we call them "extracted leaves". The macro's start-up after a pd release is judged on the whole macro as well (the second settling line below). signoff's own table labels all of them "configured". Model figures come from `model/dorbias.va` with the card that the model bench fitted at the same corner.
 
 The five corners are:
 
