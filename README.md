@@ -129,7 +129,7 @@ There is no logic in this design. The trim, tap-bit and pd pins are static and b
 
 ![dorbias](doc/dorbias_layout.png)
 
-The macro is 471.5 x 196.0 um (92,398 um2, printed by LVS as dorbias.area_um2), against the aim of 60,000 um2, which it misses. The core sits on top and its channel of Metal3 port columns runs down its middle. Under it, from left to right, are pd_driver, the PTAT start-up, the CTAT start-up (mirrored, so that both start-ups face the channel) and out_mirror under the summing diode. The core's columns leave its bottom edge straight into a band of Metal2 tracks, and the other leaves' columns rise into the same band. In the band the ground-side lines (xp, xc, vgs, vcn, pdi and the tap lines tk_isnk0 to tk_isrc1, which sit at vss while their bits are clear) lie between vss rails, the loops' pMOS gate lines and cascode biases lie between vdd rails with pdb and the inverse tap lines (tkb_isnk0 to tkb_isrc1), and the static trim lines run beside the core, so that no gate line runs beside a net of the other side. The twelve tap lines run the width of the band from pd_driver to out_mirror. The supplies are two 4 um Metal5 straps across the whole macro over that band, with their via stacks down to the rails, and no capacitor lies under them. `layout/dorbias.py` places the leaves from their own GDS files, draws the band, the straps and the pins, and is no router. The bottom row of pd_driver, the start-ups and out_mirror sets the width, and packing it comes after this step.
+The macro is 471.5 x 196.0 um (92,398 um2, printed by LVS as dorbias.area_um2). The taps made out_mirror 12.8 um taller and pd_driver twice as wide, and the band holds twelve more tracks. Packing the macro to about 65,000 um2 comes after this step. The core sits on top and its channel of Metal3 port columns runs down its middle. Under it, from left to right, are pd_driver, the PTAT start-up, the CTAT start-up (mirrored, so that both start-ups face the channel) and out_mirror under the summing diode. The core's columns leave its bottom edge straight into a band of Metal2 tracks, and the other leaves' columns rise into the same band. In the band the ground-side lines (xp, xc, vgs, vcn, pdi and the tap lines tk_isnk0 to tk_isrc1, which sit at vss while their bits are clear) lie between vss rails, the loops' pMOS gate lines and cascode biases lie between vdd rails with pdb and the inverse tap lines (tkb_isnk0 to tkb_isrc1), and the static trim lines run beside the core, so that no gate line runs beside a net of the other side. The twelve tap lines run the width of the band from pd_driver to out_mirror. The supplies are two 4 um Metal5 straps across the whole macro over that band, with their via stacks down to the rails, and no capacitor lies under them. `layout/dorbias.py` places the leaves from their own GDS files, draws the band, the straps and the pins, and is no router. The bottom row of pd_driver, the start-ups and out_mirror sets the width, and packing it comes after this step.
 
 ![dorbias_core](doc/dorbias_core.png)
 
