@@ -274,17 +274,25 @@ def nearest_code(currents):
     return pick_trim_code(currents, TARGET)[0]
 
 
+def attempt(read, case=""):
+    """The procedure's code and last reading, or None where it fails the part."""
+    try:
+        return trim(read)
+    except PartRejected as error:
+        print(f"production_trim: {case}part rejected: {error}", file=sys.stderr)
+        return None
+
+
 def main():
     tester = Tester()
     lines = []
 
     read, readings = tester.reader("tap", TAP_VOLTS)
-    try:
-        code, reading = trim(read)
-    except PartRejected as error:
-        print(f"production_trim: part rejected: {error}", file=sys.stderr)
+    picked = attempt(read)
+    if picked is None:
         lines.append("rejected = 1")
     else:
+        code, reading = picked
         errors = output_errors(tester.pins(code, reading)[code])
         lines += ["rejected = 0", f"code = {code}", f"first_ua = {1e6 * per_output(readings[MID_CODE]):.6g}"]
         lines += [f"error_pct = {abs(value):.6g}" for value in errors]
@@ -296,13 +304,8 @@ def main():
     if tester.seed is None:
         lines.append(f"sweep_code = {nearest_code(tester.sweep())}")
         low_read, low_readings = tester.reader("low", LOW_TAP_VOLTS)
-        try:
-            low_code, _ = trim(low_read)
-        except PartRejected as error:
-            print(f"production_trim: tap at {LOW_TAP_VOLTS} V: part rejected: {error}", file=sys.stderr)
-            lines.append("low_tap_accepted = 0")
-        else:
-            lines += ["low_tap_accepted = 1", f"low_tap_code = {low_code}"]
+        low = attempt(low_read, f"tap at {LOW_TAP_VOLTS} V: ")
+        lines += ["low_tap_accepted = 0"] if low is None else ["low_tap_accepted = 1", f"low_tap_code = {low[0]}"]
         lines.append(f"low_tap_ua = {1e6 * per_output(low_readings[MID_CODE]):.6g}")
 
     print(f"production_trim: {tester.runs} ngspice runs", file=sys.stderr)
