@@ -1,6 +1,7 @@
 * tap_settle: the untapped outputs after a tap bit is set, after it is cleared, and after the four sink bits are set
 
 .include cells/dorbias.spice
+.include benches/pins.spice
 .include benches/loads.spice
 
 * supply through its resistance and decoupling
@@ -8,15 +9,6 @@ vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 2
 cdec vdd 0 1n
 vgnd vss 0 0
-
-* pd low, mid-code
-rpd pd 0 1k
-etrim4 trim4_src 0 vdd_src 0 1
-rtrim4 trim4_src trim4 1k
-rtrim3 trim3 0 1k
-rtrim2 trim2 0 1k
-rtrim1 trim1 0 1k
-rtrim0 trim0 0 1k
 
 * tap bits with 10 ns edges through the driver's 1 kOhm: isnk0 set at 5 us and cleared at 35 us, the four sinks
 * set at 65 us
