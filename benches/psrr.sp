@@ -1,4 +1,5 @@
-* psrr: each output's change under a small signal on the supply, 1 Hz to 1 GHz
+* psrr: change of the current in each output load's 10 kOhm under a small signal on the supply, 1 Hz to 1 GHz;
+* the load's 1 pF takes most of the pin's change above about 16 MHz
 
 .include cells/dorbias.spice
 .include benches/pins.spice

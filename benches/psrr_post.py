@@ -1,4 +1,5 @@
-"""Peak change of each output per 100 mV on the supply, in the psrr bench's band and above it."""
+"""Peak change of the current in each output load's 10 kOhm per 100 mV on the supply, in the psrr bench's band and
+above it."""
 
 import numpy as np
 

@@ -496,7 +496,7 @@ def draw(data, label, noise_label, folder):
                         folder))
 
     # supply rejection
-    fig, axes = figure("Output change per 100 mV on the supply, mid-code")
+    fig, axes = figure("Change of the current in the load's 10 kOhm per 100 mV on the supply, mid-code")
     for k, (corner, (frequency, curves)) in enumerate(data["psrr"].items()):
         for out, style in (("isnk0", "-"), ("isrc0", "--")):
             percent, at = peak(frequency, curves[out], LOW, HIGH)
@@ -504,7 +504,7 @@ def draw(data, label, noise_label, folder):
                         label=f"{out}, {corner}: peak {percent:.2f} % at {at / 1e6:.2g} MHz")
     axes.axhline(0.5, color="0.5", lw=0.8, ls=":")
     axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("output change (% per 100 mV)")
+    axes.set_ylabel("current in the load's 10 kOhm (% per 100 mV)")
     axes.legend(fontsize=7, loc="lower right")
     caption = f"{label}, bench psrr. {EXTRACTED.capitalize()}. Dotted: own row psrr_band, which ends at 100 MHz."
     written.append(save(fig, "psrr.png", caption, folder))

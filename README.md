@@ -47,14 +47,14 @@ Rows of the design's own, from its reviews, in the same run:
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| psrr_band, peak output change per 100 mV on the supply, 1 Hz to 100 MHz | at most 0.5 % | 0.474 % (isnk1, 0.89 MHz) | sf_cold |
+| psrr_band, peak change of the current in the load's 10 kOhm per 100 mV on the supply, 1 Hz to 100 MHz | at most 0.5 % | 0.474 % (isnk1, 0.89 MHz) | sf_cold |
 | startup_peak, peak of each output over its final value after each 10 us or 1 ms ramp and pd release | at most 1.5 | 1.00 | every corner, -40 and 125 C |
 | saturation margin, every biased device of the core and of out_mirror, read on replicas | at least 50 mV | 73 mV | ff_hot (XMSC) |
 | release_margin, start-up sense copy over its threshold once settled | at least 2 | 3.9 | ff_hot, 125 C |
 | pd_leak, output or loop current at pd = 1 | at most 0.01 uA | 0.0003 uA | ff_hot, 125 C |
 | pd_idd, supply current at pd = 1 | at most 1 uA | 0.31 uA | ff_hot, -40 C |
 | drift_mismatch, 30 fixed-seed mismatch samples | at most 4 % | 0.95 % at tt, 2.34 % at ff_hot | |
-| psrr_hf, peak output change per 100 mV, 100 MHz to 1 GHz (printed) | | 0.66 % (isrc0, 0.79 GHz) | ff_hot |
+| psrr_hf, peak change of the current in the load's 10 kOhm per 100 mV on the supply, 100 MHz to 1 GHz (printed) | | 0.66 % (isrc0, 0.79 GHz) | ff_hot |
 | settle_time, time after which every output stays within 1 % (printed) | | 15.9 us (pd release) | ss_cold, 125 C |
 
 Rows of the taps and the production trim, in the same run. Every row runs with every tap bit clear and the tap pin held at 1.65 V through a tester's 1 kOhm, except where it sets a bit or leaves a pin open.
@@ -79,7 +79,7 @@ Rows of the taps and the production trim, in the same run. Every row runs with e
 
 At every corner the production trim picks the code that a sweep of all 32 codes finds nearest: 16 at tt, 2 at ss_cold, 28 at ff_hot, 22 at sf_cold and 9 at fs_hot. Over the 30 samples it picked codes 16 to 18, and the worst of the 180 outputs landed 2.17 % from 10 uA. One sample took 43 s on one core and one corner without mismatch 231 s, since a sample runs only the procedure's readings and the readout at the chosen code and its neighbours.
 
-psrr_band by corner: 0.394 % at tt, 0.427 % at ss_cold, 0.372 % at ff_hot, 0.474 % at sf_cold and 0.305 % at fs_hot. Before the taps the same corners gave 0.390, 0.424, 0.454, 0.471 and 0.345 %. The taps cost the sinks up to 0.012 % (isnk0 at ff_hot), inside the 0.02 % that the plan gives them, and the sources' peak near 100 MHz came down, so ff_hot improved. Held at 1.65 V or left open, the tap gives the same figures within 0.001 % at sf_cold and ff_hot (`doc/failures.md`). Above 100 MHz the sources' change keeps rising, to 0.45 to 0.66 % near 1 GHz at every corner. The sinks peak at 100 MHz, at most 0.22 % (isnk0 at sf_cold), where they were at most 0.15 % before the taps. With the taps vcn follows the supply more at high frequency, through the sink switches whose gates sit on the tkb lines (`doc/failures.md`). A block biased from a source output and switching at GHz on the same supply should filter its bias node. The load in these testbenches is 10 kOhm with 1 pF at the pin, so above 16 MHz psrr_hf is the current that reaches the load's bias node, not the current at the pin.
+psrr_band by corner: 0.394 % at tt, 0.427 % at ss_cold, 0.372 % at ff_hot, 0.474 % at sf_cold and 0.305 % at fs_hot. Before the taps the same corners gave 0.390, 0.424, 0.454, 0.471 and 0.345 %. The taps cost the sinks up to 0.012 % (isnk0 at ff_hot), inside the 0.02 % that the plan gives them, and the sources' peak near 100 MHz came down, so ff_hot improved. Held at 1.65 V or left open, the tap gives the same figures within 0.001 % at sf_cold and ff_hot (`doc/failures.md`). Above 100 MHz the sources' change keeps rising, to 0.45 to 0.66 % near 1 GHz at every corner. The sinks peak at 100 MHz, at most 0.22 % (isnk0 at sf_cold), where they were at most 0.15 % before the taps. With the taps vcn follows the supply more at high frequency, through the sink switches whose gates sit on the tkb lines (`doc/failures.md`). Both rows read the current in the 10 kOhm of the testbenches' load, 10 kOhm to vdd/2 with 1 pF at the pin. Above about 16 MHz the load's 1 pF takes most of the change, so the current into the pin itself changes more than these figures, and a block biased from an output should filter its own bias node.
 
 The outputs settle within 1 % of their final value 9.8 to 15.9 us after the supply passes 2.97 V on a 10 us ramp or after pd falls, at every corner and both temperature ends, and are already there when a 1 ms ramp passes 2.97 V. The gate-line capacitors set this time, against the 20 us of row 6.
 

@@ -67,8 +67,8 @@ Every figure below is from the command of `make crossings` run with `-j 6` at co
 | release_margin | at least 2 | 7.85 | 7.08 | 4.85 | 6.38 | 3.91 (ff_hot) |
 | pd_leak, uA | 0.01 | 0.00017 | 0.00032 | 0.00032 | 0.00017 | 0.00032 (ff_hot) |
 | pd_idd, uA | 1 | 0.22 | 0.15 | 0.31 | 0.22 | 0.31 (ff_hot) |
-| psrr_band, % per 100 mV | 0.5 | 0.414 | 0.408 | 0.304 | 0.465 | 0.474 (sf_cold) |
-| psrr_hf, % per 100 mV, 100 MHz to 1 GHz (printed) | | 0.45 | 0.67 | 0.49 | 0.58 | 0.66 (ff_hot) |
+| psrr_band, current in the load's 10 kOhm, % per 100 mV | 0.5 | 0.414 | 0.408 | 0.304 | 0.465 | 0.474 (sf_cold) |
+| psrr_hf, current in the load's 10 kOhm, % per 100 mV, 100 MHz to 1 GHz (printed) | | 0.45 | 0.67 | 0.49 | 0.58 | 0.66 (ff_hot) |
 | settle_time, us (printed) | | 12.2 | 14.3 | 11.1 | 13.1 | 15.9 (ss_cold) |
 | tap_ratio, % | 0.1 | 0.0023 | 0.0059 | 0.0035 | 0.0035 | 0.012 (ss_cold) |
 | tap_isolation, uA | 0.01 | 4e-7 | 0.00006 | 0.00008 | 4e-7 | 0.00008 (ff_hot) |

@@ -71,15 +71,15 @@ Min and max are over the five corners and the conditions named, and typical is t
 | output noise current density | 1 kHz, mid-code | | 12.7 (isnk0), 13.6 (isrc0) | | pA/rtHz | extracted macro, tt, estimate from .noise |
 | output noise current density | 100 kHz, mid-code | | 3.7 (isnk0), 4.4 (isrc0) | | pA/rtHz | extracted macro, tt, estimate from .noise |
 | output noise current | 10 Hz to 10 MHz | | 4.8 (isnk0), 4.1 (isrc0) | | nA rms | extracted macro, tt, estimate from .noise |
-| output change per 100 mV on the supply | 1 Hz to 100 MHz, mid-code, peak over the band | | 0.39 | 0.47 (sf_cold, 0.89 MHz) | % | extracted macro |
-| output change per 100 mV on the supply | 100 MHz to 1 GHz, mid-code, peak over the band | | 0.54 | 0.66 (ff_hot, isrc0 at 0.79 GHz) | % | extracted macro |
+| change per 100 mV on the supply | current in the 10 kOhm of a load of 10 kOhm to vdd/2 with 1 pF at the pin, 1 Hz to 100 MHz, mid-code, peak over the band | | 0.39 | 0.47 (sf_cold, 0.89 MHz) | % | extracted macro |
+| change per 100 mV on the supply | current in the 10 kOhm of a load of 10 kOhm to vdd/2 with 1 pF at the pin, 100 MHz to 1 GHz, mid-code, peak over the band | | 0.54 | 0.66 (ff_hot, isrc0 at 0.79 GHz) | % | extracted macro |
 | output peak under supply ripple | 100 mV, 100 kHz on vdd | | 0.22 | 0.27 (ff_hot) | % | extracted macro |
 | loop return ratio, peak | 1 Hz to 1 GHz, each loop | | 0.61 | 0.62 (fs_hot) | | extracted macro |
 | model against transistors | -40 to 125 C, mid-code at 2.97, 3.1, 3.3, 3.5 and 3.63 V, codes 0, 5, 11, 22 and 31 at 3.3 V | | 0.19 | 0.20 (ff_hot) | % | model against extracted macro |
 
 The noise figures come from `signoff sim signoff/dorbias.toml noise --corner tt` on the extracted macro with the taps (run by `make plots` at commit e4dbc23, which gave the figures of commit 88bf14e before the taps to the digits printed), because no row of the sign-off run uses that testbench. ngspice's `.noise` is a small-signal estimate about the operating point. The kit's rppd resistors do make noise in it. In a run with the noise of every device listed, before the gate-line capacitors went in, the 41 rppd pieces of the core gave 1.9 % of the isnk0 noise power at 1 kHz, 16.5 % at 100 kHz and 6.3 % of the integral, and the rest is MOS flicker and channel noise. The capacitor on vgs filters the core's noise above about 100 kHz, which took the integral from 6.5 to 4.9 nA rms on isnk0.
 
-The specification's limits are 4 % for drift, 1 % for the line change, 1.5 % for the trimmed error, 1 % over the terminal range, 1 % sigma for mismatch, 1 % for settling with at most 1 uA of start-up draw, 45 uA of supply current and 1 % between the model and the transistors. The design's own rows hold the supply rejection over the band to 0.5 % per 100 mV and the start-up peak to 1.5 times the final value. The full table of rows and limits is in the README.
+The specification's limits are 4 % for drift, 1 % for the line change, 1.5 % for the trimmed error, 1 % over the terminal range, 1 % sigma for mismatch, 1 % for settling with at most 1 uA of start-up draw, 45 uA of supply current and 1 % between the model and the transistors. The design's own rows hold the change of the current in the load's 10 kOhm over the band to 0.5 % per 100 mV on the supply and the start-up peak to 1.5 times the final value. The full table of rows and limits is in the README.
 
 ## Typical curves
 
@@ -99,7 +99,7 @@ The points are the transistor circuit with the extracted macro and the lines are
 
 ![noise](noise.png)
 
-`doc/plots.py` draws these from the sign-off run of `.ci/run` at commit a88dbc1 and the noise run (`make plots RUN=build/signoff/dorbias`). The supply-rejection plot is the psrr testbench at tt and at the worst corner, sf_cold: the change of isnk0 and isrc0 per 100 mV of supply, driven through the benches' 2 Ohm, with each load's reference held quiet. The compliance plot's left half is out_mirror alone, on the model bench's replica of the summing diode, with the terminal swept from its rail.
+`doc/plots.py` draws these from the sign-off run of `.ci/run` at commit a88dbc1 and the noise run (`make plots RUN=build/signoff/dorbias`). The supply-rejection plot is the psrr testbench at tt and at the worst corner, sf_cold: the change of the current in the load's 10 kOhm on isnk0 and isrc0 per 100 mV of supply, driven through the benches' 2 Ohm, with each load's reference held quiet. The plot's labels, drawn at a88dbc1, say output change; they mean this current. Above about 16 MHz the load's 1 pF takes most of the change, so the current into the pin itself changes more than these figures, and a block biased from an output should filter its own bias node. The compliance plot's left half is out_mirror alone, on the model bench's replica of the summing diode, with the terminal swept from its rail.
 
 ## Choosing the trim code
 
